@@ -1,0 +1,90 @@
+* PassiveQuadOsc bias and buffer DC testbench
+
+* supply and reference
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 0.5
+Vbuffer_meter vdd vdd_buffer 0
+Iref vdd iref 20u
+
+* enable at 200 ns, b1 at 2 us
+Ven en_drive 0 PWL(0 0 200n 0 200.2n {vdd})
+Ren en_drive en 50
+Vb1 b1_drive 0 PWL(0 0 2u 0 2.0002u {vdd})
+Rb1 b1_drive b1 1k
+
+* tail held at 0.6 V, stepped to 0.5 V and 0.7 V
+Vtail tail 0 PWL(0 0.6 1u 0.6 1.0002u 0.5 1.4u 0.5 1.4002u 0.7 1.8u 0.7 1.8002u 0.6
++ 2.6u 0.6 2.6002u 0.5 3u 0.5 3.0002u 0.7 3.4u 0.7)
+
+* blocks
+Xbias iref en b1 tail nbias vdd 0 pqo_bias
+Xbuffer vdd vdd out_p out_n nbias en vdd_buffer 0 pqo_buffer
+
+* hybrid and mixer load
+Rload_p1 out_p load_p1 150
+Cload_p1 load_p1 0 0.8p
+Rload_p2 out_p load_p2 150
+Cload_p2 load_p2 0 0.8p
+Cload_p3 out_p 0 0.3p
+Rload_n1 out_n load_n1 150
+Cload_n1 load_n1 0 0.8p
+Rload_n2 out_n load_n2 150
+Cload_n2 load_n2 0 0.8p
+Cload_n3 out_n 0 0.3p
+
+.options method=gear reltol=1e-4
+.save i(vsupply) i(vbuffer_meter) i(vtail) v(nbias) v(iref) v(out_p) v(out_n) v(xbuffer.sink_drain_p) v(xbias.main_drain)
+
+.control
+echo "running enable, tail and band steps"
+tran 1n 3.4u
+
+* disabled supply current
+meas tran disabled_a avg i(vsupply) from=100n to=200n
+let disabled_ua = -1e6 * disabled_a
+
+* b1 low, tail at 0.6 V, 0.5 V, 0.7 V
+meas tran tail_b1_0 find i(vtail) at=1u
+meas tran tail_b1_0_low find i(vtail) at=1.4u
+meas tran tail_b1_0_high find i(vtail) at=1.8u
+let tail_ma_b1_0 = -1e3 * tail_b1_0
+let tail_ma_b1_0_at_0p5v = -1e3 * tail_b1_0_low
+let tail_ma_b1_0_at_0p7v = -1e3 * tail_b1_0_high
+
+* b1 high
+meas tran tail_b1_1 find i(vtail) at=2.6u
+meas tran tail_b1_1_low find i(vtail) at=3u
+meas tran tail_b1_1_high find i(vtail) at=3.4u
+let tail_ma_b1_1 = -1e3 * tail_b1_1
+let tail_ma_b1_1_at_0p5v = -1e3 * tail_b1_1_low
+let tail_ma_b1_1_at_0p7v = -1e3 * tail_b1_1_high
+
+* buffer operating point, per sink from the follower supply
+meas tran buffer_a find i(vbuffer_meter) at=1u
+let sink_ma = 0.5e3 * buffer_a
+meas tran follower_out_dc_v find v(out_p) at=1u
+meas tran iref_diode_v find v(iref) at=1u
+meas tran nbias_v find v(nbias) at=1u
+
+* enable settling, sink current within 2 %
+let buffer_ma = 0.5e3 * i(vbuffer_meter)
+meas tran enable_settle_at when buffer_ma=0.98*sink_ma rise=1 from=200n
+let enable_settle_ns = (enable_settle_at - 200n) * 1e9
+meas tran enable_nbias_dip_v min v(nbias) from=200n to=1u
+
+print disabled_ua
+print tail_ma_b1_0
+print tail_ma_b1_1
+print tail_ma_b1_0_at_0p5v
+print tail_ma_b1_0_at_0p7v
+print tail_ma_b1_1_at_0p5v
+print tail_ma_b1_1_at_0p7v
+print sink_ma
+print follower_out_dc_v
+print iref_diode_v
+print nbias_v
+print enable_settle_ns
+print enable_nbias_dip_v
+.endc
+
+.end
