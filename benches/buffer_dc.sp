@@ -66,11 +66,17 @@ meas tran follower_out_dc_v find v(out_p) at=1u
 meas tran iref_diode_v find v(iref) at=1u
 meas tran nbias_v find v(nbias) at=1u
 
-* enable settling, sink current within 2 %
+* enable settling, last exit from a 2 % band
 let buffer_ma = 0.5e3 * i(vbuffer_meter)
-meas tran enable_settle_at when buffer_ma=0.98*sink_ma rise=1 from=200n
-let enable_settle_ns = (enable_settle_at - 200n) * 1e9
-meas tran enable_nbias_dip_v min v(nbias) from=200n to=1u
+let tail_ma = -1e3 * i(vtail)
+meas tran sink_high_at when buffer_ma=1.02*sink_ma cross=last from=200n to=1u
+meas tran sink_low_at when buffer_ma=0.98*sink_ma cross=last from=200n to=1u
+meas tran tail_high_at when tail_ma=1.02*tail_ma_b1_0 cross=last from=200n to=1u
+meas tran tail_low_at when tail_ma=0.98*tail_ma_b1_0 cross=last from=200n to=1u
+let sink_settle_ns = ((sink_high_at > sink_low_at) * sink_high_at + (sink_high_at <= sink_low_at) * sink_low_at - 200n) * 1e9
+let tail_settle_ns = ((tail_high_at > tail_low_at) * tail_high_at + (tail_high_at <= tail_low_at) * tail_low_at - 200n) * 1e9
+meas tran nbias_max_v max v(nbias) from=200n to=1u
+meas tran nbias_min_v min v(nbias) from=200n to=1u
 
 print disabled_ua
 print tail_ma_b1_0
@@ -83,8 +89,10 @@ print sink_ma
 print follower_out_dc_v
 print iref_diode_v
 print nbias_v
-print enable_settle_ns
-print enable_nbias_dip_v
+print sink_settle_ns
+print tail_settle_ns
+print nbias_max_v
+print nbias_min_v
 .endc
 
 .end
