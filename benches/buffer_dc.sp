@@ -33,7 +33,7 @@ Cload_n2 load_n2 0 0.8p
 Cload_n3 out_n 0 0.3p
 
 .options method=gear reltol=1e-4
-.save i(vsupply) i(vbuffer_meter) i(vtail) v(nbias) v(iref) v(out_p) v(out_n) v(xbuffer.sink_drain_p) v(xbias.main_drain)
+.save i(vsupply) i(vbuffer_meter) i(vtail) v(nbias) v(iref) v(out_p) v(out_n) v(xbuffer.sink_drain_p) v(xbias.main_drain) v(xbias.reference_drain) v(xbuffer.sink_drain_n)
 
 .control
 echo "running enable, tail and band steps"
@@ -65,6 +65,8 @@ let sink_ma = 0.5e3 * buffer_a
 meas tran follower_out_dc_v find v(out_p) at=1u
 meas tran iref_diode_v find v(iref) at=1u
 meas tran nbias_v find v(nbias) at=1u
+meas tran reference_drain_v find v(xbias.reference_drain) at=1u
+meas tran sink_drain_v find v(xbuffer.sink_drain_p) at=1u
 
 * enable settling, last exit from a 2 % band
 let buffer_ma = 0.5e3 * i(vbuffer_meter)
@@ -73,8 +75,8 @@ meas tran sink_high_at when buffer_ma=1.02*sink_ma cross=last from=200n to=1u
 meas tran sink_low_at when buffer_ma=0.98*sink_ma cross=last from=200n to=1u
 meas tran tail_high_at when tail_ma=1.02*tail_ma_b1_0 cross=last from=200n to=1u
 meas tran tail_low_at when tail_ma=0.98*tail_ma_b1_0 cross=last from=200n to=1u
-let sink_settle_ns = ((sink_high_at > sink_low_at) * sink_high_at + (sink_high_at <= sink_low_at) * sink_low_at - 200n) * 1e9
-let tail_settle_ns = ((tail_high_at > tail_low_at) * tail_high_at + (tail_high_at <= tail_low_at) * tail_low_at - 200n) * 1e9
+let sink_settle_ns = ((sink_high_at gt sink_low_at) * sink_high_at + (sink_high_at le sink_low_at) * sink_low_at - 200n) * 1e9
+let tail_settle_ns = ((tail_high_at gt tail_low_at) * tail_high_at + (tail_high_at le tail_low_at) * tail_low_at - 200n) * 1e9
 meas tran nbias_max_v max v(nbias) from=200n to=1u
 meas tran nbias_min_v min v(nbias) from=200n to=1u
 
@@ -89,6 +91,8 @@ print sink_ma
 print follower_out_dc_v
 print iref_diode_v
 print nbias_v
+print reference_drain_v
+print sink_drain_v
 print sink_settle_ns
 print tail_settle_ns
 print nbias_max_v

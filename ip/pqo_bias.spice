@@ -2,8 +2,9 @@
 .subckt pqo_bias iref en b1 tail nbias vdd vss
 
 * reference with gate helper
-Xdiode iref nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=4
-Xhelper vdd iref nbias vss sg13_lv_nmos w=100u l=0.13u ng=10
+Xreference_cascode iref vdd reference_drain vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xreference reference_drain nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=4
+Xhelper vdd iref nbias vss sg13_lv_nmos w=20u l=0.3u ng=2
 Xhelper_load nbias nbias vss vss sg13_lv_nmos w=100u l=0.5u ng=20
 
 * main tail leg, 3.4 mA

@@ -20,10 +20,10 @@ def read_raw(path, plot=0):
 
     Both the `Binary:` and the `Values:` layouts are read. Keys are the
     variable names in lower case as ngspice writes them ('time', 'v(i_p)',
-    'frequency'). A complex plot (AC, noise in complex form) gives complex
-    arrays, except that the scale vector is returned real when its imaginary
-    part is zero throughout, as ngspice writes it. `plot` selects a plot by
-    its position in the file, counting from 0.
+    'frequency'). A complex plot (AC) gives complex arrays, except that the
+    scale vector is returned real when its imaginary part is zero throughout,
+    as ngspice writes it. `plot` selects a plot by its position in the file,
+    counting from 0.
     """
     if isinstance(plot, bool) or not isinstance(plot, int) or plot < 0:
         raise ValueError(f"plot index must be a non-negative integer, not {plot!r}")
@@ -73,13 +73,13 @@ def _parse_header(data, position, path):
         line, position, _ = _next_line(data, position)
         if not line.strip():
             continue
-        key, separator, value = line.partition(":")
-        key = key.strip().lower()
+        label, separator, value = line.partition(":")
+        key = label.strip().lower()
         value = value.strip()
         if not separator:
             raise RawFileError(f"{path}: garbled header line {line[:60]!r}")
 
-        # Scalar fields
+        # Read scalar fields
         if key in _IGNORED_KEYS:
             continue
         if key == "plotname":
@@ -93,9 +93,9 @@ def _parse_header(data, position, path):
                 raise RawFileError(f"{path}: flags must give exactly one of real and complex")
             header["complex"] = "complex" in flags
         elif key in ("no. variables", "no. points"):
-            header[key] = _count(value, key, path)
+            header[key] = _count(value, label.strip(), path)
 
-        # Variable list
+        # Read variable list
         elif key == "variables":
             if "no. variables" not in header:
                 raise RawFileError(f"{path}: variable list comes before 'No. Variables'")
@@ -107,29 +107,30 @@ def _parse_header(data, position, path):
                 lines.append(line)
             header["names"] = _variable_names(lines, path)
 
-        # Start of data
+        # Stop at data section
         elif key in ("values", "binary"):
             if value:
                 raise RawFileError(f"{path}: unexpected text after '{key}:'")
-            missing = [name for name in ("plotname", "complex", "no. variables", "no. points")
-                       if name not in header]
+            required = {"plotname": "Plotname", "complex": "Flags",
+                        "no. variables": "No. Variables", "no. points": "No. Points"}
+            missing = [label for name, label in required.items() if name not in header]
             if not header["names"]:
-                missing.append("variables")
+                missing.append("Variables")
             if missing:
                 raise RawFileError(f"{path}: header lacks {', '.join(missing)}")
             header["binary"] = key == "binary"
             return header, position
         else:
-            raise RawFileError(f"{path}: unknown header field {key!r}")
+            raise RawFileError(f"{path}: unknown header field {label.strip()!r}")
 
 
-def _count(text, key, path):
+def _count(text, label, path):
     try:
         number = int(text)
     except ValueError:
-        raise RawFileError(f"{path}: bad '{key}' value {text!r}") from None
+        raise RawFileError(f"{path}: bad '{label}' value {text!r}") from None
     if number < 1:
-        raise RawFileError(f"{path}: '{key}' must be at least 1, not {number}")
+        raise RawFileError(f"{path}: '{label}' must be at least 1, not {number}")
     return number
 
 

@@ -109,7 +109,8 @@ def _positive(value, name):
 
 def _next_vtune(known, history, target, v_lo, v_hi):
     # Order points by voltage
-    # A later measurement replaces an earlier one at the same voltage, so band ends can be re-measured.
+    # A later measurement at the same voltage replaces the earlier one,
+    # so a band end measured again takes over from the value passed in.
     merged = {}
     for vtune, freq in known:
         merged[vtune] = freq

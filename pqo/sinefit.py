@@ -25,32 +25,36 @@ class SineFit:
 
 
 MIN_UNIFORM_POINTS = 4096
-MAX_UNIFORM_POINTS = 1 << 20
+MAX_UNIFORM_POINTS = 1 << 18
 GUESS_SPAN = 0.25
 
 
 def fit_sine(t, y, freq_guess=None, floor=0.01, min_cycles=3.0,
-             t_start=None, t_stop=None, t_ref=None):
+             t_start=None, t_stop=None, t_ref=None, harmonics=3):
     """Fit one tone to a transient waveform.
 
     The fit covers whole cycles from `t_start` (default the first sample)
     up to `t_stop` (default the last sample). Phase is that of a cosine at
     `t_ref`, which defaults to the window start. When `freq_guess` is given,
-    the spectral peak is searched within 25 % of it. NoOscillation is raised
-    for an amplitude below `floor` (V), for fewer than `min_cycles` cycles in
-    the window, and for empty, non-finite or unsorted input.
+    the spectral peak is searched within 25 % of it. The model carries the
+    first `harmonics` harmonics, so a distorted waveform does not bias the
+    fundamental, and rms_residual is what remains after all of them.
+    NoOscillation is raised for an amplitude below `floor` (V), for fewer than
+    `min_cycles` cycles in the window, and for empty, non-finite or unsorted
+    input.
     """
-    return _fit(t, [y], freq_guess, floor, min_cycles, t_start, t_stop, t_ref)[0]
+    return _fit(t, [y], freq_guess, floor, min_cycles, t_start, t_stop, t_ref, harmonics)[0]
 
 
 def fit_pair(t, y1, y2, freq_guess=None, floor=0.01, min_cycles=3.0,
-             t_start=None, t_stop=None, t_ref=None):
+             t_start=None, t_stop=None, t_ref=None, harmonics=3):
     """Fit two waveforms with one common frequency and a common t_ref.
 
     Arguments are those of fit_sine. Returns a pair of SineFit sharing freq,
     so their phases can be subtracted directly.
     """
-    return tuple(_fit(t, [y1, y2], freq_guess, floor, min_cycles, t_start, t_stop, t_ref))
+    return tuple(_fit(t, [y1, y2], freq_guess, floor, min_cycles, t_start, t_stop, t_ref,
+                      harmonics))
 
 
 def phase_difference_deg(a, b):
@@ -75,12 +79,14 @@ def wrap_deg(angle):
     return 180.0 if wrapped == -180.0 else wrapped
 
 
-def _fit(t, waveforms, freq_guess, floor, min_cycles, t_start, t_stop, t_ref):
+def _fit(t, waveforms, freq_guess, floor, min_cycles, t_start, t_stop, t_ref, harmonics):
     # Check arguments
     if not np.isfinite(floor) or floor <= 0:
         raise ValueError(f"amplitude floor must be positive, not {floor}")
     if not np.isfinite(min_cycles) or min_cycles <= 0:
         raise ValueError(f"min_cycles must be positive, not {min_cycles}")
+    if isinstance(harmonics, bool) or not isinstance(harmonics, int) or harmonics < 1:
+        raise ValueError(f"harmonics must be a positive integer, not {harmonics!r}")
     if freq_guess is not None and (not np.isfinite(freq_guess) or freq_guess <= 0):
         raise ValueError(f"freq_guess must be positive, not {freq_guess}")
     t, waveforms = _checked_input(t, waveforms)
@@ -119,7 +125,10 @@ def _fit(t, waveforms, freq_guess, floor, min_cycles, t_start, t_stop, t_ref):
     t_mid = 0.5 * (grid[0] + grid[-1])
 
     # Refine by least squares
-    offsets, cosines, sines, freq, residuals = _refine(grid - t_mid, samples, freq)
+    # Leave out harmonics above the grid's Nyquist frequency,
+    # because they would alias onto lower terms.
+    harmonics = int(max(1, min(harmonics, 0.45 / (freq * (grid[1] - grid[0])))))
+    offsets, cosines, sines, freq, residuals = _refine(grid - t_mid, samples, freq, harmonics)
 
     # Report at reference time
     fits = []
@@ -153,7 +162,8 @@ def _checked_input(t, waveforms):
         raise NoOscillation("time vector is not sorted")
 
     # Drop repeated time points
-    # A repeated point (a breakpoint written twice) would break the spline, so the later sample is kept.
+    # Keep the later sample of a repeated time point,
+    # because the spline needs strictly increasing time.
     distinct = np.append(steps > 0, True)
     t = t[distinct]
     arrays = [y[distinct] for y in arrays]
@@ -191,35 +201,46 @@ def _spectral_peak(grid, samples, freq_guess):
     return float(bins[peak])
 
 
-def _refine(tau, samples, freq):
-    # Linear start at fixed frequency
+def _refine(tau, samples, freq, harmonics):
+    # Start from a linear fit at fixed frequency
     omega = 2 * np.pi * freq
-    basis = np.column_stack([np.ones_like(tau), np.cos(omega * tau), np.sin(omega * tau)])
+    orders = np.arange(1, harmonics + 1)
+    width = 1 + 2 * harmonics
+
+    def basis(parameters):
+        phase = np.outer(tau, orders) * (omega * (1 + parameters[-1]))
+        return np.cos(phase), np.sin(phase)
+
+    cosines, sines = basis([0.0])
+    design = np.column_stack([np.ones_like(tau), cosines, sines])
     start = []
     for y in samples:
-        start.extend(np.linalg.lstsq(basis, y, rcond=None)[0])
+        start.extend(np.linalg.lstsq(design, y, rcond=None)[0])
     start.append(0.0)
     data = np.concatenate(samples)
     channels = len(samples)
 
-    # Frequency is carried as a relative deviation so every parameter has a similar scale.
+    # Carry frequency as a relative deviation,
+    # so every parameter has a similar scale.
     def model(parameters):
-        phase = omega * (1 + parameters[-1]) * tau
-        cosine, sine = np.cos(phase), np.sin(phase)
-        values = [parameters[3 * k] + parameters[3 * k + 1] * cosine + parameters[3 * k + 2] * sine
-                  for k in range(channels)]
+        cosines, sines = basis(parameters)
+        values = []
+        for k in range(channels):
+            block = parameters[k * width:(k + 1) * width]
+            values.append(block[0] + cosines @ block[1:1 + harmonics] + sines @ block[1 + harmonics:])
         return np.concatenate(values) - data
 
     def jacobian(parameters):
-        phase = omega * (1 + parameters[-1]) * tau
-        cosine, sine = np.cos(phase), np.sin(phase)
-        matrix = np.zeros((data.size, 3 * channels + 1))
+        cosines, sines = basis(parameters)
+        matrix = np.zeros((data.size, width * channels + 1))
         for k in range(channels):
+            block = parameters[k * width:(k + 1) * width]
             rows = slice(k * tau.size, (k + 1) * tau.size)
-            matrix[rows, 3 * k] = 1.0
-            matrix[rows, 3 * k + 1] = cosine
-            matrix[rows, 3 * k + 2] = sine
-            slope = -parameters[3 * k + 1] * sine + parameters[3 * k + 2] * cosine
+            columns = k * width
+            matrix[rows, columns] = 1.0
+            matrix[rows, columns + 1:columns + 1 + harmonics] = cosines
+            matrix[rows, columns + 1 + harmonics:columns + width] = sines
+            slope = (-sines * block[1:1 + harmonics] + cosines * block[1 + harmonics:]) @ orders
             matrix[rows, -1] = slope * omega * tau
         return matrix
 
@@ -231,5 +252,6 @@ def _refine(tau, samples, freq):
     parameters = result.x
     residuals = result.fun.reshape(channels, tau.size)
     rms = np.sqrt(np.mean(residuals ** 2, axis=1))
-    return (parameters[0:-1:3], parameters[1:-1:3], parameters[2:-1:3],
+    blocks = parameters[:-1].reshape(channels, width)
+    return (blocks[:, 0], blocks[:, 1], blocks[:, 1 + harmonics],
             freq * (1 + parameters[-1]), rms)

@@ -1,0 +1,60 @@
+"""Phase noise estimates"""
+
+import math
+
+BOLTZMANN = 1.380649e-23
+
+
+def leeson_dbc_hz(f0, offset, q_loaded, power_w, noise_factor, temp_k=300.15):
+    """Estimate of single-sideband phase noise by Leeson's equation, in dBc/Hz.
+
+    L = 10 log10((2 F k T / P) (1 + (f0 / (2 Q offset))^2)), without the
+    flicker corner. The result is an estimate, not a simulated figure. The
+    noise factor F must be at least 1.
+    """
+    f0 = _positive(f0, "f0")
+    offset = _positive(offset, "offset")
+    q_loaded = _positive(q_loaded, "q_loaded")
+    power_w = _positive(power_w, "power_w")
+    temp_k = _positive(temp_k, "temp_k")
+    noise_factor = _positive(noise_factor, "noise_factor")
+    if noise_factor < 1:
+        raise ValueError(f"noise_factor must be at least 1, not {noise_factor}")
+    floor = 2 * noise_factor * BOLTZMANN * temp_k / power_w
+    return 10 * math.log10(floor * (1 + (f0 / (2 * q_loaded * offset)) ** 2))
+
+
+def fm_noise_dbc_hz(kv_hz_per_v, vn_v_per_rthz, offset, sides=2):
+    """Estimate of phase noise from white noise on the tuning nodes, in dBc/Hz.
+
+    Each of `sides` nodes carries uncorrelated noise `vn_v_per_rthz`, which
+    frequency-modulates the carrier through `kv_hz_per_v`. For narrow-band FM,
+    L = S_f / (2 offset^2) with S_f = sides (kv vn)^2. The result is an
+    estimate, not a simulated figure.
+    """
+    kv_hz_per_v = _positive(kv_hz_per_v, "kv_hz_per_v")
+    vn_v_per_rthz = _positive(vn_v_per_rthz, "vn_v_per_rthz")
+    offset = _positive(offset, "offset")
+    if isinstance(sides, bool) or not isinstance(sides, int) or sides < 1:
+        raise ValueError(f"sides must be a positive integer, not {sides!r}")
+    return 10 * math.log10(sides * (kv_hz_per_v * vn_v_per_rthz) ** 2 / (2 * offset ** 2))
+
+
+def combine_dbc(*levels):
+    """Power sum of uncorrelated noise levels given in dB."""
+    if not levels:
+        raise ValueError("no levels to combine")
+    total = 0.0
+    for level in levels:
+        level = float(level)
+        if not math.isfinite(level):
+            raise ValueError(f"level is not finite: {level}")
+        total += 10 ** (level / 10)
+    return 10 * math.log10(total)
+
+
+def _positive(value, name):
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be positive and finite, not {value}")
+    return value

@@ -1,0 +1,76 @@
+"""Tests of the phase noise estimates"""
+
+import math
+
+import pytest
+
+from pqo.leeson import combine_dbc, fm_noise_dbc_hz, leeson_dbc_hz
+
+TANK = dict(f0=1090e6, offset=1e6, q_loaded=8, power_w=1.25e-3, noise_factor=3)
+TUNING = dict(kv_hz_per_v=65e6, vn_v_per_rthz=9e-9, offset=1e6, sides=2)
+
+
+def test_leeson_known_value():
+    assert leeson_dbc_hz(**TANK) == pytest.approx(-130.35, abs=0.1)
+
+
+def test_fm_noise_known_value():
+    assert fm_noise_dbc_hz(**TUNING) == pytest.approx(-124.66, abs=0.1)
+
+
+@pytest.mark.parametrize("name", ["f0", "offset", "q_loaded", "power_w", "noise_factor"])
+def test_leeson_sees_factor_of_two(name):
+    reference = leeson_dbc_hz(**TANK)
+    changed = leeson_dbc_hz(**{**TANK, name: TANK[name] * 2})
+    assert abs(changed - reference) > 2.5
+
+
+def test_leeson_temperature():
+    reference = leeson_dbc_hz(**TANK)
+    assert leeson_dbc_hz(**TANK, temp_k=2 * 300.15) == pytest.approx(reference + 3.01, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["kv_hz_per_v", "vn_v_per_rthz", "offset", "sides"])
+def test_fm_noise_sees_factor_of_two(name):
+    reference = fm_noise_dbc_hz(**TUNING)
+    changed = fm_noise_dbc_hz(**{**TUNING, name: TUNING[name] * 2})
+    assert abs(changed - reference) > 2.5
+
+
+def test_one_side_is_three_db_lower():
+    assert fm_noise_dbc_hz(**{**TUNING, "sides": 1}) == pytest.approx(-127.67, abs=0.02)
+
+
+def test_combine():
+    assert combine_dbc(-130.0, -130.0) == pytest.approx(-126.99, abs=0.01)
+    assert combine_dbc(-130.35, -124.66) == pytest.approx(-123.62, abs=0.02)
+    assert combine_dbc(-120.0) == pytest.approx(-120.0)
+
+
+@pytest.mark.parametrize("name", ["f0", "offset", "q_loaded", "power_w", "noise_factor", "temp_k"])
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, math.inf])
+def test_leeson_rejects_bad_input(name, value):
+    with pytest.raises(ValueError):
+        leeson_dbc_hz(**{**TANK, "temp_k": 300.15, name: value})
+
+
+def test_leeson_rejects_noise_factor_below_one():
+    with pytest.raises(ValueError):
+        leeson_dbc_hz(**{**TANK, "noise_factor": 0.5})
+
+
+@pytest.mark.parametrize("name", ["kv_hz_per_v", "vn_v_per_rthz", "offset"])
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan])
+def test_fm_noise_rejects_bad_input(name, value):
+    with pytest.raises(ValueError):
+        fm_noise_dbc_hz(**{**TUNING, name: value})
+
+
+def test_bad_sides_and_levels():
+    for sides in (0, -2, 1.5):
+        with pytest.raises(ValueError):
+            fm_noise_dbc_hz(**{**TUNING, "sides": sides})
+    with pytest.raises(ValueError):
+        combine_dbc()
+    with pytest.raises(ValueError):
+        combine_dbc(-120.0, math.nan)
