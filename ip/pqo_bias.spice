@@ -1,19 +1,21 @@
-* PassiveQuadOsc bias
+* PassiveQuadOsc tail bias
 .subckt pqo_bias iref en b1 tail nbias vdd vss
 
-* reference with gate helper
-Xreference_cascode iref vdd reference_drain vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xreference reference_drain nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=4
-Xhelper vdd iref nbias vss sg13_lv_nmos w=20u l=0.3u ng=2
-Xhelper_load nbias nbias vss vss sg13_lv_nmos w=100u l=0.5u ng=20
+* Drive nbias through a helper follower
+* A plain diode at 20 uA needs several hundred ns to recover from the charge that the
+* mirror drains push into nbias at enable, so the reference gate is driven by Xhelper.
+Xreference_cascode iref vdd reference_drain vss sg13_lv_nmos w=4u l=0.13u ng=1 $ follower density, holds the reference drain near the sink and tail drains
+Xreference reference_drain nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ 1 uA/um at 20 uA, the unit finger of every mirror on nbias
+Xhelper vdd iref nbias vss sg13_lv_nmos w=20u l=0.3u ng=2 $ small gate keeps iref fast, L 0.3 um lowers VGS and the iref voltage
+Xhelper_load nbias nbias vss vss sg13_lv_nmos w=150u l=0.5u ng=30 $ 0.1 mA to 0.13 mA through the helper, damps nbias after enable
 
-* main tail leg, 3.4 mA
-Xtail_main_en tail en main_drain vss sg13_lv_nmos w=400u l=0.13u ng=40
-Xtail_main main_drain nbias vss vss sg13_lv_nmos w=2955u l=0.5u ng=591
+* Main tail leg, 3.4 mA
+Xtail_main_en tail en main_drain vss sg13_lv_nmos w=400u l=0.13u ng=40 $ below 50 mV at tail 0.5 V, slow cold
+Xtail_main main_drain nbias vss vss sg13_lv_nmos w=3480u l=0.5u ng=696 $ 3.4 mA, L 0.5 um for output resistance at half the nbias load of L 1 um
 
-* band leg, 1.0 mA with b1 high
-Xtail_band_en tail en band_top vss sg13_lv_nmos w=240u l=0.13u ng=24
-Xtail_band_sel band_top b1 band_drain vss sg13_lv_nmos w=240u l=0.13u ng=24
-Xtail_band band_drain nbias vss vss sg13_lv_nmos w=870u l=0.5u ng=174
+* Band leg, 1.0 mA with b1 high
+Xtail_band_en tail en band_top vss sg13_lv_nmos w=240u l=0.13u ng=24 $ two switches in series share the drop of the main leg switch
+Xtail_band_sel band_top b1 band_drain vss sg13_lv_nmos w=240u l=0.13u ng=24 $ same as Xtail_band_en
+Xtail_band band_drain nbias vss vss sg13_lv_nmos w=1020u l=0.5u ng=204 $ 1.0 mA, same finger as Xtail_main
 
 .ends pqo_bias
