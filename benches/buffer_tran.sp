@@ -5,11 +5,11 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 0.5
 Iref vdd iref 20u
 
-* Hold en and b1 high
+* Hold en and boost high
 Ven en_drive 0 {vdd}
 Ren en_drive en 50
-Vb1 b1_drive 0 {vdd}
-Rb1 b1_drive b1 1k
+Vboost boost_drive 0 {vdd}
+Rboost boost_drive boost 1k
 
 * Hold the tail at 0.6 V with 100 mV of ripple at twice the tank frequency
 Vtail tail 0 SIN(0.6 0.1 1.956e9 0 0 0)
@@ -21,7 +21,7 @@ Rtank_p drive_p tank_p 200
 Rtank_n drive_n tank_n 200
 
 * Place the blocks
-Xbias iref en b1 tail nbias vdd 0 pqo_bias
+Xbias iref en boost tail nbias vdd 0 pqo_bias
 Xbuffer tank_p tank_n out_p out_n nbias en vdd 0 pqo_buffer
 
 * Load with the hybrid and mixer model
@@ -41,7 +41,7 @@ Cload_n3 out_n 0 0.3p
 .save v(xbuffer.sink_drain_p) v(xbuffer.sink_drain_n) v(xbuffer.cascode_src_p) v(xbuffer.cascode_src_n)
 .save @n.xbuffer.xfollow_p.nsg13_lv_nmos[ids] @n.xbuffer.xfollow_n.nsg13_lv_nmos[ids]
 .save @n.xbuffer.xsink_p.nsg13_lv_nmos[ids] @n.xbuffer.xsink_n.nsg13_lv_nmos[ids]
-.save @n.xbias.xtail_main.nsg13_lv_nmos[ids] @n.xbias.xtail_band.nsg13_lv_nmos[ids]
+.save @n.xbias.xtail_main.nsg13_lv_nmos[ids] @n.xbias.xtail_boost.nsg13_lv_nmos[ids]
 
 .control
 echo "buffer_tran: running 30 ns of 978 MHz drive"
@@ -76,7 +76,7 @@ meas tran out_dc_v avg v(out_p) from=18n to=28.2249n
 
 * Check the tail mirror under ripple
 let tail_ma = -1e3 * i(vtail)
-let mirror_ma = 1e3 * (@n.xbias.xtail_main.nsg13_lv_nmos[ids] + @n.xbias.xtail_band.nsg13_lv_nmos[ids])
+let mirror_ma = 1e3 * (@n.xbias.xtail_main.nsg13_lv_nmos[ids] + @n.xbias.xtail_boost.nsg13_lv_nmos[ids])
 meas tran tail_ma_avg avg tail_ma from=18n to=28.2249n
 meas tran mirror_ma_min min mirror_ma from=18n to=28.2249n
 meas tran mirror_ma_max max mirror_ma from=18n to=28.2249n

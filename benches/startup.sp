@@ -2,7 +2,7 @@ PassiveQuadOsc start-up from rest
 .include ip/pqo_vco.spice
 .include ip/pqo_top.spice
 .include ip/tank_inductor.spice
-.param vtune_set=0.15 band1=1 band0=1
+.param vtune_set=0.15 band1=1 band0=1 boost_set=1
 
 * supplies and controls
 Vsupply vdd_ext 0 {vdd}
@@ -16,10 +16,12 @@ Vb1 b1_src 0 {band1*vdd}
 Rb1 b1_src b1 1k
 Vb0 b0_src 0 {band0*vdd}
 Rb0 b0_src b0 1k
+Vboost boost_src 0 {boost_set*vdd}
+Rboost boost_src boost 1k
 
 * tank and circuit
 Xinductor tank_p tank_n vdd tank_inductor
-Xdut tank_p tank_n i_p i_n q_p q_n vtune b1 b0 iref en vdd 0 pqo_top
+Xdut tank_p tank_n i_p i_n q_p q_n vtune b1 b0 boost iref en vdd 0 pqo_top
 
 * mixer loads
 Cl_ip i_p 0 0.5p

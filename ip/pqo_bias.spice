@@ -1,5 +1,5 @@
 * PassiveQuadOsc tail bias
-.subckt pqo_bias iref en b1 tail nbias vdd vss
+.subckt pqo_bias iref en boost tail nbias vdd vss
 
 * Drive nbias through a helper follower
 * A plain diode at 20 uA needs several hundred ns to recover from the charge that the
@@ -13,9 +13,9 @@ Xhelper_load nbias nbias vss vss sg13_lv_nmos w=150u l=0.5u ng=30 $ 0.1 mA to 0.
 Xtail_main_en tail en main_drain vss sg13_lv_nmos w=400u l=0.13u ng=40 $ below 50 mV at tail 0.5 V, slow cold
 Xtail_main main_drain nbias vss vss sg13_lv_nmos w=3480u l=0.5u ng=696 $ 3.4 mA, L 0.5 um for output resistance at half the nbias load of L 1 um
 
-* Band leg, 1.0 mA with b1 high
-Xtail_band_en tail en band_top vss sg13_lv_nmos w=240u l=0.13u ng=24 $ two switches in series share the drop of the main leg switch
-Xtail_band_sel band_top b1 band_drain vss sg13_lv_nmos w=240u l=0.13u ng=24 $ same as Xtail_band_en
-Xtail_band band_drain nbias vss vss sg13_lv_nmos w=1020u l=0.5u ng=204 $ 1.0 mA, same finger as Xtail_main
+* Boost leg, 1.0 mA with boost high
+Xtail_boost_en tail en boost_top vss sg13_lv_nmos w=240u l=0.13u ng=24 $ two switches in series share the drop of the main leg switch
+Xtail_boost_sel boost_top boost boost_drain vss sg13_lv_nmos w=240u l=0.13u ng=24 $ same as Xtail_boost_en
+Xtail_boost boost_drain nbias vss vss sg13_lv_nmos w=1020u l=0.5u ng=204 $ 1.0 mA, same finger as Xtail_main
 
 .ends pqo_bias

@@ -1,7 +1,7 @@
 * Oscillator with bias
-.subckt pqo_vco tank_p tank_n vtune b1 b0 iref en nbias vdd vss
+.subckt pqo_vco tank_p tank_n vtune b1 b0 boost iref en nbias vdd vss
 Xcore tank_p tank_n tail vtune b1 b0 vdd vss pqo_core
-Xbias iref en b1 tail nbias vdd vss pqo_bias
+Xbias iref en boost tail nbias vdd vss pqo_bias
 
 * estimated wire loads
 * tank rails across the pair, bank and varactors (about 40 fF each), tail strap (about 20 fF)
