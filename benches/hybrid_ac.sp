@@ -16,12 +16,14 @@ Cload_qp q_p 0 0.5p
 Cload_qn q_n 0 0.5p
 
 .control
+* ph() of I/(jQ) is phase I - phase Q - 90 degrees already wrapped to +-180,
+* so an output in which Q leads reads near 180 degrees.
 echo "hybrid_ac: AC at 978 MHz"
 ac lin 1 978e6 978e6
 let input = v(in_p)-v(in_n)
 let ratio = (v(i_p)-v(i_n))/(v(q_p)-v(q_n))
 let hybrid_loss_978_db = -db((v(i_p)-v(i_n))/input)
-let quad_error_978_deg = abs(180/pi*ph(ratio)-90)
+let quad_error_978_deg = abs(180/pi*ph(ratio/j(1)))
 let imbalance_978_db = abs(db(ratio))
 echo "hybrid_loss_978_db = $&hybrid_loss_978_db"
 echo "quad_error_978_deg = $&quad_error_978_deg"
@@ -32,7 +34,7 @@ ac lin 1 1090e6 1090e6
 let input = v(in_p)-v(in_n)
 let ratio = (v(i_p)-v(i_n))/(v(q_p)-v(q_n))
 let hybrid_loss_1090_db = -db((v(i_p)-v(i_n))/input)
-let quad_error_1090_deg = abs(180/pi*ph(ratio)-90)
+let quad_error_1090_deg = abs(180/pi*ph(ratio/j(1)))
 let imbalance_1090_db = abs(db(ratio))
 echo "hybrid_loss_1090_db = $&hybrid_loss_1090_db"
 echo "quad_error_1090_deg = $&quad_error_1090_deg"
