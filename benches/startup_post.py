@@ -6,21 +6,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+from pqo.envelope import NoStartup, startup_time
 from pqo.raw import read_raw
 from pqo.sinefit import NoOscillation, fit_sine
 
 ENABLE_S = 5e-9
 WINDOW_S = 50e-9
-ENVELOPE_S = 2e-9
 FLOOR_V = 0.05
-
-
-def envelope(t, v):
-    """Peak magnitude over consecutive windows a few periods long."""
-    edges = np.arange(t[0], t[-1], ENVELOPE_S)
-    index = np.searchsorted(t, edges)
-    peaks = [np.max(np.abs(v[a:b])) if b > a else 0.0 for a, b in zip(index[:-1], index[1:])]
-    return edges[1:], np.array(peaks)
 
 
 def main():
@@ -45,12 +37,12 @@ def main():
     print(f"freq_mhz = {fit.freq / 1e6:.4f}")
 
     # Time to 90 percent of final amplitude
-    times, peaks = envelope(t, tank)
-    reached = np.nonzero((peaks >= 0.9 * amplitude) & (times > ENABLE_S))[0]
-    if len(reached) == 0:
-        print("startup: envelope never reached 90 percent")
+    try:
+        delay = startup_time(t, tank, amplitude, ENABLE_S, fraction=0.9)
+    except NoStartup as reason:
+        print("startup: envelope never reached 90 percent,", reason)
         return 1
-    print(f"startup_ns = {1e9 * (times[reached[0]] - ENABLE_S):.3f}")
+    print(f"startup_ns = {1e9 * delay:.3f}")
 
     # Supply power, enabled
     supply = run["v(vdd)"] + 0.5 * (-run["i(vsupply)"])
