@@ -40,6 +40,35 @@ def fm_noise_dbc_hz(kv_hz_per_v, vn_v_per_rthz, offset, sides=2):
     return 10 * math.log10(sides * (kv_hz_per_v * vn_v_per_rthz) ** 2 / (2 * offset ** 2))
 
 
+def rael_abidi_noise_factor(tail_a, r_tank_ohm, amplitude_v, gamma=1.0, gm_bias_s=0.0):
+    """Noise factor of a cross-coupled LC oscillator with a tail current source.
+
+    F = 1 + 4 gamma I R / (pi V0) + gamma (4/9) gm_bias R (Rael and Abidi,
+    CICC 2000): the first term is the tank, the second the switching pair,
+    the third the tail device's noise around twice the carrier. I is the
+    tail current, R the differential parallel resistance of the tank, V0
+    the differential peak amplitude and gm_bias the tail device's
+    transconductance; gm_bias = 0 leaves the tail term out.
+    """
+    tail_a = _positive(tail_a, "tail_a")
+    r_tank_ohm = _positive(r_tank_ohm, "r_tank_ohm")
+    amplitude_v = _positive(amplitude_v, "amplitude_v")
+    gamma = _positive(gamma, "gamma")
+    gm_bias_s = float(gm_bias_s)
+    if not math.isfinite(gm_bias_s) or gm_bias_s < 0:
+        raise ValueError(f"gm_bias_s must be zero or positive, not {gm_bias_s}")
+    pair = 4 * gamma * tail_a * r_tank_ohm / (math.pi * amplitude_v)
+    tail = gamma * 4 / 9 * gm_bias_s * r_tank_ohm
+    return 1 + pair + tail
+
+
+def tank_power_w(amplitude_v, r_tank_ohm):
+    """Power lost in a tank of parallel resistance R at peak amplitude V0: V0^2 / (2 R)."""
+    amplitude_v = _positive(amplitude_v, "amplitude_v")
+    r_tank_ohm = _positive(r_tank_ohm, "r_tank_ohm")
+    return amplitude_v ** 2 / (2 * r_tank_ohm)
+
+
 def combine_dbc(*levels):
     """Power sum of uncorrelated noise levels given in dB."""
     if not levels:

@@ -100,6 +100,29 @@ def find_setting(measure, band_word, target, v_lo, v_hi, f_lo, f_hi, steps=2, to
                    error_hz=freq - target, history=tuple(history))
 
 
+def tuning_gain(points, vtune):
+    """Slope df/dvtune (Hz/V) at `vtune` through measured (vtune, freq) points.
+
+    Points at the same voltage are merged, the later one winning. With three
+    or more points the slope is that of a monotone cubic (PCHIP) of frequency
+    against voltage; with two it is the straight line through them. The
+    slope is not extrapolated: `vtune` must lie within the points.
+    """
+    merged = {}
+    for voltage, freq in points:
+        merged[float(voltage)] = _positive(freq, f"frequency at {voltage} V")
+    if len(merged) < 2:
+        raise ValueError("at least two points at different voltages are needed")
+    voltages = np.array(sorted(merged))
+    freqs = np.array([merged[voltage] for voltage in voltages])
+    vtune = float(vtune)
+    if not voltages[0] <= vtune <= voltages[-1]:
+        raise ValueError(f"{vtune} V lies outside the points ({voltages[0]} V to {voltages[-1]} V)")
+    if voltages.size == 2:
+        return float((freqs[1] - freqs[0]) / (voltages[1] - voltages[0]))
+    return float(PchipInterpolator(voltages, freqs).derivative()(vtune))
+
+
 def _positive(value, name):
     value = float(value)
     if not math.isfinite(value) or value <= 0:

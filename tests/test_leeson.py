@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from pqo.leeson import combine_dbc, fm_noise_dbc_hz, leeson_dbc_hz
+from pqo.leeson import (combine_dbc, fm_noise_dbc_hz, leeson_dbc_hz, rael_abidi_noise_factor,
+                         tank_power_w)
 
 TANK = dict(f0=1090e6, offset=1e6, q_loaded=8, power_w=1.25e-3, noise_factor=3)
 TUNING = dict(kv_hz_per_v=65e6, vn_v_per_rthz=9e-9, offset=1e6, sides=2)
@@ -74,3 +75,25 @@ def test_bad_sides_and_levels():
         combine_dbc()
     with pytest.raises(ValueError):
         combine_dbc(-120.0, math.nan)
+
+
+def test_rael_abidi_current_limited():
+    # In the current-limited regime V0 = (4 / pi) I R, so the pair term is gamma.
+    current, resistance = 3.4e-3, 500.0
+    amplitude = 4 / math.pi * current * resistance
+    factor = rael_abidi_noise_factor(current, resistance, amplitude, gamma=2 / 3)
+    assert factor == pytest.approx(1 + 2 / 3)
+
+
+def test_rael_abidi_tail_term():
+    without = rael_abidi_noise_factor(3.4e-3, 500.0, 1.2, gamma=1.0)
+    with_tail = rael_abidi_noise_factor(3.4e-3, 500.0, 1.2, gamma=1.0, gm_bias_s=0.045)
+    assert with_tail - without == pytest.approx(4 / 9 * 0.045 * 500.0)
+    with pytest.raises(ValueError):
+        rael_abidi_noise_factor(3.4e-3, 500.0, 1.2, gm_bias_s=-1e-3)
+
+
+def test_tank_power():
+    assert tank_power_w(1.0, 500.0) == pytest.approx(1e-3)
+    with pytest.raises(ValueError):
+        tank_power_w(0.0, 500.0)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from pqo.search import CHANNELS_HZ, find_setting, tune_margin, tune_margins
+from pqo.search import CHANNELS_HZ, find_setting, tune_margin, tune_margins, tuning_gain
 
 V_LO = 0.15
 V_HI = 1.05
@@ -145,3 +145,25 @@ def test_margin_bad_input():
         tune_margin({0: (math.nan, 1e9)}, 978 * MHZ)
     with pytest.raises(ValueError):
         tune_margin({0: (950 * MHZ, 1e9)}, -978 * MHZ)
+
+
+def test_tuning_gain_two_points():
+    assert tuning_gain([(0.15, 1000 * MHZ), (1.05, 1180 * MHZ)], 0.6) == pytest.approx(200 * MHZ)
+
+
+def test_tuning_gain_follows_curve():
+    curve = saturating_curve(950 * MHZ)
+    voltages = np.linspace(V_LO, V_HI, 10)
+    points = [(v, curve(v)) for v in voltages]
+    # Exact slope of the curve at 0.5 V
+    exact = 160 * MHZ / 0.25 * np.exp(-(0.5 - V_LO) / 0.25)
+    assert tuning_gain(points, 0.5) == pytest.approx(exact, rel=0.05)
+
+
+def test_tuning_gain_later_point_wins_and_no_extrapolation():
+    points = [(0.15, 1000 * MHZ), (1.05, 1100 * MHZ), (1.05, 1180 * MHZ)]
+    assert tuning_gain(points, 0.6) == pytest.approx(200 * MHZ)
+    with pytest.raises(ValueError):
+        tuning_gain(points, 1.2)
+    with pytest.raises(ValueError):
+        tuning_gain([(0.5, 1000 * MHZ)], 0.5)

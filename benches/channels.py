@@ -1,0 +1,505 @@
+"""Channels bench: band ends, channel search, I/Q figures and a phase-noise estimate
+
+A command bench of signoff/pqo.toml. It runs, one after another in
+$SIGNOFF_DIR, the whole circuit from rest (benches/channels_run.sp) at the two
+tuning ends of every band word and tail step, then the search for each channel
+and one noise deck (benches/channels_noise.sp) at the 1090 MHz setting. It
+prints figures as 'name = number'; every other line it prints starts with
+'channels:'. It exits non-zero when a simulation fails or a figure cannot be
+measured.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+from pqo.leeson import (combine_dbc, fm_noise_dbc_hz, leeson_dbc_hz,  # noqa: E402
+                        rael_abidi_noise_factor, tank_power_w)
+from pqo.noise import device_totals, read_noise_print, remove_share  # noqa: E402
+from pqo.quadrature import measure_channel  # noqa: E402
+from pqo.raw import RawFileError, read_raw  # noqa: E402
+from pqo.search import V_TUNE_HI, V_TUNE_LO, find_setting, tune_margin, tuning_gain  # noqa: E402
+from pqo.settle import NotSettled, cycle_mean, settling_time, time_constant  # noqa: E402
+from pqo.sinefit import NoOscillation, fit_sine  # noqa: E402
+from pqo.tank import resonance  # noqa: E402
+
+# Timing of every transient run
+# en rises at 5 ns. Measured at typ_1p20V_27C in 1 us runs (doc/notes.rst): the
+# tank amplitude stays within 1 % of its final value from at most 45 ns after
+# enable, and node X recovers with a time constant of 61 ns at mid-tuning
+# (57 ns at vtune 1.05 V, 73 ns at 0.15 V, where the varactors are in
+# inversion and the frequency hardly depends on node X). The fit window starts
+# 45 ns + 3 x 61 ns after enable and holds 15 cycles or more. Every run checks
+# itself against this and estimates the frequency drift left at the window.
+T_ENABLE = 5e-9
+SETTLE_ALLOWED = 45e-9
+TAU_X_ALLOWED = 61e-9
+WINDOW_START = 235e-9
+WINDOW_STOP = 250e-9
+SETTLE_TOL = 0.01
+STEP = "5p"
+
+# Settings
+BOOST_FOR = {978e6: 1, 1090e6: 0}
+BAND_WORDS = (0, 1, 2, 3)
+SEARCH_STEPS = 2
+TOL_HZ = 100e3
+FLOOR_V = 0.05
+IQ_FLOOR_V = 0.01
+
+# Phase-noise estimate
+OFFSET_HZ = 1e6
+GAMMA = 1.0
+NOISE_CHANNEL = 1090e6
+RPPD_CHECKED = "n.xdut.xvco.xcore.xdt_p.nr1_body thermal noise"
+VTUNE_SOURCE = "rtune"
+
+# Nodes as saved by the run deck
+TANK_P, TANK_N = "v(tank_p)", "v(tank_n)"
+TAIL = "v(xdut.xvco.tail)"
+VDD, VTUNE, B1, B0 = "v(vdd)", "v(vtune)", "v(b1)", "v(b0)"
+X_P, X_N = "v(xdut.xvco.xcore.x_p)", "v(xdut.xvco.xcore.x_n)"
+SWITCHES = (("v(xdut.xvco.xcore.s0_p)", "v(xdut.xvco.xcore.s0_n)", B0),
+            ("v(xdut.xvco.xcore.s1_p)", "v(xdut.xvco.xcore.s1_n)", B1))
+OUT_P, OUT_N = "v(xdut.out_p)", "v(xdut.out_n)"
+SINK_P, SINK_N = "v(xdut.xbuffer.sink_drain_p)", "v(xdut.xbuffer.sink_drain_n)"
+L1, L2 = "i(l.xinductor.l1)", "i(l.xinductor.l2)"
+OUTPUTS = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)")
+
+# Lines that void a run, as signoff reads them
+FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|"
+                    r"Unable to open input file|^Undefined parameter", re.M)
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or a figure cannot be measured."""
+
+
+@dataclass
+class Run:
+    """Figures of one transient run."""
+
+    word: int
+    boost: int
+    vtune: float
+    freq: float
+    amplitude: float
+    settle: float
+    tau_x: float
+    residual_hz: float
+    tail_a: float
+    out_min: float
+    sink_min: float
+    stress: dict
+    iq: object
+    seconds: float
+    raw: Path
+
+
+@dataclass
+class Bench:
+    """State of one bench run at one corner."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    temp_c: float
+    keep_raw: bool
+    runs: dict = field(default_factory=dict)
+    started: float = field(default_factory=time.monotonic)
+
+    # Simulation
+
+    def simulate(self, name, template, fields):
+        """Write a deck from a template, run ngspice in batch mode and return its log."""
+        text = (ROOT / "benches" / template).read_text()
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, **fields}
+        for key, value in fields.items():
+            text = text.replace(f"@{key}@", str(value))
+        left = re.findall(r"@[A-Z_]+@", text)
+        if left:
+            raise BenchError(f"{template} holds unfilled fields {' '.join(sorted(set(left)))}")
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text)
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                  stdout=handle, stderr=subprocess.STDOUT)
+        output = log.read_text(errors="replace")
+        problem = FAILED.search(output)
+        if done.returncode != 0 or problem:
+            reason = problem[0].strip() if problem else f"exit status {done.returncode}"
+            raise BenchError(f"simulation {name} failed ({reason}); see {log}")
+        return output
+
+    def transient(self, word, boost, vtune):
+        """Run the whole circuit from rest at one setting and measure it (cached)."""
+        key = (word, boost, round(float(vtune), 9))
+        if key in self.runs:
+            return self.runs[key]
+        name = f"run_w{word}_b{boost}_v{vtune:.4f}"
+        raw = self.folder / f"{name}.raw"
+        start = time.monotonic()
+        self.simulate(name, "channels_run.sp", {
+            "VTUNE": f"{vtune:.9g}", "BAND1": (word >> 1) & 1, "BAND0": word & 1,
+            "BOOST": boost, "STOP": f"{WINDOW_STOP * 1e9:g}n", "RAW": raw.name})
+        seconds = time.monotonic() - start
+        try:
+            data = read_raw(raw)
+        except RawFileError as error:
+            raise BenchError(f"simulation {name} left no usable raw file ({error})") from None
+        if data["time"][-1] < WINDOW_STOP * (1 - 1e-9):
+            raise BenchError(f"simulation {name} stopped at {data['time'][-1] * 1e9:.3f} ns")
+        run = measure_run(data, word, boost, float(vtune), seconds, raw)
+        self.runs[key] = run
+        if not self.keep_raw:
+            raw.unlink()
+        iq = ""
+        if run.iq is not None:
+            iq = (f", I {1e3 * run.iq.i_amp:.1f} mV, Q {1e3 * run.iq.q_amp:.1f} mV, "
+                  f"I-Q {run.iq.phase_i_minus_q_deg:+.2f} deg")
+        print(f"channels: band {word} boost {boost} vtune {vtune:.4f} V: "
+              f"{run.freq / 1e6:.4f} MHz, tank {1e3 * run.amplitude:.1f} mV{iq}, "
+              f"settled {run.settle * 1e9:.1f} ns, node X tau {run.tau_x * 1e9:.1f} ns, "
+              f"drift to go {run.residual_hz / 1e3:+.1f} kHz, "
+              f"{seconds:.1f} s", flush=True)
+        return run
+
+    def frequency(self, word, boost, vtune):
+        run = self.transient(word, boost, vtune)
+        if not math.isfinite(run.freq):
+            raise BenchError(f"no oscillation at band {word}, boost {boost}, vtune {vtune:.4f} V")
+        return run.freq
+
+
+def measure_run(data, word, boost, vtune, seconds, raw):
+    """Frequency, amplitude, settling, node X drift, currents and device voltages of a run."""
+    t = data["time"]
+    tank = data[TANK_P] - data[TANK_N]
+    late = (t >= WINDOW_START) & (t <= WINDOW_STOP)
+
+    # Fit the tank over the settled window
+    try:
+        fit = fit_sine(t, tank, floor=FLOOR_V, t_start=WINDOW_START, t_stop=WINDOW_STOP)
+    except NoOscillation as reason:
+        print(f"channels: band {word} boost {boost} vtune {vtune:.4f} V: no oscillation ({reason})")
+        return Run(word, boost, vtune, math.nan, 0.0, math.nan, math.nan, math.nan, math.nan,
+                   math.nan, math.nan, device_stress(data), None, seconds, raw)
+
+    # Settling of the amplitude and of node X
+    try:
+        settle = settling_time(t, tank, fit.freq, T_ENABLE, tol=SETTLE_TOL, t_stop=WINDOW_STOP)
+    except NotSettled:
+        settle = math.inf
+    tau_x = math.nan
+    if math.isfinite(settle):
+        x_mean = 0.5 * (data[X_P] + data[X_N])
+        try:
+            times, means = cycle_mean(t, x_mean, fit.freq, T_ENABLE + settle, WINDOW_STOP)
+            tau_x, _, step = time_constant(times, means)
+            if abs(step) < 0.5e-3 or tau_x > 10 * (WINDOW_STOP - T_ENABLE):
+                tau_x = math.nan
+        except ValueError:
+            tau_x = math.nan
+
+    # Frequency drift left at the window
+    # The frequency of each half of the window gives its slope; an exponential
+    # settling with node X's time constant has tau times that slope still to go.
+    middle = 0.5 * (WINDOW_START + WINDOW_STOP)
+    first = fit_sine(t, tank, freq_guess=fit.freq, floor=FLOOR_V, t_start=WINDOW_START, t_stop=middle)
+    second = fit_sine(t, tank, freq_guess=fit.freq, floor=FLOOR_V, t_start=middle, t_stop=WINDOW_STOP)
+    slope = (second.freq - first.freq) / (middle - WINDOW_START)
+    residual_hz = slope * (tau_x if math.isfinite(tau_x) else TAU_X_ALLOWED)
+
+    # Output figures where the window allows
+    try:
+        iq = measure_channel(t, *(data[name] for name in OUTPUTS), floor=IQ_FLOOR_V,
+                             t_start=WINDOW_START, t_stop=WINDOW_STOP, freq_guess=fit.freq)
+    except NoOscillation:
+        iq = None
+
+    # Currents and headroom in the window
+    tail_a = -float(np.mean((data[L1] + data[L2])[late]))
+    out_min = float(min(np.min(data[OUT_P][late]), np.min(data[OUT_N][late])))
+    sink_min = float(min(np.min(data[SINK_P][late]), np.min(data[SINK_N][late])))
+    return Run(word, boost, vtune, fit.freq, fit.amplitude, settle, tau_x, residual_hz, tail_a,
+               out_min, sink_min, device_stress(data), iq, seconds, raw)
+
+
+def device_stress(data):
+    """Peak magnitudes of the device voltages over the whole run, from rest."""
+    def peak(*differences):
+        return float(max(np.max(np.abs(value)) for value in differences))
+
+    tank_p, tank_n, tail, vdd = data[TANK_P], data[TANK_N], data[TAIL], data[VDD]
+    x_p, x_n, vtune = data[X_P], data[X_N], data[VTUNE]
+    out_p, out_n = data[OUT_P], data[OUT_N]
+    switch_vgs, switch_vgd, switch_vds, switch_vgb = [], [], [], []
+    for one, other, gate in SWITCHES:
+        a, b, g = data[one], data[other], data[gate]
+        # The switch is symmetrical: either end can act as the source.
+        switch_vgs.append(peak(g - b, g - a))
+        switch_vgd.append(peak(g - a, g - b))
+        switch_vds.append(peak(a - b))
+        switch_vgb.append(peak(g))
+    return {
+        # Xpair_p: drain tank_p, gate tank_n, source tail, bulk vss (and the mirror image)
+        "pair_vgs_max_v": peak(tank_n - tail, tank_p - tail),
+        "pair_vgd_max_v": peak(tank_n - tank_p),
+        "pair_vds_max_v": peak(tank_p - tail, tank_n - tail),
+        "pair_vgb_max_v": peak(tank_p, tank_n),
+        # Xvar_p: gate x_p, source and drain on vtune, bulk vss
+        "var_vgs_max_v": peak(x_p - vtune, x_n - vtune),
+        "var_vgb_max_v": peak(x_p, x_n),
+        # Xsw0, Xsw1: between the two bank nodes, gate on the band bit, bulk vss
+        "bandsw_vgs_max_v": max(switch_vgs),
+        "bandsw_vgd_max_v": max(switch_vgd),
+        "bandsw_vds_max_v": max(switch_vds),
+        "bandsw_vgb_max_v": max(switch_vgb),
+        # Xfollow_p: drain vdd, gate tank_p, source out_p, bulk vss
+        "follower_vgs_max_v": peak(tank_p - out_p, tank_n - out_n),
+        "follower_vgd_max_v": peak(tank_p - vdd, tank_n - vdd),
+        "follower_vds_max_v": peak(vdd - out_p, vdd - out_n),
+        "follower_vgb_max_v": peak(tank_p, tank_n),
+    }
+
+
+def figure(name, value, digits=4):
+    """Print one figure as signoff reads it."""
+    if isinstance(value, (int, np.integer)):
+        print(f"{name} = {int(value)}")
+    else:
+        print(f"{name} = {value:.{digits}f}")
+
+
+# Steps of the bench
+
+def band_ends(bench):
+    """Frequencies at both tuning ends of every band word, at both tail steps."""
+    ends = {boost: {} for boost in sorted(set(BOOST_FOR.values()))}
+    for boost in ends:
+        for word in BAND_WORDS:
+            low = bench.transient(word, boost, V_TUNE_LO)
+            high = bench.transient(word, boost, V_TUNE_HI)
+            if math.isfinite(low.freq) and math.isfinite(high.freq):
+                ends[boost][word] = (low.freq, high.freq)
+                figure(f"band{word}_boost{boost}_vlo_mhz", low.freq / 1e6)
+                figure(f"band{word}_boost{boost}_vhi_mhz", high.freq / 1e6)
+            else:
+                print(f"channels: band {word} at boost {boost} is left out: it does not oscillate "
+                      "at both tuning ends")
+    return ends
+
+
+def search(bench, ends):
+    """Band word with the larger margin, then the interpolated run and secant steps."""
+    settings = {}
+    for target, boost in BOOST_FOR.items():
+        if not ends[boost]:
+            raise BenchError(f"no band word oscillates at both tuning ends with boost {boost}")
+        word, margin = tune_margin(ends[boost], target)
+        f_lo, f_hi = ends[boost][word]
+        print(f"channels: {target / 1e6:.0f} MHz: band {word} at boost {boost}, "
+              f"margin {margin / 1e6:.3f} MHz")
+        setting = find_setting(lambda w, v, boost=boost: bench.frequency(w, boost, v), word, target,
+                               V_TUNE_LO, V_TUNE_HI, f_lo, f_hi, steps=SEARCH_STEPS, tol_hz=TOL_HZ)
+        settings[target] = (setting, boost, margin)
+    return settings
+
+
+def report_channels(bench, ends, settings):
+    """Row figures and per-channel figures at each channel's final setting."""
+    rows = {}
+    for target, (setting, boost, margin) in settings.items():
+        run = bench.transient(setting.band_word, boost, setting.vtune)
+        if run.iq is None:
+            raise BenchError(f"no output at the {target / 1e6:.0f} MHz setting")
+        tag = f"ch{target / 1e6:.0f}"
+        figure(f"{tag}_band", setting.band_word)
+        figure(f"{tag}_boost", boost)
+        figure(f"{tag}_vtune_v", setting.vtune)
+        figure(f"{tag}_freq_mhz", setting.f_reached / 1e6)
+        figure(f"{tag}_error_khz", setting.error_hz / 1e3, 1)
+        figure(f"{tag}_runs", len(setting.history))
+        figure(f"{tag}_margin_mhz", margin / 1e6, 3)
+        figure(f"{tag}_tank_amp_mv", 1e3 * run.amplitude, 1)
+        figure(f"{tag}_tail_ma", 1e3 * run.tail_a)
+        figure(f"{tag}_follower_out_min_v", run.out_min)
+        figure(f"{tag}_sink_vds_min_v", run.sink_min)
+        figure(f"{tag}_quad_error_deg", run.iq.quad_error_mag_deg, 3)
+        figure(f"{tag}_imbalance_db", abs(run.iq.imbalance_db), 3)
+        figure(f"{tag}_i_amp_mv", 1e3 * run.iq.i_amp, 1)
+        figure(f"{tag}_q_amp_mv", 1e3 * run.iq.q_amp, 1)
+        print(f"channels: {tag}: I leads Q by {run.iq.phase_i_minus_q_deg:.3f} deg, "
+              f"signed quadrature error {run.iq.quad_error_deg:+.3f} deg, "
+              f"signed imbalance {run.iq.imbalance_db:+.4f} dB, search points "
+              + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in setting.history))
+        rows[target] = (setting, boost, margin, run)
+
+    # Rows of the specification: the worse channel
+    figure("tune_margin_mhz", min(margin for _, _, margin, _ in rows.values()) / 1e6, 3)
+    figure("quad_error_deg", max(run.iq.quad_error_mag_deg for *_, run in rows.values()), 3)
+    figure("imbalance_db", max(abs(run.iq.imbalance_db) for *_, run in rows.values()), 3)
+    figure("swing_mv", 1e3 * min(min(run.iq.i_amp, run.iq.q_amp) for *_, run in rows.values()), 1)
+    return rows
+
+
+def report_stress(bench):
+    """Peak device voltages over every run, and which run gave each."""
+    names = next(iter(bench.runs.values())).stress.keys()
+    for name in names:
+        worst = max(bench.runs.values(), key=lambda run: run.stress[name])
+        figure(name, worst.stress[name])
+        print(f"channels: {name} from band {worst.word} boost {worst.boost} vtune {worst.vtune:.4f} V")
+
+
+def report_timing(bench):
+    """Check every run against the window: settled, then three node-X time constants."""
+    oscillating = [run for run in bench.runs.values() if math.isfinite(run.freq)]
+    settle = max(run.settle for run in oscillating)
+    measured = [run for run in oscillating if math.isfinite(run.tau_x)]
+    tau = max((run.tau_x for run in measured), default=math.nan)
+    slack = min((WINDOW_START - T_ENABLE - run.settle - 3 * run.tau_x for run in measured),
+                default=math.nan)
+    figure("settle_ns_max", settle * 1e9, 1)
+    figure("node_x_tau_ns_max", tau * 1e9, 1)
+    figure("window_slack_ns_min", slack * 1e9, 1)
+    drift = max(oscillating, key=lambda run: abs(run.residual_hz))
+    figure("freq_drift_left_khz_max", abs(drift.residual_hz) / 1e3, 1)
+    print(f"channels: largest frequency drift left at the window, {drift.residual_hz / 1e3:+.1f} kHz, "
+          f"at band {drift.word} boost {drift.boost} vtune {drift.vtune:.4f} V")
+    late = [run for run in measured if WINDOW_START - T_ENABLE - run.settle - 3 * run.tau_x < 0]
+    for run in late:
+        print(f"channels: band {run.word} boost {run.boost} vtune {run.vtune:.4f} V settled at "
+              f"{run.settle * 1e9:.1f} ns with node X tau {run.tau_x * 1e9:.1f} ns: its window starts "
+              f"{(WINDOW_START - T_ENABLE - run.settle) / run.tau_x:.2f} time constants after settling")
+    print(f"channels: fit window {WINDOW_START * 1e9:.0f} ns to {WINDOW_STOP * 1e9:.0f} ns, "
+          f"en at {T_ENABLE * 1e9:.0f} ns; allowed {SETTLE_ALLOWED * 1e9:.0f} ns to settle "
+          f"within {100 * SETTLE_TOL:.0f} % and 3 x {TAU_X_ALLOWED * 1e9:.0f} ns for node X")
+    if not (slack >= 0):
+        print("channels: warning: some run starts its fit window less than three node-X time "
+              "constants after its amplitude settled (window_slack_ns_min below 0)")
+
+
+def phase_noise(bench, ends, rows):
+    """Leeson's equation with the Rael-Abidi noise factor, plus FM of the varactor bias noise."""
+    setting, boost, _, run = rows[NOISE_CHANNEL]
+    word, vtune = setting.band_word, setting.vtune
+    log = bench.simulate("noise_1090", "channels_noise.sp", {
+        "VTUNE": f"{vtune:.9g}", "BAND1": (word >> 1) & 1, "BAND0": word & 1, "BOOST": boost,
+        "AC_RAW": "noise_1090_ac.raw"})
+
+    # Tail transconductance with the oscillator enabled
+    values = {match[1]: float(match[2]) for match in
+              re.finditer(r"^(tail_\w+|held_\w+) = (\S+)$", log, re.M)}
+    for name in ("tail_main_gm_s", "tail_boost_gm_s", "held_tank_p_v"):
+        if name not in values:
+            raise BenchError(f"the noise deck printed no {name}")
+    gm_bias = values["tail_main_gm_s"] + values["tail_boost_gm_s"]
+
+    # Loaded tank, oscillator held off
+    ac = read_raw(bench.folder / "noise_1090_ac.raw")
+    tank = resonance(ac["frequency"], ac["v(tank_p,tank_n)"])
+
+    # Leeson term
+    temp_k = bench.temp_c + 273.15
+    factor = rael_abidi_noise_factor(run.tail_a, tank.r_peak, run.amplitude, gamma=GAMMA,
+                                     gm_bias_s=gm_bias)
+    power = tank_power_w(run.amplitude, tank.r_peak)
+    leeson = leeson_dbc_hz(run.freq, OFFSET_HZ, tank.q, power, factor, temp_k=temp_k)
+
+    # Varactor bias noise: the vtune source is common to both sides, the rest is each side's own
+    noise = read_noise_print(log)
+    totals = device_totals(noise)
+    if VTUNE_SOURCE not in totals:
+        raise BenchError(f"the noise summary holds no {VTUNE_SOURCE}")
+    total = noise["onoise_spectrum"]
+    common = totals[VTUNE_SOURCE]
+    own = remove_share(total, common)
+    rppd = noise.get(f"onoise_{RPPD_CHECKED}", math.nan)
+
+    # Tuning gain at the 1090 MHz setting from the search points and band ends
+    f_lo, f_hi = ends[boost][word]
+    points = [(V_TUNE_LO, f_lo), (V_TUNE_HI, f_hi), *setting.history]
+    kv = abs(tuning_gain(points, vtune))
+    divider = fm_noise_dbc_hz(kv / 2, own, OFFSET_HZ, sides=2)
+    common_term = fm_noise_dbc_hz(kv, common, OFFSET_HZ, sides=1)
+    total_dbc = combine_dbc(leeson, divider, common_term)
+
+    # Print
+    print("channels: phase noise at 1 MHz from 1090 MHz below is an ESTIMATE, not a simulated "
+          "figure: Leeson's equation with Rael and Abidi's noise factor "
+          "F = 1 + 4 gamma I R / (pi V0) + gamma (4/9) gm_tail R with gamma 1, R and Q from the "
+          "tank impedance with the oscillator held off, I and V0 from the 1090 MHz run, plus the "
+          "FM of the varactor bias noise from one .noise run (each side's own noise independent "
+          "at Kv/2 a side, the vtune source common at Kv)")
+    figure("pn_es_dbc_hz", total_dbc, 2)
+    figure("pn_leeson_dbc_hz", leeson, 2)
+    figure("pn_divider_dbc_hz", divider, 2)
+    figure("pn_vtune_dbc_hz", common_term, 2)
+    figure("pn_noise_factor", factor, 3)
+    figure("pn_loaded_q", tank.q, 3)
+    figure("pn_tank_r_ohm", tank.r_peak, 1)
+    figure("pn_tank_power_mw", 1e3 * power, 4)
+    figure("pn_tail_ma", 1e3 * run.tail_a)
+    figure("pn_tail_gm_ms", 1e3 * gm_bias, 3)
+    figure("pn_kv_mhz_per_v", kv / 1e6, 3)
+    figure("pn_vn_total_nv_rthz", 1e9 * total, 4)
+    figure("pn_vn_side_nv_rthz", 1e9 * own, 4)
+    figure("pn_vn_vtune_nv_rthz", 1e9 * common, 4)
+    figure("pn_rppd_thermal_nv_rthz", 1e9 * rppd, 4)
+    print(f"channels: tank held off resonates at {tank.freq / 1e6:.2f} MHz; the current-limited "
+          f"estimate pi V0 / (4 I) gives R = {math.pi * run.amplitude / (4 * run.tail_a):.1f} ohm "
+          f"against {tank.r_peak:.1f} ohm from the impedance")
+    if not rppd > 0:
+        print("channels: warning: the rppd divider resistor shows no thermal noise in .noise")
+    ranked = sorted(totals.items(), key=lambda item: -item[1])
+    print("channels: largest shares of the x_p - vtune noise at 1 MHz (nV/rtHz): "
+          + ", ".join(f"{name} {1e9 * value:.3f}" for name, value in ranked[:8]))
+    with open(bench.folder / "noise_1090_devices.txt", "w") as handle:
+        for name, value in ranked:
+            handle.write(f"{name}\t{value:.6e}\n")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"channels: run me through signoff (signoff sim signoff/pqo.toml channels); "
+              f"missing or bad {error}")
+        return 2
+    bench = Bench(folder, header, netlist, vdd, temp_c,
+                  keep_raw=os.environ.get("CHANNELS_KEEP_RAW", "") not in ("", "0"))
+    print(f"channels: corner {os.environ.get('SIGNOFF_CORNER', '?')}, working in {folder}", flush=True)
+    try:
+        ends = band_ends(bench)
+        settings = search(bench, ends)
+        rows = report_channels(bench, ends, settings)
+        report_stress(bench)
+        report_timing(bench)
+        phase_noise(bench, ends, rows)
+    except (BenchError, RawFileError, NoOscillation, ValueError) as error:
+        print(f"channels: failed: {error}")
+        return 1
+    minutes = (time.monotonic() - bench.started) / 60
+    print(f"channels: {len(bench.runs)} transient runs and 1 noise run took {minutes:.1f} min")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
