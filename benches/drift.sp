@@ -2,7 +2,9 @@ PassiveQuadOsc frequency drift over 2 us
 .include ip/pqo_vco.spice
 .include ip/pqo_top.spice
 .include ip/tank_inductor.spice
-.param vtune_set=0.15 band1=1 band0=1 boost_set=1
+* The 1090 MHz setting that the channels bench found at typ_1p20V_27C, where the
+* tuning gain is near its steepest, so a shift of node X moves the frequency most
+.param vtune_set=0.5592 band1=0 band0=0 boost_set=0
 
 * Feed supplies and controls
 Vsupply vdd_ext 0 {vdd}

@@ -7,11 +7,13 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from pqo.raw import read_raw
+from pqo.settle import cycle_mean
 from pqo.sinefit import NoOscillation, fit_sine
 
 ENABLE_S = 5e-9
 WINDOW_S = 50e-9
-BENCH_STOP_S = 300e-9
+BENCH_START_S = 235e-9
+BENCH_STOP_S = 250e-9
 MEAN_WINDOW_S = 10e-9
 SETTLED_V = 1e-3
 TAU_FROM_S = 50e-9
@@ -20,16 +22,8 @@ FLOOR_V = 0.05
 
 
 def cycle_means(t, y, freq, width):
-    """Mean of y over consecutive windows of whole cycles, about width long."""
-    period = 1.0 / freq
-    length = max(1, round(width / period)) * period
-    count = int((t[-1] - t[0]) // length)
-    starts = t[0] + length * np.arange(count)
-    means = []
-    for start in starts:
-        grid = np.linspace(start, start + length, 2049)
-        means.append(np.mean(np.interp(grid[:-1], t, y)))
-    return starts + 0.5 * length, np.array(means)
+    """Mean of y over consecutive blocks of whole cycles, about width long, over the whole run."""
+    return cycle_mean(t, y, freq, t[0], t[-1], cycles=max(1, round(width * freq)))
 
 
 def main():
@@ -40,7 +34,7 @@ def main():
     node_x = run["v(xdut.xvco.xcore.x_p)"]
     stop = t[-1]
     print("drift: read", len(t), "points up to", f"{stop * 1e9:.1f} ns")
-    if stop < 4 * BENCH_STOP_S:
+    if stop < 8 * BENCH_STOP_S:
         print("drift: run is too short for a drift figure")
         return 1
 
@@ -54,10 +48,11 @@ def main():
             freqs.append((start, fit.freq, fit.amplitude))
             print(f"drift: {start * 1e9:6.0f} ns to {(start + WINDOW_S) * 1e9:6.0f} ns "
                   f"{fit.freq / 1e6:.4f} MHz {fit.amplitude * 1e3:.1f} mV")
+        # The fit window of the channels bench
+        bench = fit_sine(t, tank, floor=FLOOR_V, t_start=BENCH_START_S, t_stop=BENCH_STOP_S).freq
     except NoOscillation as reason:
         print("drift: no oscillation,", reason)
         return 1
-    bench = next(f for start, f, _ in freqs if abs(start + WINDOW_S - BENCH_STOP_S) < 1e-12)
     final_freq, final_amplitude = freqs[-1][1], freqs[-1][2]
     print(f"osc_amp_mv = {1e3 * final_amplitude:.3f}")
     print(f"freq_bench_window_mhz = {bench / 1e6:.4f}")
@@ -71,7 +66,7 @@ def main():
     deviation = means - final_x
     after = centres > ENABLE_S + MEAN_WINDOW_S
     dip = deviation[after][np.argmax(np.abs(deviation[after]))]
-    at_bench = np.mean(deviation[(centres > BENCH_STOP_S - WINDOW_S) & (centres < BENCH_STOP_S)])
+    at_bench = np.mean(deviation[(centres > BENCH_START_S) & (centres < BENCH_STOP_S)])
     late = np.flatnonzero(np.abs(deviation) > SETTLED_V)
     settled = centres[late[-1] + 1] if len(late) else centres[0]
 

@@ -8,9 +8,9 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from drift_post import cycle_means
+from pqo.envelope import NoStartup, startup_time
 from pqo.raw import RawFileError, read_raw
 from pqo.sinefit import NoOscillation, fit_sine
-from startup_post import envelope
 
 ENABLE_S = 5e-9
 WINDOW_S = 50e-9
@@ -49,11 +49,7 @@ def measure(path):
     figures = {"osc_amp_mv": 1e3 * fit.amplitude, "freq_mhz": fit.freq / 1e6}
 
     # Time to 90 percent of final amplitude
-    times, peaks = envelope(t, tank)
-    reached = np.nonzero((peaks >= 0.9 * fit.amplitude) & (times > ENABLE_S))[0]
-    if len(reached) == 0:
-        raise NoOscillation("envelope never reached 90 percent")
-    figures["startup_ns"] = 1e9 * (times[reached[0]] - ENABLE_S)
+    figures["startup_ns"] = 1e9 * startup_time(t, tank, fit.amplitude, ENABLE_S, fraction=0.9)
     figures["tank_peak_mv"] = 1e3 * np.max(np.abs(tank))
     figures["iref_peak_v"] = np.max(run["v(iref)"])
 
@@ -69,7 +65,7 @@ def main():
     for case in CASES:
         try:
             results[case] = measure(os.path.join(folder, f"iref_{case}.raw"))
-        except (RawFileError, NoOscillation, KeyError) as reason:
+        except (RawFileError, NoOscillation, NoStartup, KeyError) as reason:
             print(f"iref_with_en: {case} run cannot be measured,", reason)
             return 1
         print(f"iref_with_en: {case} run measured")

@@ -1,9 +1,12 @@
 Design review
 =============
 
-The plan was reviewed for faults before design work. The table keeps each
-finding, its fix and the test or run that covers it. A cover marked "open"
-has not been built yet.
+The plan was reviewed for faults before design work (R1 to R9), read again
+after the first cut (R10 to R13), and read once more after the boost, drawing
+and sign changes (R14 to R17). The table keeps each finding in the project's
+own words, its fix and the test or run that covers it. A cover marked "open"
+has not been built yet; the issue that brings it is named, and the item
+stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -19,45 +22,113 @@ has not been built yet.
      - serious
      - Divider tap near 0.78 VDD, about 5 kOhm Thevenin, varactor sized at
        slow and cold
-     - tuning_range row at every corner (open); band-end runs in doc/notes.rst
+     - tuning_range row at every corner (channels bench); varactor C(V)
+       record in doc/notes.rst
    * - R2
      - Linear interpolation sets the channels 25 MHz to 43 MHz off
      - serious
      - At most two secant steps on the measured frequency
-     - tests/test_search.py on nonlinear tuning curves (the brief's 0.15 V
-       tanh curve still misses by up to 6 MHz and is not in the tests); channels bench (open)
+     - tests/test_search.py on nonlinear tuning curves; the channels bench
+       prints each channel's error. A tanh step 0.15 V wide still misses by
+       5.8 MHz to 7.3 MHz: a listed miss in tests/test_search_misses.py and
+       signoff/pending
    * - R3
      - Fixed tail overdrives the tank at high bands
      - serious
-     - Tail stepped by b1, 4.4 mA and 3.4 mA
-     - startup bench prints peak device voltages; band 0 top at fast (open)
+     - Tail stepped by a static boost pin (R10), 4.4 mA and 3.4 mA
+     - channels bench prints peak device voltages over every band end;
+       band0_stress record in doc/notes.rst, which fails; device-voltage row
+       open (issue 6)
    * - R4
      - Band switches cannot turn on at slow and cold
      - serious
      - Switch-node bias from each bit's complement through rppd
-     - output_swing row at slow_1p14V_m40C (open)
+     - output_swing row at slow_1p14V_m40C (channels bench); band_bank
+       record in doc/notes.rst
    * - R5
      - Follower headroom and sink current at slow_1p14V_m40C
      - serious
      - 4.5 mA sinks, band-stepped tail, enable switch in the headroom
-     - startup bench prints the follower output minimum; channels bench (open)
+     - channels bench prints the follower output minimum and the least sink
+       VDS at each channel
    * - R6
      - Model bench and its fault too slow for CI
      - serious
      - Model runs from .ic, model fault as a command fault at one corner
-     - open, with the model
+     - open, with the model (issue 7)
    * - R7
      - Start-up kick with a spectral null; fit with no amplitude check
      - minor
      - 250 uA, 0.2 ns kick; sine fit raises below a floor
-     - tests/test_sinefit.py sub-floor case; iref stepping run (open)
+     - tests/test_sinefit.py sub-floor case; iref_with_en record in
+       doc/notes.rst
    * - R8
      - Node X drifts for microseconds after start-up
      - minor
      - 5 kOhm divider, fit windows after three time constants
-     - 2 us drift run at typical (open)
+     - 2 us drift record at typical in doc/notes.rst
    * - R9
      - Follower gain and hybrid loss optimistic
      - minor
      - Budget 0.78 and 9 dB, lower hybrid pole first
-     - output_swing row at every corner (open)
+     - output_swing row at every corner (channels bench)
+   * - R10
+     - The tail stepped by b1 gives 978 MHz the low current where a corner
+       moves that channel into band word 1
+     - serious
+     - A static pin, boost, selects 4.4 mA for 978 MHz and 3.4 mA for
+       1090 MHz; the channels bench drives it by channel
+     - output_swing row at slow_1p14V_m40C with the band word that the
+       search picks; the channels bench prints each channel's band and boost
+   * - R11
+     - Only the leaves drawn: unequal I and Q wiring or a crossed wire
+       between blocks passes every check
+     - serious
+     - Draw pqo_top as one cell holding the leaves, outputs in equal
+       lengths, with DRC and LVS, and simulate its extracted netlist
+     - open (issue 6); pqo_top_layout in signoff/pending
+   * - R12
+     - With no stated order, an error taken from the absolute phase
+       difference passes reversed quadrature, which selects the wrong
+       sideband
+     - serious
+     - I leads Q by 90 degrees (README, ports); both quadrature benches take
+       the magnitude of wrap(phase I - phase Q - 90 degrees)
+     - tests/test_quadrature.py (Q leading reads 180 degrees, errors across
+       the wrap); quadrature_error and quadrature_error_mismatch rows
+   * - R13
+     - Device voltages judged at band word 3 only, where the tank is
+       smallest
+     - minor
+     - The channels bench prints peak VGS, VGD and VDS of the pair,
+       varactors, band switches and followers over every run
+     - figures printed by the channels bench; the row holding them at 1.65 V
+       is open (issue 6), pqo_device_voltage_row in signoff/pending
+   * - R14
+     - A 4.4 mA tail overdrives the 978 MHz tank at slow_1p14V_m40C and the
+       follower output falls below what the sink needs
+     - serious
+     - Set the two tail levels from the tank amplitude measured at each
+       channel; print the least sink VDS at each channel
+     - output_swing row and the printed ch978_sink_vds_min_v at
+       slow_1p14V_m40C (channels bench)
+   * - R15
+     - Band ends run at one boost level cannot tell which boost a band
+       needs, and miss half the stress cases
+     - minor
+     - Every band end runs at both boost levels; each channel takes its
+       margin and interpolation from the ends at its own boost
+     - channels bench (16 band-end runs); device-voltage row open (issue 6)
+   * - R16
+     - The phase-noise estimate used the planned tuning gain, half the
+       measured one
+     - minor
+     - Tuning gain at 1090 MHz from the channels runs; the vtune source
+       included in the .noise run
+     - pn_es_dbc_hz and its terms, printed by the channels bench
+   * - R17
+     - Node X passes 1.5 V at fast_1p26V_m40C with a 1.2 V tank
+     - minor
+     - The device-voltage row includes node X against vss, held at 1.65 V
+     - var_vgb_max_v printed by the channels bench; the row is open
+       (issue 6)

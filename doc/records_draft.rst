@@ -1,393 +1,0 @@
-Recorded block runs
-===================
-
-These runs check five findings of the design review (R1, R3, R4, R7 and R8)
-on the schematics with their estimated wire loads. They are too long or too
-narrow for CI, so they are recorded here once. You can repeat all of them with
-``make records``, which runs ``signoff sim`` on benches/records.toml. That
-configuration lies outside signoff/, so CI never runs it. It holds copies of
-three of the CI corners and the benches below, and has no rows, so it prints
-figures and judges none.
-
-Every figure below comes from the schematic and names its bench and corner.
-The run times were measured on this machine with one ngspice thread a run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - What it runs
-     - Run time
-   * - drift
-     - typ_1p20V_27C
-     - Whole circuit as in the startup bench (band word 3, vtune = 0.15 V,
-       boost high) for 2 us
-     - 5 min 14 s
-   * - iref_with_en
-     - typ_1p20V_27C
-     - The same circuit for 500 ns, once with iref settled and once with
-       iref rising from 0 with en
-     - 2 min 43 s
-   * - varactor_cv
-     - slow_1p14V_m40C
-     - Varactor branch of pqo_core, AC at ten tuning voltages and ten driven
-       transients
-     - 1 min 8 s
-   * - band_bank
-     - slow_1p14V_m40C, fast_1p26V_m40C
-     - Band bank of pqo_core, AC with the bits set and clear, then band
-       word 0 driven at 1.5 V peak differential
-     - 37 s for both
-   * - band0_stress
-     - fast_1p26V_m40C
-     - Whole circuit at band word 0, vtune = 1.05 V, boost high and then
-       low, 300 ns each
-     - 2 min 7 s for both
-
-The varactor_cv and band_bank decks repeat the lines of pqo_core that they
-test, so you must copy any change of those devices into the decks.
-
-Frequency drift after start-up
-------------------------------
-
-The drift bench fits the tank frequency over consecutive 50 ns windows of a
-2 us run. Over 250 ns to 300 ns, the window of the 300 ns benches, the
-frequency is 868.9823 MHz. Over the last window it is 868.9784 MHz, so the
-bench window reads 0.00045 percent high against the 0.1 percent allowed.
-
-Node X (``xdut.xvco.xcore.x_p``) is tracked by its mean over whole cycles in
-10 ns windows. It dips 3.66 mV below its final mean after enable and recovers
-with a time constant of 72 ns (fitted from 50 ns to 300 ns after enable). It
-is within 1 mV of its final mean 124.5 ns after enable, and 0.12 mV away over
-the bench window. The final mean lies 5.31 mV below the value at rest. That
-shift is not a drift, because the 0.5 ohm supply feed drops 6.65 mV once the
-circuit is enabled and the divider passes 0.78 of it.
-
-.. list-table:: drift, typ_1p20V_27C, schematic
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - Frequency, 250 ns to 300 ns
-     - 868.9823 MHz
-   * - Frequency, 1950 ns to 2000 ns
-     - 868.9784 MHz
-   * - Drift of the bench window
-     - 0.00045 %
-   * - Tank amplitude, peak differential
-     - 1073.9 mV
-   * - Node X dip after enable
-     - 3.66 mV
-   * - Node X recovery time constant
-     - 72 ns
-   * - Node X within 1 mV of final
-     - 124.5 ns after enable
-
-Reference current rising with enable
-------------------------------------
-
-The iref_with_en bench runs the startup circuit twice in one deck. The first
-run has the 20 uA reference on from the start, as the datasheet requires. In
-the second, iref steps from 0 to 20 uA on the same 200 ps edge as en. Start-up
-time is read from 2 ns envelope windows, so it resolves 2 ns. The settling
-times give the last moment at which the 2 ns cycle mean of a node is more than
-5 mV from its final value.
-
-.. list-table:: iref_with_en, typ_1p20V_27C, schematic
-   :header-rows: 1
-
-   * - Figure
-     - iref settled
-     - iref with en
-   * - Start-up to 90 % of final amplitude
-     - 7 ns
-     - 11 ns
-   * - Final tank amplitude
-     - 1073.9 mV
-     - 1073.9 mV
-   * - Tank peak after enable
-     - 1261 mV
-     - 1547 mV
-   * - nbias at rest, final
-     - 0.276 V, 0.276 V
-     - 0.007 V, 0.276 V
-   * - nbias excursion after enable
-     - +29 mV, -4 mV
-     - +46 mV, -67 mV
-   * - nbias settled within 5 mV
-     - 14.6 ns
-     - 23.8 ns
-   * - tail excursion after enable
-     - +12 mV, -161 mV
-     - +60 mV, -207 mV
-   * - tail settled within 5 mV
-     - 30.7 ns
-     - 39.9 ns
-   * - iref pin, highest
-     - 0.72 V
-     - 1.29 V
-
-The helper follower that drives nbias charges it from 0 V within a few
-nanoseconds, so the 100 ns delay expected in the design review does not
-occur. Late iref costs 4 ns of start-up and a larger overshoot of the tank
-(1.55 V against 1.26 V). The iref pin rises above the 1.2 V supply only
-because the bench source is an ideal 20 uA source driving a node whose devices
-are still off. A real reference would stop at its own supply. Because of the
-overshoot, the datasheet should still require iref to be settled before en
-rises.
-
-Note that the settled case also overshoots by 17 percent. At enable, nbias
-rises by 29 mV and needs about 15 ns to return, and the tank overshoots over
-the same interval.
-
-Varactor C(V)
--------------
-
-The varactor_cv bench holds one copy of the varactor branch on each side: two
-57.7 um cap_cmim in parallel, the 720 um x 0.5 um MOS diode and the rppd
-divider. The tank nodes are driven in antiphase about vdd from a low
-impedance, and vtune comes through 1 kOhm and is shared by both sides, as in
-pqo_core. The capacitance is given per side, seen from the tank node.
-
-The small-signal capacitance comes from a single-point AC analysis at
-978 MHz. The large-signal capacitance is that of the fundamental (the current
-in quadrature with the drive, over the angular frequency and the drive
-amplitude). It is taken from a 978 MHz drive after 300 ns, once node X has
-settled, at five tank amplitudes from 0.4 V to 0.8 V per side. The value at
-0.5 V peak on node X is interpolated between them.
-
-.. list-table:: varactor_cv, slow_1p14V_m40C, schematic (node X at 0.890 V)
-   :header-rows: 1
-
-   * - vtune
-     - Small-signal C per side
-   * - 0.15 V
-     - 3.027 pF
-   * - 0.25 V
-     - 2.957 pF
-   * - 0.35 V
-     - 2.813 pF
-   * - 0.45 V
-     - 2.346 pF
-   * - 0.55 V
-     - 1.038 pF
-   * - 0.65 V
-     - 0.854 pF
-   * - 0.75 V
-     - 0.846 pF
-   * - 0.85 V
-     - 0.840 pF
-   * - 0.95 V
-     - 0.833 pF
-   * - 1.05 V
-     - 0.826 pF
-
-With 0.5 V peak on node X the effective capacitance is 2.798 pF at
-vtune = 0.15 V and 0.827 pF at 1.05 V. The large-signal span is therefore
-1.971 pF per side, 0.911 pF above the 1.06 pF that the frequency plan needs.
-At a fixed tank swing of 0.5 V per side (1.0 V peak differential) the span is
-2.130 pF, and the small-signal span is 2.201 pF. The step lies between
-vtune = 0.45 V and 0.55 V. The span is close to twice the plan, which agrees
-with the band spans reported in the design notes.
-
-Band bank
----------
-
-The band_bank bench holds a copy of both bits of the bank, with b0 and b1
-through 1 kOhm and the tank nodes driven from a low impedance. Branch Q is the
-ratio of the imaginary to the real part of the differential admittance
-of each branch at 978 MHz. On-resistance comes from a 1 MHz test current across
-the switch.
-
-.. list-table:: band_bank, schematic, 978 MHz
-   :header-rows: 1
-
-   * - Corner
-     - Bit
-     - Ron
-     - Q, set
-     - C per side, set
-     - Q, clear
-     - C per side, clear
-   * - slow_1p14V_m40C
-     - 0
-     - 7.11 ohm
-     - 58.3
-     - 0.773 pF
-     - 7.8
-     - 0.050 pF
-   * - slow_1p14V_m40C
-     - 1
-     - 3.55 ohm
-     - 57.3
-     - 1.549 pF
-     - 15.0
-     - 0.097 pF
-   * - fast_1p26V_m40C
-     - 0
-     - 5.85 ohm
-     - 86.2
-     - 0.633 pF
-     - 6.3
-     - 0.048 pF
-   * - fast_1p26V_m40C
-     - 1
-     - 2.92 ohm
-     - 84.5
-     - 1.269 pF
-     - 12.1
-     - 0.093 pF
-
-Each set branch keeps a Q above 50 at slow_1p14V_m40C. The bit 0 switch
-measures 7.1 ohm there, not the 4 ohm given beside it in pqo_core, but the Q
-still holds. A clear branch has a low Q but a small capacitance. Each
-clear bit is equivalent to about 51 kOhm differential across the tank at
-slow_1p14V_m40C, and the two together add less than 1 percent to the tank
-loss.
-
-For the off state, band word 0 is driven at fast_1p26V_m40C with 1.5 V peak
-differential at 1.2 GHz for 400 ns, and the peaks are read over the last
-100 ns.
-
-.. list-table:: band_bank, fast_1p26V_m40C, schematic, band word 0 at 1.5 V peak differential
-   :header-rows: 1
-
-   * - Figure
-     - Bit 0
-     - Bit 1
-   * - Switch node against vss, lowest
-     - -0.073 V
-     - -0.075 V
-   * - Switch node against vss, highest
-     - 1.313 V
-     - 1.314 V
-   * - Gate to switch node (oxide), highest
-     - 1.325 V
-     - 1.332 V
-   * - Drain to source, highest
-     - 1.385 V
-     - 1.389 V
-   * - Switch node mean (bias 0.6185 V)
-     - 0.6185 V
-     - 0.6185 V
-
-The junctions are forward-biased by at most 75 mV, far from conduction, and
-the switch nodes keep their bias, so nothing rectifies. The oxide voltage
-stays below the 1.65 V that the kit's process specification allows for VGS on
-sg13_lv devices.
-
-Band word 0 stress case
------------------------
-
-The band0_stress bench runs the whole circuit at band word 0 and
-vtune = 1.05 V at fast_1p26V_m40C, with boost high and then low. The settled
-figures are the peaks over the last 50 ns of 300 ns. The start-up figures are
-the peaks over the whole run after enable. The tank waveform is flattened at
-this amplitude, so its fitted fundamental is larger than its peak.
-
-.. list-table:: band0_stress, fast_1p26V_m40C, schematic
-   :header-rows: 1
-
-   * - Figure
-     - Boost high, settled
-     - Boost high, start-up
-     - Boost low, settled
-     - Boost low, start-up
-   * - Frequency
-     - 1186.8 MHz
-     -
-     - 1211.1 MHz
-     -
-   * - Tank fundamental, peak differential
-     - 1774 mV
-     -
-     - 1550 mV
-     -
-   * - Tank peak differential
-     - 1708 mV
-     - 2133 mV
-     - 1494 mV
-     - 1852 mV
-   * - Pair VGS and VDS
-     - 1.729 V
-     - 2.162 V
-     - 1.512 V
-     - 1.877 V
-   * - Pair VGD
-     - 1.708 V
-     - 2.133 V
-     - 1.494 V
-     - 1.852 V
-   * - Follower VGS
-     - 0.963 V
-     - 1.222 V
-     - 0.828 V
-     - 1.037 V
-   * - Follower VDS
-     - 0.960 V
-     - 1.155 V
-     - 0.945 V
-     - 1.120 V
-   * - Follower VGD
-     - 0.954 V
-     - 1.215 V
-     - 0.813 V
-     - 1.028 V
-   * - Follower output, lowest
-     - 0.295 V
-     - 0.095 V
-     - 0.310 V
-     - 0.132 V
-   * - Node X against vss
-     - 1.826 V
-     - 2.037 V
-     - 1.705 V
-     - 1.879 V
-   * - Varactor gate to vtune
-     - 0.952 V
-     - 1.273 V
-     - 0.833 V
-     - 1.090 V
-   * - Tank node against vss
-     - 2.208 V
-     - 2.467 V
-     - 2.067 V
-     - 2.281 V
-   * - Band switch oxide
-     - 1.463 V
-     - 1.680 V
-     - 1.346 V
-     - 1.528 V
-   * - Band switch VDS
-     - 1.583 V
-     - 1.971 V
-     - 1.385 V
-     - 1.716 V
-
-This case fails. The plan holds the tank to 1.2 V at fast_1p26V_m40C, but with
-boost high it settles at 1.77 V. VGS and VDS of the pair and node X then exceed
-the 1.65 V limit, and node X exceeds it with boost low too. After enable the
-envelope overshoots by about 25 percent for some 20 ns, so VDS of the pair
-reaches 2.16 V, above the 2.0 V least drain-source breakdown of the kit's
-process specification, and the band switch oxide reaches 1.68 V. The channels
-bench runs this band end at both boost levels, so its device-voltage row will
-fail here until the tank amplitude at the top of band word 0 is limited.
-
-Note also that the frequency moves by 24 MHz between the two boost levels,
-because the effective tank capacitance grows with the swing.
-
-Runs not made
--------------
-
-The following were not run:
-
-* slow_1p14V_85C and the crossings outside CI, for any of these benches.
-* The varactor C(V) at any corner other than slow_1p14V_m40C.
-* The off-state stress of the band bank with the real tank waveform of the
-  whole circuit. The band0_stress run gives the in-circuit switch voltages
-  instead.
-* Any extracted netlist, since no block is drawn yet.
-
-The post scripts of these benches reuse the raw reader and sine fit of the
-measurement package, but have no unit tests of their own yet.

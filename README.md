@@ -2,7 +2,7 @@
 
 PassiveQuadOsc is an L-band quadrature LC VCO on IHP SG13G2 for the transmit path of an ADS-B and UAT beacon radio. One oscillator covers the UAT channel at 978 MHz and the 1090ES channel at 1090 MHz from a 1.2 V supply (1.14 V to 1.26 V, -40 C to 85 C). It hands the up-converter I and Q through a passive RC polyphase hybrid, untrimmed.
 
-An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a lumped model (two 4 nH halves, Q of 10) outside the drawn circuit. A 2-bit switched cap_cmim bank tunes coarsely. NMOS MOS-diode varactors tune finely, AC-coupled to the tank through cap_cmim and biased from an rppd divider near 0.78 VDD, so their bias swings from inversion to depletion across vtune = 0.15 V to 1.05 V. Source followers drive a two-stage RC polyphase hybrid with staggered poles, which loads the mixer directly.
+An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a lumped model (two 4 nH halves, Q of 10) outside the drawn circuit. A 2-bit switched cap_cmim bank tunes coarsely. NMOS MOS-diode varactors tune finely, AC-coupled to the tank through cap_cmim and biased from an rppd divider near 0.78 VDD, so their bias swings from inversion to depletion across vtune = 0.15 V to 1.05 V. The tail has a 3.4 mA leg and a 1.0 mA leg switched by the static pin boost, set by channel. Source followers drive a two-stage RC polyphase hybrid with staggered poles, which loads the mixer directly.
 
 ```
             vdd (centre tap)
@@ -12,46 +12,45 @@ An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a 
   tank_p --+--------------+-- tank_n         |       |
      |   pqo_core: cross-coupled pair, varactors with coupling
      |   caps and divider, 2-bit cap bank  <-+-------+
-     |        | tail                                 |
-     |   pqo_bias: iref mirror, band-stepped tail, enable  <-- iref, en, b1
+     |        | tail
+     |   pqo_bias: iref mirror, 3.4 mA + 1.0 mA boost leg, enable  <-- iref, en, boost
      |        | nbias
      +-> pqo_buffer: source followers --> pqo_hybrid: 2-stage polyphase --> i_p i_n q_p q_n
 ```
 
+## Ports of pqo_top
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.20 V, 1.14 V to 1.26 V |
+| iref | input | 20 uA reference current into a diode-connected NMOS; must be settled before en rises |
+| en | input | Enable, active high, CMOS levels |
+| b1, b0 | input | Band word, static; 0 is the highest band |
+| boost | input | Tail step, static: high for the 978 MHz channel (4.4 mA), low for 1090 MHz (3.4 mA) |
+| vtune | input | Tuning voltage, 0.15 V to 1.05 V |
+| tank_p, tank_n | inout | Tank nodes, to the inductor ends; the centre tap goes to vdd |
+| i_p, i_n, q_p, q_n | output | Quadrature outputs. I (i_p - i_n) leads Q (q_p - q_n) by 90 degrees at both channels |
+
 ## Results
 
-All figures are from the schematic with estimated wire loads. No block is drawn yet, so nothing is extracted. They come from `signoff run signoff/pqo.toml` on 2026-12-22 (the startup bench at each corner). Rows with no figure have no bench yet and stand in signoff/pending.
-
-| Row | Limit | Value | Corner | Source |
-|---|---|---|---|---|
-| Oscillates from rest, typical | at least 200 mV | 962.7 mV | typ_1p20V_27C | schematic |
-| Oscillates from rest | at least 200 mV | 908.7 mV worst (up to 1030.2 mV) | slow_1p14V_85C worst | schematic |
-| Start-up to 90% of final amplitude | at most 100 ns | 7 ns worst (see doc/notes.rst) | slow_1p14V_85C worst | schematic |
-| Power, enabled | at most 18 mW | 13.8 mW | typ_1p20V_27C | schematic |
-| Tuning range margin | at least 0 MHz | no bench yet | | |
-| Quadrature error | at most 3 degrees | no bench yet | | |
-| Quadrature error, worst mismatch sample | at most 3 degrees | no bench yet | | |
-| I/Q amplitude imbalance | at most 0.8 dB | no bench yet | | |
-| Output swing | at least 250 mV | no bench yet | | |
-| Phase noise at 1 MHz from 1090 MHz (stretch, estimate) | at most -112 dBc/Hz | no bench yet | | |
-| Model against circuit | at most 1% | no model yet | | |
-
-The startup bench takes about 30 s for one corner at typical, measured in the run above.
+RESULTS_TABLE
 
 ## Use
 
-You need ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`. The `signoff` command is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`. The `signoff` command is a tool that the project needs: it is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
 
-- `make` runs the startup bench at typical and prints its figures. The channel search that finds the band word and tuning voltage for each channel is not built yet.
-- `make test` runs the unit tests of the measurement package and then `signoff run` on every configuration in signoff/.
+- `make` runs the channels bench at typical (about 14 minutes): it measures both tuning ends of every band word at both boost levels, finds the band word, boost level and tuning voltage for each channel, and prints the two settings. `make channels CORNER=slow_1p14V_m40C` does the same at another corner.
+- `make test` runs the unit tests of the measurement package and then `signoff run` on every configuration in signoff/. This is what CI runs (.ci/run).
+- `make startup` runs the start-up bench at one corner.
+- `make records` repeats the recorded runs of doc/notes.rst (drift, iref with en, varactor C(V), band bank, band word 0 stress), about 12 minutes. They are outside CI and judge nothing.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | One SPICE subcircuit a file, with the reason for each size beside the device |
-| benches/ | ngspice decks and their scripts |
-| pqo/ | Measurement package: raw reader, sine fit, quadrature, channel search, Leeson estimate |
+| benches/ | ngspice decks and their scripts; records.toml runs the recorded benches |
+| pqo/ | Measurement package: raw reader, sine fit, envelope, settling, quadrature, channel search, tank resonance, noise summary, Leeson estimate |
 | signoff/ | Configuration, the copied limits, pending |
 | tests/ | Unit tests, inputs in tests/cases, planted faults in tests/faults |
 | doc/ | Design review table and design notes |
