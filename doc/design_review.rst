@@ -5,8 +5,7 @@ The plan was reviewed for faults before design work (R1 to R9), read again
 after the first cut (R10 to R13), and read once more after the boost, drawing
 and sign changes (R14 to R17). The table keeps each finding in the project's
 own words, its fix and the test or run that covers it. A cover marked "open"
-has not been built yet; the issue that brings it is named, and the item
-stands in signoff/pending.
+has not been built yet, and its key stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +37,7 @@ stands in signoff/pending.
      - Tail stepped by a static boost pin (R10), 4.4 mA and 3.4 mA
      - channels bench prints peak device voltages over every band end;
        band0_stress record in doc/notes.rst, which fails; device-voltage row
-       open (issue 6)
+       open (pqo_device_voltage_row)
    * - R4
      - Band switches cannot turn on at slow and cold
      - serious
@@ -55,7 +54,7 @@ stands in signoff/pending.
      - Model bench and its fault too slow for CI
      - serious
      - Model runs from .ic, model fault as a command fault at one corner
-     - open, with the model (issue 7)
+     - open, with the model (pqo_model)
    * - R7
      - Start-up kick with a spectral null; fit with no amplitude check
      - minor
@@ -86,7 +85,7 @@ stands in signoff/pending.
      - serious
      - Draw pqo_top as one cell holding the leaves, outputs in equal
        lengths, with DRC and LVS, and simulate its extracted netlist
-     - open (issue 6); pqo_top_layout in signoff/pending
+     - open (pqo_top_layout)
    * - R12
      - With no stated order, an error taken from the absolute phase
        difference passes reversed quadrature, which selects the wrong
@@ -103,13 +102,16 @@ stands in signoff/pending.
      - The channels bench prints peak VGS, VGD and VDS of the pair,
        varactors, band switches and followers over every run
      - figures printed by the channels bench; the row holding them at 1.65 V
-       is open (issue 6), pqo_device_voltage_row in signoff/pending
+       is open (pqo_device_voltage_row)
    * - R14
      - A 4.4 mA tail overdrives the 978 MHz tank at slow_1p14V_m40C and the
        follower output falls below what the sink needs
      - serious
-     - Set the two tail levels from the tank amplitude measured at each
-       channel; print the least sink VDS at each channel
+     - Print the least sink VDS at each channel. On the schematic the
+       978 MHz swing is 368 mV at slow_1p14V_m40C with 0.11 V left across
+       the sink at the bottom of the swing, so the tail levels are kept;
+       they are to be set again from the tank amplitude of the extracted
+       circuit
      - output_swing row and the printed ch978_sink_vds_min_v at
        slow_1p14V_m40C (channels bench)
    * - R15
@@ -118,7 +120,7 @@ stands in signoff/pending.
      - minor
      - Every band end runs at both boost levels; each channel takes its
        margin and interpolation from the ends at its own boost
-     - channels bench (16 band-end runs); device-voltage row open (issue 6)
+     - channels bench (16 band-end runs); device-voltage row open
    * - R16
      - The phase-noise estimate used the planned tuning gain, half the
        measured one
@@ -131,4 +133,4 @@ stands in signoff/pending.
      - minor
      - The device-voltage row includes node X against vss, held at 1.65 V
      - var_vgb_max_v printed by the channels bench; the row is open
-       (issue 6)
+       (pqo_device_voltage_row)

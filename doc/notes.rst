@@ -85,7 +85,8 @@ An error read from the absolute phase difference passes a hybrid wired the
 wrong way round (R12). The ports now state that I leads Q by 90 degrees, and
 both quadrature benches read the error as the magnitude of
 wrap(phase I - phase Q - 90 degrees). The hybrid as built gives I leading by
-88.96 to 89.70 degrees at the band ends of the channels run at typical.
+89.00 to 90.78 degrees at the two channels over the four corners, and by
+88.95 to 92.19 degrees at the band ends, which reach 1211 MHz.
 
 Channel search on a narrow tuning step
 --------------------------------------
@@ -98,6 +99,104 @@ tests/test_search_misses.py (an expected failure that does not fail CI) and
 in signoff/pending. The varactor_cv record below shows a step about 0.1 V
 wide at slow_1p14V_m40C, so the channels bench prints each channel's error,
 and the cure (more steps, or a bisection before the secant) is still to come.
+
+Channels bench over the corners
+-------------------------------
+
+The channels bench was run once at each corner with ``signoff sim
+signoff/pqo.toml channels --corner CORNER`` on 2026-12-22, on the schematics
+with their estimated wire loads. Each run took 9.1 min to 14.3 min (22
+transient runs and one noise run, one after another). Every row that the
+bench feeds is met at every corner on the schematic.
+
+.. list-table:: channels, schematic (signoff sim, 2026-12-22)
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_m40C
+     - fast_1p26V_m40C
+     - slow_1p14V_85C
+   * - 978 MHz setting (band, boost, vtune)
+     - 2, 1, 0.5780 V
+     - 2, 1, 0.5907 V
+     - 3, 1, 0.7243 V
+     - 2, 1, 0.6406 V
+   * - 1090 MHz setting (band, boost, vtune)
+     - 0, 0, 0.5592 V
+     - 0, 0, 0.5164 V
+     - 0, 0, 0.5581 V
+     - 0, 0, 0.5695 V
+   * - Channel error, 978 / 1090 MHz
+     - -24 / -4 kHz
+     - -19 / +58 kHz
+     - -34 / +50 kHz
+     - +58 / +110 kHz
+   * - Tuning margin (tuning_range)
+     - 71.6 MHz
+     - 63.4 MHz
+     - 53.4 MHz
+     - 58.7 MHz
+   * - Quadrature error, 978 / 1090 MHz
+     - 0.996 / 0.925 deg
+     - 0.528 / 0.636 deg
+     - 0.668 / 0.509 deg
+     - 0.447 / 0.777 deg
+   * - Amplitude imbalance
+     - 0.000 dB
+     - 0.000 dB
+     - 0.000 dB
+     - 0.000 dB
+   * - I and Q swing, 978 / 1090 MHz
+     - 372.0 / 354.2 mV
+     - 368.1 / 353.1 mV
+     - 396.7 / 374.3 mV
+     - 358.2 / 344.0 mV
+   * - Tank amplitude, 978 / 1090 MHz
+     - 1240.8 / 1235.8 mV
+     - 1256.3 / 1251.9 mV
+     - 1289.8 / 1273.6 mV
+     - 1218.5 / 1224.4 mV
+   * - Least sink VDS, 978 / 1090 MHz
+     - 0.186 / 0.192 V
+     - 0.113 / 0.120 V
+     - 0.227 / 0.233 V
+     - 0.139 / 0.145 V
+   * - Pair VDS, highest over all runs
+     - 2.00 V
+     - 1.88 V
+     - 2.16 V
+     - 1.85 V
+   * - Phase noise at 1 MHz from 1090 MHz (estimate)
+     - -116.0 dBc/Hz
+     - -116.8 dBc/Hz
+     - -117.2 dBc/Hz
+     - -115.4 dBc/Hz
+   * - Frequency drift left at the fit window, largest
+     - 470 kHz
+     - 700 kHz
+     - 306 kHz
+     - 735 kHz
+
+The imbalance reads 0.000 dB because the hybrid with matched devices gives
+equal amplitudes at every frequency and only the phase moves off 90 degrees.
+Mismatch is covered by the quadrature_mc bench.
+
+At slow_1p14V_m40C the follower sinks are left with 0.11 V across them at the
+bottom of the swing, so they leave saturation briefly each cycle. The swing
+still meets its row with 100 mV to spare.
+
+Two findings stay open, both in signoff/pending:
+
+* The highest device voltages come from band word 0 at vtune = 1.05 V with
+  boost high, a band end that no channel uses. The pair reaches 2.16 V
+  drain-source at fast_1p26V_m40C and 2.00 V at typical, above the 1.65 V
+  that the device-voltage row is to hold.
+* The fit window starts 235 ns after enable, before node X has settled at
+  the slow corners, where its time constant reaches 86 ns to 89 ns. The
+  frequency still moves by up to 735 kHz after the window, so a channel set
+  from the bench can settle that far below its target (0.07 percent at
+  1090 MHz). The drift record below shows 227 kHz at typical.
 
 Recorded block runs
 -------------------
@@ -122,9 +221,9 @@ The run times were measured on this machine with one ngspice thread a run.
      - Run time
    * - drift
      - typ_1p20V_27C
-     - Whole circuit as in the startup bench (band word 3, vtune = 0.15 V,
-       boost high) for 2 us
-     - 5 min 14 s
+     - Whole circuit at the 1090 MHz setting found at typical (band word 0,
+       vtune = 0.5592 V, boost low) for 2 us
+     - 3 min 34 s
    * - iref_with_en
      - typ_1p20V_27C
      - The same circuit for 500 ns, once with iref settled and once with
@@ -152,38 +251,46 @@ test, so you must copy any change of those devices into the decks.
 Frequency drift after start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drift bench fits the tank frequency over consecutive 50 ns windows of a
-2 us run. Over 250 ns to 300 ns, the window of the 300 ns benches, the
-frequency is 868.9823 MHz. Over the last window it is 868.9784 MHz, so the
-bench window reads 0.00045 percent high against the 0.1 percent allowed.
+The drift bench runs the whole circuit at the 1090 MHz setting that the
+channels bench found at typical (band word 0, boost low, vtune = 0.5592 V),
+where the tuning gain is near its steepest, for 2 us. It fits the tank
+frequency over consecutive 50 ns windows. Over 235 ns to 250 ns, the fit
+window of the channels bench, the frequency is 1089.9883 MHz. Over the last
+window it is 1089.7613 MHz, so the bench window reads 227 kHz (0.021 percent)
+high against the 0.1 percent allowed. The frequency is within 10 kHz of its
+final value from about 350 ns on.
 
 Node X (``xdut.xvco.xcore.x_p``) is tracked by its mean over whole cycles in
-10 ns windows. It dips 3.66 mV below its final mean after enable and recovers
-with a time constant of 72 ns (fitted from 50 ns to 300 ns after enable). It
-is within 1 mV of its final mean 124.5 ns after enable, and 0.12 mV away over
-the bench window. The final mean lies 5.31 mV below the value at rest. That
-shift is not a drift, because the 0.5 ohm supply feed drops 6.65 mV once the
+10 ns blocks. It dips 35.7 mV below its final mean after enable and recovers
+with a time constant of 58 ns (fitted from 50 ns to 300 ns after enable). It
+is within 1 mV of its final mean 222 ns after enable, and 0.68 mV away over
+the bench window. The final mean lies 4.73 mV below the value at rest. That
+shift is not a drift, because the 0.5 ohm supply feed drops 6.16 mV once the
 circuit is enabled and the divider passes 0.78 of it.
 
-.. list-table:: drift, typ_1p20V_27C, schematic
+.. list-table:: drift, typ_1p20V_27C, schematic (signoff sim benches/records.toml drift, 2026-12-22, 3 min 34 s)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Frequency, 250 ns to 300 ns
-     - 868.9823 MHz
+   * - Frequency, 235 ns to 250 ns
+     - 1089.9883 MHz
    * - Frequency, 1950 ns to 2000 ns
-     - 868.9784 MHz
+     - 1089.7613 MHz
    * - Drift of the bench window
-     - 0.00045 %
+     - 0.021 %
    * - Tank amplitude, peak differential
-     - 1073.9 mV
+     - 1235.3 mV
    * - Node X dip after enable
-     - 3.66 mV
+     - 35.7 mV
    * - Node X recovery time constant
-     - 72 ns
+     - 58 ns
    * - Node X within 1 mV of final
-     - 124.5 ns after enable
+     - 222 ns after enable
+
+An earlier run of this record at band word 3 and vtune = 0.15 V, where the
+tuning gain is small, showed a dip of only 3.7 mV and a drift of 0.0005
+percent. The 1090 MHz setting is the case to keep.
 
 Reference current rising with enable
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

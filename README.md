@@ -33,7 +33,31 @@ An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was simulated on the schematics with their estimated wire loads, on 2026-12-22, by `signoff sim signoff/pqo.toml BENCH --corner CORNER` for each bench at each of the four corners (typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C, slow_1p14V_85C). The value is the worst over the corners that the row covers. Nothing is drawn yet, so no row is met after extraction, and signoff/pending says so.
+
+| Row | Limit | Value | Worst corner | From | Bench |
+|---|---|---|---|---|---|
+| Oscillates from rest, typical (tank, peak differential) | at least 200 mV | 1073.9 mV | typ_1p20V_27C | schematic | startup |
+| Oscillates from rest, every corner | at least 200 mV | 1023.2 mV | slow_1p14V_85C | schematic | startup |
+| Tuning range (margin of both channels inside a band word) | at least 0 MHz | 53.4 MHz | fast_1p26V_m40C | schematic | channels |
+| Start-up to 90 % of final amplitude | at most 100 ns | 8.9 ns | slow_1p14V_85C | schematic | startup |
+| Quadrature error, both channels | at most 3 deg | 1.00 deg | typ_1p20V_27C | schematic | channels |
+| Quadrature error, worst of 30 mismatch samples | at most 3 deg | 1.26 deg | typ_1p20V_27C | schematic | quadrature_mc |
+| I/Q amplitude imbalance | at most 0.8 dB | 0.000 dB | every corner | schematic | channels |
+| Output swing, I and Q each into 0.5 pF | at least 250 mV | 344.0 mV | slow_1p14V_85C | schematic | channels |
+| Supply power, typical | at most 18 mW | 16.24 mW | typ_1p20V_27C | schematic | startup |
+| Phase noise at 1 MHz from 1090 MHz (stretch) | at most -112 dBc/Hz | -115.4 dBc/Hz | slow_1p14V_85C | estimate from .noise and Leeson's equation | channels |
+| Model against the circuit, frequency | at most 1 % | not built | | | |
+
+The channel settings found at typical are band word 2, boost high, vtune = 0.5780 V for 978 MHz, and band word 0, boost low, vtune = 0.5592 V for 1090 MHz. The other corners are in doc/notes.rst.
+
+| Bench | What it runs | Run time at typical |
+|---|---|---|
+| startup | Whole circuit enabled from rest with a 250 uA, 0.2 ns kick, 300 ns | 29 s |
+| quadrature_mc | Buffers and hybrid, AC at both channels, 30 mismatch samples | 10 s for all samples |
+| channels | 16 band ends, two channel searches of three runs each, one .noise run | 14.3 min |
+
+Run times are wall-clock times of one ngspice thread a run, measured with other runs sharing the machine.
 
 ## Use
 
