@@ -364,14 +364,18 @@ def report_stress(bench):
         print(f"channels: {name} from band {worst.word} boost {worst.boost} vtune {worst.vtune:.4f} V")
 
 
+def window_slack(run):
+    """Time left between three node-X time constants after settling and the window start."""
+    return WINDOW_START - T_ENABLE - run.settle - 3 * run.tau_x
+
+
 def report_timing(bench):
     """Check every run against the window: settled, then three node-X time constants."""
     oscillating = [run for run in bench.runs.values() if math.isfinite(run.freq)]
     settle = max(run.settle for run in oscillating)
     measured = [run for run in oscillating if math.isfinite(run.tau_x)]
     tau = max((run.tau_x for run in measured), default=math.nan)
-    slack = min((WINDOW_START - T_ENABLE - run.settle - 3 * run.tau_x for run in measured),
-                default=math.nan)
+    slack = min((window_slack(run) for run in measured), default=math.nan)
     figure("settle_ns_max", settle * 1e9, 1)
     figure("node_x_tau_ns_max", tau * 1e9, 1)
     figure("window_slack_ns_min", slack * 1e9, 1)
@@ -379,7 +383,7 @@ def report_timing(bench):
     figure("freq_drift_left_khz_max", abs(drift.residual_hz) / 1e3, 1)
     print(f"channels: largest frequency drift left at the window, {drift.residual_hz / 1e3:+.1f} kHz, "
           f"at band {drift.word} boost {drift.boost} vtune {drift.vtune:.4f} V")
-    late = [run for run in measured if WINDOW_START - T_ENABLE - run.settle - 3 * run.tau_x < 0]
+    late = [run for run in measured if window_slack(run) < 0]
     for run in late:
         print(f"channels: band {run.word} boost {run.boost} vtune {run.vtune:.4f} V settled at "
               f"{run.settle * 1e9:.1f} ns with node X tau {run.tau_x * 1e9:.1f} ns: its window starts "

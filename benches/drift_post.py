@@ -21,11 +21,6 @@ TAU_TO_S = 300e-9
 FLOOR_V = 0.05
 
 
-def cycle_means(t, y, freq, width):
-    """Mean of y over consecutive blocks of whole cycles, about width long, over the whole run."""
-    return cycle_mean(t, y, freq, t[0], t[-1], cycles=max(1, round(width * freq)))
-
-
 def main():
     # Read waveforms
     run = read_raw(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "drift.raw"))
@@ -61,7 +56,8 @@ def main():
 
     # Track the mean of node X
     rest = np.mean(node_x[t < ENABLE_S])
-    centres, means = cycle_means(t, node_x, final_freq, MEAN_WINDOW_S)
+    centres, means = cycle_mean(t, node_x, final_freq, t[0], stop,
+                                cycles=max(1, round(MEAN_WINDOW_S * final_freq)))
     final_x = means[-1]
     deviation = means - final_x
     after = centres > ENABLE_S + MEAN_WINDOW_S

@@ -6,10 +6,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
-from drift_post import cycle_means
 from pqo.envelope import NoStartup, startup_time
 from pqo.raw import RawFileError, read_raw
+from pqo.settle import cycle_mean
 from pqo.sinefit import NoOscillation, fit_sine
 
 ENABLE_S = 5e-9
@@ -23,7 +22,7 @@ CASES = ("settled", "with_en")
 def bias_figures(name, t, v, freq):
     """Final level, worst excursion after enable and settling time of a bias node."""
     rest = np.mean(v[t < ENABLE_S])
-    centres, means = cycle_means(t, v, freq, MEAN_WINDOW_S)
+    centres, means = cycle_mean(t, v, freq, t[0], t[-1], cycles=max(1, round(MEAN_WINDOW_S * freq)))
     final = np.mean(means[centres > t[-1] - WINDOW_S])
     after = centres > ENABLE_S + MEAN_WINDOW_S
     deviation = means[after] - final
