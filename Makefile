@@ -1,28 +1,60 @@
 # PassiveQuadOsc
 PYTHON ?= python3
 CORNER ?= typ_1p20V_27C
+PDK_ROOT ?= /opt/pdk
 CHANNELS_LOG = build/signoff/pqo.sim.channels/spec/channels/$(CORNER)/command.log
 
-.PHONY: all channels startup test unit signoff records
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+GDS = build/gds/pqo_top.gds
+MERGED = build/merged/pqo_top.spice
 
-all: channels
+.PHONY: all channels startup test unit signoff records gds extracted layout-png crossings
+
+all: extracted channels
+
+# Layout of the whole circuit except the inductor
+gds: $(GDS)
+
+$(GDS): layout/pqo_top.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/pqo_top.py -rd out=$(GDS)
+
+# Magic's extraction, reduced for simulation; every bench runs it
+extracted: $(MERGED)
+
+$(MERGED): $(GDS) layout/reduce_extraction.py ip/*.spice
+	mkdir -p build/merged
+	signoff extract layout/extract.toml pqo_top
+	$(PYTHON) layout/reduce_extraction.py build/extracted/pqo_top.spice $(MERGED)
+
+layout-png: $(GDS)
+	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(GDS) -rd png=doc/layout.png
 
 # Band ends, the two channel searches and one noise run at one corner
-channels:
+channels: extracted
 	signoff sim signoff/pqo.toml channels --corner $(CORNER)
 	@echo "Channel settings found at $(CORNER):"
 	@grep -E '^ch(978|1090)_(band|boost|vtune_v) = ' $(CHANNELS_LOG)
 
-startup:
+startup: extracted
 	signoff sim signoff/pqo.toml startup --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extracted
+	signoff run signoff/pqo_top.toml
 	signoff run signoff/pqo.toml
 
 test: unit signoff
+
+# Crossings of the specification's ranges, outside CI
+CROSSINGS = fast_1p14V_85C,slowmos_fastrc_1p14V_85C,fastmos_slowrc_1p26V_m40C,typ_1p14V_m40C,typ_1p14V_85C,typ_1p26V_m40C,typ_1p26V_85C
+
+crossings: extracted
+	signoff sim benches/crossings.toml startup --corner $(CROSSINGS) --out build/crossings/startup
+	signoff sim benches/crossings.toml quadrature_mc --corner $(CROSSINGS) --out build/crossings/quadrature_mc
+	signoff sim benches/crossings.toml channels --corner $(CROSSINGS) --out build/crossings/channels
 
 # Recorded runs, outside CI
 RECORDS = benches/records.toml

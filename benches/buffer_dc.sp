@@ -17,7 +17,7 @@ Vtail tail 0 PWL(0 0.6 1u 0.6 1.0002u 0.5 1.4u 0.5 1.4002u 0.7 1.8u 0.7 1.8002u 
 + 2.6u 0.6 2.6002u 0.5 3u 0.5 3.0002u 0.7 3.4u 0.7)
 
 * Place the blocks
-Xbias iref en boost tail nbias vdd 0 pqo_bias
+Xbias iref en boost tail nbias tank_p tank_n vdd 0 pqo_bias
 Xbuffer vdd vdd out_p out_n nbias en vdd_buffer 0 pqo_buffer
 
 * Load with the hybrid and mixer model

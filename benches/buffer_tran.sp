@@ -21,7 +21,7 @@ Rtank_p drive_p tank_p 200
 Rtank_n drive_n tank_n 200
 
 * Place the blocks
-Xbias iref en boost tail nbias vdd 0 pqo_bias
+Xbias iref en boost tail nbias tank_p tank_n vdd 0 pqo_bias
 Xbuffer tank_p tank_n out_p out_n nbias en vdd 0 pqo_buffer
 
 * Load with the hybrid and mixer model

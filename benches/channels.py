@@ -26,7 +26,7 @@ from pqo.leeson import (combine_dbc, fm_noise_dbc_hz, leeson_dbc_hz,  # noqa: E4
                         rael_abidi_noise_factor, tank_power_w)
 from pqo.noise import device_totals, read_noise_print, remove_share  # noqa: E402
 from pqo.quadrature import measure_channel  # noqa: E402
-from pqo.raw import RawFileError, read_raw  # noqa: E402
+from pqo.raw import RawFileError, flat_name, read_raw, vector  # noqa: E402
 from pqo.search import V_TUNE_HI, V_TUNE_LO, find_setting, tune_margin, tuning_gain  # noqa: E402
 from pqo.settle import NotSettled, cycle_mean, settling_time, time_constant  # noqa: E402
 from pqo.sinefit import NoOscillation, fit_sine  # noqa: E402
@@ -61,6 +61,13 @@ OFFSET_HZ = 1e6
 GAMMA = 1.0
 NOISE_CHANNEL = 1090e6
 RPPD_CHECKED = "n.xdut.xvco.xcore.xdt_p.nr1_body thermal noise"
+
+# Devices that the noise deck probes, found by their nets in a flat extracted netlist
+DEVICES = {
+    "xdut.xvco.xbias.xtail_main": ("sg13_lv_nmos", "nbias", "xvco_xbias_main_drain"),
+    "xdut.xvco.xbias.xtail_boost": ("sg13_lv_nmos", "nbias", "xvco_xbias_boost_drain"),
+    "xdut.xvco.xcore.xdt_p": ("rppd", "vdd", "xvco_xcore_x_p"),
+}
 VTUNE_SOURCE = "rtune"
 
 # Nodes as saved by the run deck
@@ -118,6 +125,26 @@ class Bench:
     keep_raw: bool
     runs: dict = field(default_factory=dict)
     started: float = field(default_factory=time.monotonic)
+    devices: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.devices = flat_devices(self.netlist)
+        if self.devices:
+            print("channels: the netlist of pqo_top is flat (extracted); probes: "
+                  + ", ".join(f"{a} is {b}" for a, b in self.devices.items()))
+
+    def probe(self, text):
+        """Rewrite schematic probes of a deck or a noise name for a flat netlist."""
+        for schematic, flat in self.devices.items():
+            text = text.replace(schematic + ".", flat + ".")
+        if self.devices:
+            inside = tuple(flat + "." for flat in self.devices.values())
+
+            def node(match):
+                name = match.group(0)
+                return name if name.startswith(inside) else flat_name(f"v({name})")[2:-1]
+            text = re.sub(r"\bxdut\.[a-z0-9_.]+?(?=[),\s])", node, text)
+        return text
 
     # Simulation
 
@@ -127,6 +154,7 @@ class Bench:
         fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, **fields}
         for key, value in fields.items():
             text = text.replace(f"@{key}@", str(value))
+        text = self.probe(text)
         left = re.findall(r"@[A-Z_]+@", text)
         if left:
             raise BenchError(f"{template} holds unfilled fields {' '.join(sorted(set(left)))}")
@@ -156,7 +184,7 @@ class Bench:
             "BOOST": boost, "STOP": f"{WINDOW_STOP * 1e9:g}n", "RAW": raw.name})
         seconds = time.monotonic() - start
         try:
-            data = read_raw(raw)
+            data = Vectors(read_raw(raw))
         except RawFileError as error:
             raise BenchError(f"simulation {name} left no usable raw file ({error})") from None
         if data["time"][-1] < WINDOW_STOP * (1 - 1e-9):
@@ -181,6 +209,33 @@ class Bench:
         if not math.isfinite(run.freq):
             raise BenchError(f"no oscillation at band {word}, boost {boost}, vtune {vtune:.4f} V")
         return run.freq
+
+
+class Vectors(dict):
+    """Raw-file vectors that also answer to their schematic names."""
+
+    def __getitem__(self, name):
+        return vector(dict(self), name)
+
+
+def flat_devices(netlist):
+    """Map schematic device paths to flat instance paths, or {} for a hierarchical pqo_top."""
+    text = Path(netlist).read_text(errors="replace")
+    body = re.search(r"^\.subckt\s+pqo_top\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError(f"{netlist} defines no pqo_top")
+    lines = [line.split() for line in body.group(1).splitlines() if line.strip()]
+    if any(fields[0].lower() == "xvco" for fields in lines):
+        return {}
+    found = {}
+    for schematic, (model, first, second) in DEVICES.items():
+        hits = [fields[0].lower() for fields in lines
+                if model in fields and first in fields[1:4] and second in fields[1:4]]
+        if len(hits) != 1:
+            raise BenchError(f"the flat pqo_top holds {len(hits)} {model} on {first} and {second}, "
+                             f"not one, for {schematic}")
+        found[schematic] = "xdut." + hits[0]
+    return found
 
 
 def measure_run(data, word, boost, vtune, seconds, raw):
@@ -355,6 +410,13 @@ def report_channels(bench, ends, settings):
     return rows
 
 
+# Held at 1.65 V. The gate-to-bulk voltage of the pair and the followers is the tank node
+# against the substrate, VDD plus half the tank amplitude by construction, and is printed only.
+HELD = ("pair_vgs_max_v", "pair_vgd_max_v", "pair_vds_max_v", "var_vgs_max_v", "var_vgb_max_v",
+        "bandsw_vgs_max_v", "bandsw_vgd_max_v", "bandsw_vds_max_v", "bandsw_vgb_max_v",
+        "follower_vgs_max_v", "follower_vgd_max_v", "follower_vds_max_v")
+
+
 def report_stress(bench):
     """Peak device voltages over every run, and which run gave each."""
     names = next(iter(bench.runs.values())).stress.keys()
@@ -362,6 +424,9 @@ def report_stress(bench):
         worst = max(bench.runs.values(), key=lambda run: run.stress[name])
         figure(name, worst.stress[name])
         print(f"channels: {name} from band {worst.word} boost {worst.boost} vtune {worst.vtune:.4f} V")
+    held = max(HELD, key=lambda name: max(run.stress[name] for run in bench.runs.values()))
+    figure("device_v_max_v", max(run.stress[held] for run in bench.runs.values()))
+    print(f"channels: device_v_max_v is {held}")
 
 
 def window_slack(run):
@@ -431,7 +496,7 @@ def phase_noise(bench, ends, rows):
     total = noise["onoise_spectrum"]
     common = totals[VTUNE_SOURCE]
     own = remove_share(total, common)
-    rppd = noise.get(f"onoise_{RPPD_CHECKED}", math.nan)
+    rppd = noise.get(f"onoise_{bench.probe(RPPD_CHECKED)}", math.nan)
 
     # Tuning gain at the 1090 MHz setting from the search points and band ends
     f_lo, f_hi = ends[boost][word]

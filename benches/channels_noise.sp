@@ -3,8 +3,6 @@ PassiveQuadOsc channels: tail operating point, tank Q and varactor bias noise at
 * Sources and loads are those of benches/channels_run.sp, with Itest added across the tank.
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/ip/pqo_vco.spice
-.include @ROOT@/ip/pqo_top.spice
 .include @ROOT@/ip/tank_inductor.spice
 .param vtune_set=@VTUNE@ band1=@BAND1@ band0=@BAND0@ boost_set=@BOOST@
 

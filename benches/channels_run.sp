@@ -3,8 +3,6 @@ PassiveQuadOsc channels: whole circuit from rest at one band word, tuning voltag
 * Sources, kick and loads are those of benches/startup.sp.
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/ip/pqo_vco.spice
-.include @ROOT@/ip/pqo_top.spice
 .include @ROOT@/ip/tank_inductor.spice
 .param vtune_set=@VTUNE@ band1=@BAND1@ band0=@BAND0@ boost_set=@BOOST@
 

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from pqo.envelope import NoStartup, startup_time
-from pqo.raw import read_raw
+from pqo.raw import read_raw, vector
 from pqo.sinefit import NoOscillation, fit_sine
 
 ENABLE_S = 5e-9
@@ -50,7 +50,7 @@ def main():
     print(f"power_mw = {1e3 * power:.4f}")
 
     # Peak device voltages
-    tail = run["v(xdut.xvco.tail)"]
+    tail = vector(run, "v(xdut.xvco.tail)")
     vdd = run["v(vdd)"]
     stress = {
         "pair_vds_max_v": max(np.max(run["v(tank_p)"] - tail), np.max(run["v(tank_n)"] - tail)),

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed for faults before design work (R1 to R9), read again
 after the first cut (R10 to R13), and read once more after the boost, drawing
-and sign changes (R14 to R17). The table keeps each finding in the project's
+and sign changes (R14 to R17). R18 was found when the amplitude limiter was
+added to the architecture. The table keeps each finding in the project's
 own words, its fix and the test or run that covers it. A cover marked "open"
 has not been built yet, and its key stands in signoff/pending.
 
@@ -34,10 +35,11 @@ has not been built yet, and its key stands in signoff/pending.
    * - R3
      - Fixed tail overdrives the tank at high bands
      - serious
-     - Tail stepped by a static boost pin (R10), 4.4 mA and 3.4 mA
-     - channels bench prints peak device voltages over every band end;
-       band0_stress record in doc/notes.rst, which fails; device-voltage row
-       open (pqo_device_voltage_row)
+     - Tail stepped by a static boost pin (R10), 4.4 mA and 3.4 mA, and an
+       amplitude limiter in pqo_bias that takes current from the pair above
+       about 1 V peak differential
+     - device_voltage row (channels bench, every band end at both boost
+       levels); closed
    * - R4
      - Band switches cannot turn on at slow and cold
      - serious
@@ -85,7 +87,9 @@ has not been built yet, and its key stands in signoff/pending.
      - serious
      - Draw pqo_top as one cell holding the leaves, outputs in equal
        lengths, with DRC and LVS, and simulate its extracted netlist
-     - open (pqo_top_layout)
+     - signoff/pqo_top.toml (DRC, LVS, planted crossed-phase fault caught by
+       LVS); every bench of signoff/pqo.toml runs the extracted netlist;
+       closed
    * - R12
      - With no stated order, an error taken from the absolute phase
        difference passes reversed quadrature, which selects the wrong
@@ -101,26 +105,23 @@ has not been built yet, and its key stands in signoff/pending.
      - minor
      - The channels bench prints peak VGS, VGD and VDS of the pair,
        varactors, band switches and followers over every run
-     - figures printed by the channels bench; the row holding them at 1.65 V
-       is open (pqo_device_voltage_row)
+     - device_voltage row at 1.65 V (channels bench); closed
    * - R14
      - A 4.4 mA tail overdrives the 978 MHz tank at slow_1p14V_m40C and the
        follower output falls below what the sink needs
      - serious
-     - Print the least sink VDS at each channel. On the schematic the
-       978 MHz swing is 368 mV at slow_1p14V_m40C with 0.11 V left across
-       the sink at the bottom of the swing, so the tail levels are kept;
-       they are to be set again from the tank amplitude of the extracted
-       circuit
+     - Print the least sink VDS at each channel. The amplitude limiter now
+       holds the tank near 1 V at the channels at every corner, so the boost
+       levels only set how much current the limiter has to take away
      - output_swing row and the printed ch978_sink_vds_min_v at
-       slow_1p14V_m40C (channels bench)
+       slow_1p14V_m40C (channels bench); closed
    * - R15
      - Band ends run at one boost level cannot tell which boost a band
        needs, and miss half the stress cases
      - minor
      - Every band end runs at both boost levels; each channel takes its
        margin and interpolation from the ends at its own boost
-     - channels bench (16 band-end runs); device-voltage row open
+     - channels bench (16 band-end runs); device_voltage row; closed
    * - R16
      - The phase-noise estimate used the planned tuning gain, half the
        measured one
@@ -131,6 +132,12 @@ has not been built yet, and its key stands in signoff/pending.
    * - R17
      - Node X passes 1.5 V at fast_1p26V_m40C with a 1.2 V tank
      - minor
-     - The device-voltage row includes node X against vss, held at 1.65 V
-     - var_vgb_max_v printed by the channels bench; the row is open
-       (pqo_device_voltage_row)
+     - The device-voltage row includes node X against vss, held at 1.65 V;
+       the amplitude limiter keeps the tank near 1 V
+     - device_voltage row (var_vgb_max_v is its largest term); closed
+   * - R18
+     - The amplitude limiter adds a feedback loop around the tail, and nothing
+       shows its phase margin
+     - minor
+     - None yet
+     - open (pqo_bias_loop_stability)

@@ -3,8 +3,10 @@ Design notes
 
 Each design failure met so far is kept here with its cause and fix. Figures
 name the run that made them. Runs marked "direct" were plain ngspice runs of a
-bench with the corner's model libraries, outside signoff. All figures are from
-the schematics with their estimated wire loads; nothing is drawn yet.
+bench with the corner's model libraries, outside signoff. Sections up to
+"Recorded block runs" were written on the schematics with their estimated wire
+loads, before the circuit was drawn and before the amplitude limiter was added.
+The sections from "Amplitude limiter" on give the drawn circuit.
 
 Varactor span larger than planned
 ---------------------------------
@@ -599,3 +601,193 @@ The following were not run:
 
 The post scripts of these benches reuse the raw reader and sine fit of the
 measurement package, but have no unit tests of their own yet.
+
+Amplitude limiter
+-----------------
+
+The tail alone set the tank amplitude as I times the loaded Rp, and Rp grows
+with the square of frequency. At the top of band word 0 at fast_1p26V_m40C the
+tank reached 1.71 V peak differential with boost high and 2.13 V just after
+enable (band0_stress record above), which put node X at 2.04 V against vss and
+the pair at 2.16 V drain-source. Static tail levels cannot fix this, because
+the slow corners need the 4.4 mA at 978 MHz.
+
+pqo_bias now holds an amplitude limiter. Two detectors see tank_p and tank_n
+through 54 fF caps and conduct on the peaks once half the amplitude passes
+Voff, the drop of 10 uA from the nbias mirror across Xlim_roff. Their current
+is mirrored up 100 times by a PMOS pair and fed into the tail node, where it
+is taken from the pair. The detectors and their replica sit on 8 kOhm to
+ground, about 0.2 V up, so the detector gates can be biased Voff below the
+replica's gate without going below ground. The helper load of the nbias line went from
+150 um to 600 um, because the limiter could not hold the enable step while
+nbias took 20 ns to recover.
+
+The cuts below were run with ``signoff sim benches/records.toml
+band0_stress --corner fast_1p26V_m40C`` (band word 0, vtune = 1.05 V) and
+``signoff sim signoff/pqo.toml startup --corner typ_1p20V_27C --schematic``
+(band word 3, vtune = 0.15 V) on copies of the project, 2026-12-23.
+
+.. list-table:: Limiter cuts, schematic, tank in mV peak differential (fitted)
+   :header-rows: 1
+
+   * - Cut
+     - Band 0 top, fast_1p26V_m40C, boost high
+     - Band 3 bottom, typ_1p20V_27C (startup)
+   * - No limiter
+     - 1774
+     - 1074
+   * - Gates through a 100 fF to 150 fF divider, threshold a fixed share of
+       the replica's VGS
+     - 967
+     - 765
+   * - Same divider, threshold from 10 uA through rppd (Roff 70 um)
+     - 1109
+     - 926
+   * - Gates through 54 fF alone, detectors on a diode one VGS up (Roff 88 um)
+     - 1064
+     - 971 (extracted)
+   * - Same, detectors on 8 kOhm to ground (Roff 88 um)
+     - 1035
+     - 880
+
+The first cut followed the threshold voltage, which falls at 85 C, so the
+swing row would have failed at slow_1p14V_85C. The second had a soft knee:
+with the gate swing divided by 2.5, the detector current moves over a wide
+range of amplitude. The third keeps the full gate swing, but at
+slow_1p14V_m40C the diode, the detector and the PMOS mirror no longer fit in
+1.14 V. The detectors had no drain voltage left, and the top of band 0 reached
+1.51 V with node X at 1.71 V (band0_stress, boost high). The fourth puts the
+detectors on 8 kOhm to ground, about 0.2 V up. It holds that case at 1.25 V
+with node X at 1.54 V, and fast_1p26V_m40C at 1.04 V with node X at 1.56 V.
+Roff was then raised to 94 um to give back some of the output swing.
+
+The loop has no loop-gain run yet (signoff/pending). So far only the
+transients of the benches above bear on its stability.
+
+Drawn circuit
+-------------
+
+layout/pqo_top.py draws the whole circuit except the inductor from the kit's
+SG13_dev cells: each leaf as a subcell, then pqo_top, which stacks the hybrid,
+buffer, bias and core about one vertical axis and wires them with straight
+wires. The supplies run on two Metal5 trunks on the west side. The tank nodes
+leave the core on TopMetal1 at the north edge for the inductor, and at the south
+edge for the buffer and the limiter. The four outputs leave the hybrid on
+Metal3 at the south edge, each 12 um long. ``signoff run signoff/pqo_top.toml
+--only drc,lvs`` gives zero DRC errors and an LVS match, 2026-12-23.
+
+The following failures were met while drawing:
+
+* The pair's dummies first had their gates on vss and their diffusion on
+  tail. The LVS of signoff drops only a dummy whose terminals are all on one
+  net, so it kept these as extra devices and failed. Each dummy is now a
+  separate two-finger row with every terminal on vss.
+* Magic extracts every finger as its own device, so pqo_top came out as 4310
+  MOS instances. layout/reduce_extraction.py merges parallel fingers on the
+  same nets into one device with the summed width, finger count and junction
+  areas (36 devices), which is what the kit's model expects from an extractor.
+* With the fingers merged, one 60 ns start-up run still took 19.8 s against
+  6.2 s for the schematic (direct, ngspice with signoff's start-up file,
+  typ_1p20V_27C). The cause was 592 coupling caps under 1 fF, many on the nets
+  between resistor segments, which forced short time steps. The script now
+  moves each cap under 1 fF to ground at its named ends and drops the share on
+  segment nets. Of 7216 fF of wiring caps, 82 fF move to ground and 41 fF are
+  dropped. The same run then takes 8.1 s.
+* The disabled-current bench first ran on Magic's netlist before reduction and
+  had not finished a 200 ns transient after 10 minutes. It now runs on the
+  reduced netlist, for 50 ns.
+
+Extracted circuit over the corners
+----------------------------------
+
+One whole ``signoff run signoff/pqo.toml`` on 2026-12-23 ran every bench on
+the extracted netlist at the four corners. Every row is met except
+model_agreement, whose bench is not written. The channels bench took 17.7 min
+to 20.2 min a corner, with other runs sharing the machine.
+
+.. list-table:: channels and startup, extracted (signoff run, 2026-12-23)
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_m40C
+     - fast_1p26V_m40C
+     - slow_1p14V_85C
+   * - 978 MHz setting (band, boost, vtune)
+     - 2, 1, 0.5709 V
+     - 2, 1, 0.5824 V
+     - 3, 1, 0.6867 V
+     - 2, 1, 0.6326 V
+   * - 1090 MHz setting (band, boost, vtune)
+     - 0, 0, 0.5545 V
+     - 0, 0, 0.5150 V
+     - 1, 0, 0.7056 V
+     - 0, 0, 0.5669 V
+   * - Channel error, 978 / 1090 MHz
+     - -89 / -64 kHz
+     - -302 / -37 kHz
+     - -45 / -79 kHz
+     - +58 / +70 kHz
+   * - Tuning margin
+     - 68.3 MHz
+     - 61.6 MHz
+     - 72.0 MHz
+     - 60.1 MHz
+   * - Tank at 978 / 1090 MHz, peak differential
+     - 1008 / 967 mV
+     - 1122 / 1093 mV
+     - 952 / 907 mV
+     - 1060 / 1032 mV
+   * - I swing at 978 / 1090 MHz
+     - 303.5 / 278.8 mV
+     - 323.9 / 302.7 mV
+     - 297.7 / 271.0 mV
+     - 309.6 / 288.3 mV
+   * - Quadrature error, worse channel
+     - 1.001 deg
+     - 0.670 deg
+     - 0.623 deg
+     - 0.813 deg
+   * - Least sink VDS at 978 / 1090 MHz
+     - 0.197 / 0.200 V
+     - 0.122 / 0.126 V
+     - 0.242 / 0.243 V
+     - 0.148 / 0.152 V
+   * - Peak device voltage (node X against vss)
+     - 1.562 V
+     - 1.552 V
+     - 1.595 V
+     - 1.530 V
+   * - Pair and follower gate to bulk (tank node)
+     - 1.891 V
+     - 1.858 V
+     - 1.947 V
+     - 1.838 V
+   * - Phase-noise estimate at 1 MHz from 1090 MHz
+     - -113.96 dBc/Hz
+     - -115.68 dBc/Hz
+     - -114.38 dBc/Hz
+     - -114.05 dBc/Hz
+   * - Drift left after the fit window, largest
+     - 339 kHz
+     - 517 kHz
+     - 204 kHz
+     - 416 kHz
+   * - Startup bench: tank, start-up time, power
+     - 922 mV, 12.4 ns, 16.49 mW
+     - 988 mV, 11.6 ns, 15.47 mW
+     - 897 mV, 6.3 ns, 17.37 mW
+     - 933 mV, 13.8 ns, 15.66 mW
+
+The search at slow_1p14V_m40C stopped 302 kHz from 978 MHz after its two
+secant steps. That is inside the margin of the band, but outside the 100 kHz
+that the search aims for.
+
+The output swing is the thinnest row at fast_1p26V_m40C, 271 mV against 250 mV.
+The limiter holds the tank lower there than at the slow corners, because the
+rppd corner shrinks Voff by about 10 percent.
+
+The quadrature_mc bench now drives the tank nodes of the drawn pqo_top. Its
+worst of 30 samples is 1.288 deg at typ_1p20V_27C. signoff notes that its
+operating point converged only by the transient fallback. The bench was not
+changed for this note, and no node of it was checked for floating.

@@ -27,7 +27,9 @@ Xdb_n x_n vss vss rppd w=1u l=86u
 
 * fixed tank capacitance
 * differential, sets the top of band 0 near 1170 MHz with device and wiring capacitance
-Xcfix tank_p tank_n cap_cmim w=28u l=28u
+* Split in two halves with opposite plates, so each tank node carries one bottom plate.
+Xcfix_a tank_p tank_n cap_cmim w=19.8u l=19.8u
+Xcfix_b tank_n tank_p cap_cmim w=19.8u l=19.8u
 
 * band bank, bit 0
 * 0.7 pF per side; 90 um switch keeps Ron near 4 ohm at slow and cold, branch Q above 50

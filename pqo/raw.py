@@ -214,3 +214,22 @@ def _vectors(header, values, path):
             vector = vector.real.copy()
         vectors[name] = vector
     return vectors
+
+
+def flat_name(name):
+    """Name of an inner vector in a flat extracted netlist: v(xdut.x1.n) becomes v(xdut.x1_n)."""
+    match = re.fullmatch(r"(\w+)\((\w+)\.(.+)\)", name)
+    if not match:
+        return name
+    kind, instance, path = match.groups()
+    return f"{kind}({instance}.{path.replace('.', '_')})"
+
+
+def vector(run, name):
+    """A vector by its schematic name, or by its name in a flat extracted netlist."""
+    if name in run:
+        return run[name]
+    flat = flat_name(name)
+    if flat in run:
+        return run[flat]
+    raise RawFileError(f"the raw file holds neither {name} nor {flat}")

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pqo import raw
 from pqo.raw import RawFileError, read_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -282,3 +283,20 @@ def test_extra_ascii_fields(scratch):
 def test_bad_plot_index(scratch):
     with pytest.raises(ValueError):
         read_raw(CASES / "truncated_values.raw", plot=-1)
+
+
+def test_flat_name_joins_the_inner_path():
+    assert raw.flat_name("v(xdut.xvco.xcore.x_p)") == "v(xdut.xvco_xcore_x_p)"
+    assert raw.flat_name("v(xdut.out_p)") == "v(xdut.out_p)"
+    assert raw.flat_name("v(tank_p)") == "v(tank_p)"
+
+
+def test_vector_takes_either_name():
+    run = {"v(xdut.xvco_tail)": np.array([0.5]), "v(xdut.out_p)": np.array([0.6])}
+    assert raw.vector(run, "v(xdut.xvco.tail)")[0] == 0.5
+    assert raw.vector(run, "v(xdut.out_p)")[0] == 0.6
+
+
+def test_vector_missing_fails():
+    with pytest.raises(raw.RawFileError):
+        raw.vector({"v(tank_p)": np.array([1.0])}, "v(xdut.xvco.tail)")

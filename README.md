@@ -2,7 +2,9 @@
 
 PassiveQuadOsc is an L-band quadrature LC VCO on IHP SG13G2 for the transmit path of an ADS-B and UAT beacon radio. One oscillator covers the UAT channel at 978 MHz and the 1090ES channel at 1090 MHz from a 1.2 V supply (1.14 V to 1.26 V, -40 C to 85 C). It hands the up-converter I and Q through a passive RC polyphase hybrid, untrimmed.
 
-An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a lumped model (two 4 nH halves, Q of 10) outside the drawn circuit. A 2-bit switched cap_cmim bank tunes coarsely. NMOS MOS-diode varactors tune finely, AC-coupled to the tank through cap_cmim and biased from an rppd divider near 0.78 VDD, so their bias swings from inversion to depletion across vtune = 0.15 V to 1.05 V. The tail has a 3.4 mA leg and a 1.0 mA leg switched by the static pin boost, set by channel. Source followers drive a two-stage RC polyphase hybrid with staggered poles, which loads the mixer directly.
+An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a lumped model (two 4 nH halves, Q of 10) outside the drawn circuit. A 2-bit switched cap_cmim bank tunes coarsely. NMOS MOS-diode varactors tune finely, AC-coupled to the tank through cap_cmim and biased from an rppd divider near 0.78 VDD, so their bias swings from inversion to depletion across vtune = 0.15 V to 1.05 V. The tail has a 3.4 mA leg and a 1.0 mA leg switched by the static pin boost, set by channel. An amplitude limiter in the bias cell takes current from the pair once the tank passes about 1 V peak differential, so the tank stays near 1 V at every band end and corner. Source followers drive a two-stage RC polyphase hybrid with staggered poles, which loads the mixer directly.
+
+The whole circuit except the inductor is drawn by layout/pqo_top.py from the kit's parameterized cells, and every bench simulates its extracted netlist.
 
 ```
             vdd (centre tap)
@@ -13,7 +15,8 @@ An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a 
      |   pqo_core: cross-coupled pair, varactors with coupling
      |   caps and divider, 2-bit cap bank  <-+-------+
      |        | tail
-     |   pqo_bias: iref mirror, 3.4 mA + 1.0 mA boost leg, enable  <-- iref, en, boost
+     |   pqo_bias: iref mirror, 3.4 mA + 1.0 mA boost leg, enable,  <-- iref, en, boost
+     |             amplitude limiter on tank_p and tank_n
      |        | nbias
      +-> pqo_buffer: source followers --> pqo_hybrid: 2-stage polyphase --> i_p i_n q_p q_n
 ```
@@ -33,48 +36,57 @@ An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a 
 
 ## Results
 
-Every figure below was simulated on the schematics with their estimated wire loads, on 2026-12-22, by `signoff sim signoff/pqo.toml BENCH --corner CORNER` for each bench at each of the four corners (typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C, slow_1p14V_85C). The value is the worst over the corners that the row covers. Nothing is drawn yet, so no row is met after extraction, and signoff/pending says so.
+Every figure below was simulated on the extracted netlist of the drawn circuit (layout/pqo_top.py, extracted by `signoff extract` and reduced by layout/reduce_extraction.py), on 2026-12-23, by one whole `signoff run signoff/pqo.toml` at the four corners (typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C, slow_1p14V_85C). The value is the worst over the corners that the row covers.
 
 | Row | Limit | Value | Worst corner | From | Bench |
 |---|---|---|---|---|---|
-| Oscillates from rest, typical (tank, peak differential) | at least 200 mV | 1073.9 mV | typ_1p20V_27C | schematic | startup |
-| Oscillates from rest, every corner | at least 200 mV | 1023.2 mV | slow_1p14V_85C | schematic | startup |
-| Tuning range (margin of both channels inside a band word) | at least 0 MHz | 53.4 MHz | fast_1p26V_m40C | schematic | channels |
-| Start-up to 90 % of final amplitude | at most 100 ns | 8.9 ns | slow_1p14V_85C | schematic | startup |
-| Quadrature error, both channels | at most 3 deg | 1.00 deg | typ_1p20V_27C | schematic | channels |
-| Quadrature error, worst of 30 mismatch samples | at most 3 deg | 1.26 deg | typ_1p20V_27C | schematic | quadrature_mc |
-| I/Q amplitude imbalance | at most 0.8 dB | 0.000 dB | every corner | schematic | channels |
-| Output swing, I and Q each into 0.5 pF | at least 250 mV | 344.0 mV | slow_1p14V_85C | schematic | channels |
-| Supply power, typical | at most 18 mW | 16.24 mW | typ_1p20V_27C | schematic | startup |
-| Phase noise at 1 MHz from 1090 MHz (stretch) | at most -112 dBc/Hz | -115.4 dBc/Hz | slow_1p14V_85C | estimate from .noise and Leeson's equation | channels |
+| Oscillates from rest, typical (tank, peak differential) | at least 200 mV | 921.9 mV | typ_1p20V_27C | extracted | startup |
+| Oscillates from rest, every corner | at least 200 mV | 896.6 mV | fast_1p26V_m40C | extracted | startup |
+| Tuning range (margin of both channels inside a band word) | at least 0 MHz | 60.1 MHz | slow_1p14V_85C | extracted | channels |
+| Start-up to 90 % of final amplitude | at most 100 ns | 13.8 ns | slow_1p14V_85C | extracted | startup |
+| Quadrature error, both channels | at most 3 deg | 1.00 deg | typ_1p20V_27C | extracted | channels |
+| Quadrature error, worst of 30 mismatch samples | at most 3 deg | 1.29 deg | typ_1p20V_27C | extracted | quadrature_mc |
+| I/Q amplitude imbalance | at most 0.8 dB | 0.006 dB | fast_1p26V_m40C | extracted | channels |
+| Output swing, I and Q each into 0.5 pF | at least 250 mV | 271.0 mV | fast_1p26V_m40C | extracted | channels |
+| Supply power, typical | at most 18 mW | 16.49 mW | typ_1p20V_27C | extracted | startup |
+| Phase noise at 1 MHz from 1090 MHz (stretch) | at most -112 dBc/Hz | -113.96 dBc/Hz | typ_1p20V_27C | estimate from .noise and Leeson's equation, on the extracted netlist | channels |
+| Peak device voltage over every channels run (project row) | at most 1.65 V | 1.595 V (node X against vss) | fast_1p26V_m40C | extracted | channels |
+| Disabled supply current (project row, signoff/pqo_top.toml) | at most 1 mA | 0.633 mA | | extracted | idle |
 | Model against the circuit, frequency | at most 1 % | not built | | | |
 
-The channel settings found at typical are band word 2, boost high, vtune = 0.5780 V for 978 MHz, and band word 0, boost low, vtune = 0.5592 V for 1090 MHz. The other corners are in doc/notes.rst.
+`signoff run signoff/pqo_top.toml` on the same day gives zero DRC errors, an LVS match and pqo_top.wiring_fF = 7226.5 fF. The gate-to-bulk voltage of the pair and the followers (the tank node against the substrate) reaches 1.95 V and is not held by the device-voltage row; signoff/pending says why.
 
-| Bench | What it runs | Run time at typical |
+The channel settings found at typical are band word 2, boost high, vtune = 0.5709 V for 978 MHz, and band word 0, boost low, vtune = 0.5545 V for 1090 MHz. At fast_1p26V_m40C 1090 MHz moves to band word 1. The other corners are in doc/notes.rst.
+
+| Bench | What it runs | Run time at typical, extracted |
 |---|---|---|
-| startup | Whole circuit enabled from rest with a 250 uA, 0.2 ns kick, 300 ns | 29 s |
-| quadrature_mc | Buffers and hybrid, AC at both channels, 30 mismatch samples | 10 s for all samples |
-| channels | 16 band ends, two channel searches of three runs each, one .noise run | 14.3 min |
+| startup | Whole circuit enabled from rest with a 250 uA, 0.2 ns kick, 300 ns | 67 s (2.0 min on the netlist before reduction) |
+| quadrature_mc | Drawn buffers and hybrid with the tank driven, AC at both channels, 30 mismatch samples | 31 s for all samples on one thread |
+| channels | 16 band ends, two channel searches of three runs each, one .noise run | 17.7 min |
+| idle | Whole circuit with en low, 50 ns | 22 s |
 
-Run times are wall-clock times of one ngspice thread a run, measured with other runs sharing the machine.
+Run times are wall-clock times of one ngspice thread a run, including signoff's own start-up, measured on 2026-12-23 with other runs sharing the machine.
 
 ## Use
 
-You need ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`. The `signoff` command is a tool that the project needs: it is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
+You need ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`. The `signoff` command is a tool that the project needs: it is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
 
-- `make` runs the channels bench at typical (about 14 minutes): it measures both tuning ends of every band word at both boost levels, finds the band word, boost level and tuning voltage for each channel, and prints the two settings. `make channels CORNER=slow_1p14V_m40C` does the same at another corner.
-- `make test` runs the unit tests of the measurement package and then `signoff run` on every configuration in signoff/. This is what CI runs (.ci/run).
+- `make gds` draws the layout into build/gds/pqo_top.gds. `make extracted` extracts it with `signoff extract` and reduces the netlist into build/merged/pqo_top.spice, which every bench simulates.
+- `make` extracts the layout and runs the channels bench at typical (about 15 minutes): it measures both tuning ends of every band word at both boost levels, finds the band word, boost level and tuning voltage for each channel, and prints the two settings. `make channels CORNER=slow_1p14V_m40C` does the same at another corner.
+- `make test` runs the unit tests of the measurement package and then `signoff run` on signoff/pqo_top.toml and signoff/pqo.toml. This is what CI runs (.ci/run).
 - `make startup` runs the start-up bench at one corner.
-- `make records` repeats the recorded runs of doc/notes.rst (drift, iref with en, varactor C(V), band bank, band word 0 stress), about 12 minutes. They are outside CI and judge nothing.
+- `make crossings` runs the start-up, quadrature and channels benches at the seven crossings of the specification's ranges that CI does not run (doc/notes.rst has the results). They judge nothing.
+- `make records` repeats the recorded runs of doc/notes.rst (drift, iref with en, varactor C(V), band bank, band word 0 stress) on the schematics, about 12 minutes. They are outside CI and judge nothing.
+- `make layout-png` redraws doc/layout.png from the GDS.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | One SPICE subcircuit a file, with the reason for each size beside the device |
+| layout/ | pqo_top.py, which draws the whole circuit except the inductor; reduce_extraction.py, which merges parallel fingers of the extracted netlist and moves sub-femtofarad coupling caps to ground; extract.toml, the configuration used to extract |
 | benches/ | ngspice decks and their scripts; records.toml runs the recorded benches |
 | pqo/ | Measurement package: raw reader, sine fit, envelope, settling, quadrature, channel search, tank resonance, noise summary, Leeson estimate |
-| signoff/ | Configuration, the copied limits, pending |
+| signoff/ | pqo.toml (every row of the specification and the device-voltage row), pqo_top.toml (DRC, LVS and the disabled current of the drawn circuit), the copied limits, pending |
 | tests/ | Unit tests, inputs in tests/cases, planted faults in tests/faults |
-| doc/ | Design review table and design notes |
+| doc/ | Design review table, design notes, layout.png (made by `make layout-png`) |
