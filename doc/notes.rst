@@ -791,3 +791,81 @@ The quadrature_mc bench now drives the tank nodes of the drawn pqo_top. Its
 worst of 30 samples is 1.288 deg at typ_1p20V_27C. signoff notes that its
 operating point converged only by the transient fallback. The bench was not
 changed for this note, and no node of it was checked for floating.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the startup, quadrature_mc (nominal, no mismatch) and
+channels benches on the extracted netlist at the seven crossings that CI does
+not run. It was run once on 2026-12-23 (``signoff sim benches/crossings.toml
+BENCH --corner ...``), on the same extraction as the results above. The
+channels bench took 13.4 min to 22.3 min a corner, several corners at once.
+Every figure that a row of the specification or of the project judges at the
+four CI corners meets its limit at every crossing as well. No block stopped
+working, so nothing was mended and no crossing became a row.
+
+.. list-table:: Crossings, extracted (make crossings, 2026-12-23)
+   :header-rows: 1
+
+   * - Crossing
+     - Tuning margin
+     - Swing
+     - Quadrature error (channels / nominal AC)
+     - Peak device voltage
+     - Start-up, power
+   * - fast_1p14V_85C
+     - 71.5 MHz
+     - 261.7 mV
+     - 0.590 / 0.587 deg
+     - 1.485 V
+     - 8.0 ns, 16.58 mW
+   * - slowmos_fastrc_1p14V_85C
+     - 66.0 MHz
+     - 271.6 mV
+     - 0.590 / 0.587 deg
+     - 1.522 V
+     - 12.7 ns, 15.78 mW
+   * - fastmos_slowrc_1p26V_m40C
+     - 61.5 MHz
+     - 291.1 mV
+     - 0.670 / 0.666 deg
+     - 1.611 V
+     - 12.1 ns, 17.21 mW
+   * - typ_1p14V_m40C
+     - 68.3 MHz
+     - 288.9 mV
+     - 0.994 / 0.993 deg
+     - 1.529 V
+     - 11.4 ns, 15.52 mW
+   * - typ_1p14V_85C
+     - 65.5 MHz
+     - 271.9 mV
+     - 1.013 / 1.013 deg
+     - 1.504 V
+     - 13.1 ns, 15.87 mW
+   * - typ_1p26V_m40C
+     - 71.5 MHz
+     - 284.2 mV
+     - 0.993 / 0.993 deg
+     - 1.616 V
+     - 11.9 ns, 17.07 mW
+   * - typ_1p26V_85C
+     - 68.2 MHz
+     - 272.0 mV
+     - 1.014 / 1.013 deg
+     - 1.599 V
+     - 13.0 ns, 17.82 mW
+
+The imbalance is at most 0.006 dB everywhere. The thinnest figures are the
+swing at fast_1p14V_85C (261.7 mV against 250 mV) and the device voltage at
+typ_1p26V_m40C (1.616 V against 1.65 V), both set by the limiter threshold.
+The power row is stated at typical only. At typ_1p26V_85C the start-up bench
+draws 17.82 mW.
+
+Two channel searches stopped outside the 100 kHz that they aim for: 1090 MHz
+at typ_1p26V_85C, 1.24 MHz off, and 978 MHz at fastmos_slowrc_1p26V_m40C,
+0.61 MHz off. Both settings lie well inside the margin of their band word, so
+the tuning margin is not affected. The closeness of the search is not a row,
+and this is left as it is (see the listed miss pqo_search_narrow_step for the
+search's known weakness). The largest drift left after the fit window is
+551 kHz, at typ_1p26V_85C.
