@@ -68,6 +68,8 @@ def via_array(c, vl, x1, y1, x2, y2, size=0.19, space=0.22, enc=0.05):
     for i in range(n):
         for j in range(m):
             box(c, vl, x0 + i*pitch, y0 + j*pitch, x0 + i*pitch + size, y0 + j*pitch + size)
+def overlap(a, b):
+    return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
 def stack(c, x1, y1, x2, y2, lo, hi):
     """Metal from layer lo to hi (names in METALS) over one box, with vias between; box at least 0.3 x 0.3."""
     a, b = METALS.index(lo), METALS.index(hi)
@@ -501,10 +503,6 @@ def device(parent, x, y, wf, l, ng, kind="nmos", flip=False):
     return {k: (x + b[0], y + b[1], x + b[2], y + b[3]) for k, b in bars.items()}
 
 
-def overlap(a, b):
-    return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
-
-
 def vias(c, layer, a, b):
     o = overlap(a, b)
     if o[2] - o[0] >= 0.29 and o[3] - o[1] >= 0.29:
@@ -816,15 +814,11 @@ VSS_BUS = (58.0, 66.0)
 NBIAS_BUS = (70.0, 72.0)
 
 
-def cross(a, b):
-    return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
-
-
 def buffer_strap(c, x1, x2, y1, y2, hits=(), buses=()):
     """Metal3 strap with Via2 onto Metal2 boxes and Via3 onto Metal4 bus ranges."""
     box(c, "M3", x1, y1, x2, y2)
     for h in hits:
-        via_array(c, "V2", *cross((x1, y1, x2, y2), h))
+        via_array(c, "V2", *overlap((x1, y1, x2, y2), h))
     for b in buses:
         via_array(c, "V3", x1, max(y1, b[0]), x2, min(y2, b[1]))
 
@@ -958,8 +952,6 @@ def draw_pqo_buffer(ly):
         via_array(cell, "V4", xa, VSS_BUS[0], xa + 0.6, VSS_BUS[1])
 
     # collect ports, mirrored for the n side
-    def mirror(b):
-        return (-b[2], b[1], -b[0], b[3])
     ports = {
         "tank_p": [("M3", side["tank"])], "tank_n": [("M3", mirror(side["tank"]))],
         "out_p": [("M3", side["out"])], "out_n": [("M3", mirror(side["out"]))],
