@@ -683,16 +683,19 @@ The following failures were met while drawing:
   net, so it kept these as extra devices and failed. Each dummy is now a
   separate two-finger row with every terminal on vss.
 * Magic extracts every finger as its own device, so pqo_top came out as 4310
-  MOS instances. layout/reduce_extraction.py merges parallel fingers on the
-  same nets into one device with the summed width, finger count and junction
-  areas (36 devices), which is what the kit's model expects from an extractor.
+  MOS instances in the first drawing (4308 in the final one).
+  layout/reduce_extraction.py merges parallel fingers on the same nets into
+  one device with the summed width, finger count and junction areas (35
+  devices in the final drawing), which is what the kit's model expects from
+  an extractor.
 * With the fingers merged, one 60 ns start-up run still took 19.8 s against
   6.2 s for the schematic (direct, ngspice with signoff's start-up file,
   typ_1p20V_27C). The cause was 592 coupling caps under 1 fF, many on the nets
   between resistor segments, which forced short time steps. The script now
   moves each cap under 1 fF to ground at its named ends and drops the share on
-  segment nets. Of 7216 fF of wiring caps, 82 fF move to ground and 41 fF are
-  dropped. The same run then takes 8.1 s.
+  segment nets. In the final drawing, of 7216.5 fF of wiring caps, 82.2 fF move
+  to ground and 43.3 fF are dropped (the share of each cap counts at both of
+  its ends). The same run then takes 8.1 s.
 * The disabled-current bench first ran on Magic's netlist before reduction and
   had not finished a 200 ns transient after 10 minutes. It now runs on the
   reduced netlist, for 50 ns.

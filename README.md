@@ -54,7 +54,7 @@ Every figure below was simulated on the extracted netlist of the drawn circuit (
 | Disabled supply current (project row, signoff/pqo_top.toml) | at most 1 mA | 0.633 mA | | extracted | idle |
 | Model against the circuit, frequency | at most 1 % | not built | | | |
 
-`signoff run signoff/pqo_top.toml` on the same day gives zero DRC errors, an LVS match and pqo_top.wiring_fF = 7226.5 fF. The gate-to-bulk voltage of the pair and the followers (the tank node against the substrate) reaches 1.95 V and is not held by the device-voltage row; signoff/pending says why.
+`signoff run signoff/pqo_top.toml` on the same day gives zero DRC errors, an LVS match and pqo_top.wiring_fF = 7226.5 fF. CI (`.ci/run` on a clean clone of commit 565978d with an empty HOME) gave the same figures and took 13.3 minutes on 8 cores, most of it the channels bench at four corners at once. signoff prints the stretch phase-noise row as "met on the schematic"; its .noise run uses the same extracted netlist as the rest of the channels bench. The gate-to-bulk voltage of the pair and the followers (the tank node against the substrate) reaches 1.95 V and is not held by the device-voltage row; signoff/pending says why.
 
 The channel settings found at typical are band word 2, boost high, vtune = 0.5709 V for 978 MHz, and band word 0, boost low, vtune = 0.5545 V for 1090 MHz. At fast_1p26V_m40C 1090 MHz moves to band word 1. The other corners are in doc/notes.rst.
 
@@ -62,7 +62,7 @@ The channel settings found at typical are band word 2, boost high, vtune = 0.570
 |---|---|---|
 | startup | Whole circuit enabled from rest with a 250 uA, 0.2 ns kick, 300 ns | 67 s (2.0 min on the netlist before reduction) |
 | quadrature_mc | Drawn buffers and hybrid with the tank driven, AC at both channels, 30 mismatch samples | 31 s for all samples on one thread |
-| channels | 16 band ends, two channel searches of three runs each, one .noise run | 17.7 min |
+| channels | 16 band ends, two channel searches of three runs each, one .noise run | 17.7 min (11.0 min to 11.6 min a corner in the CI run) |
 | idle | Whole circuit with en low, 50 ns | 22 s |
 
 Run times are wall-clock times of one ngspice thread a run, including signoff's own start-up, measured on 2026-12-23 with other runs sharing the machine.
