@@ -214,8 +214,8 @@ class Bench:
 class Vectors(dict):
     """Raw-file vectors that also answer to their schematic names."""
 
-    def __getitem__(self, name):
-        return vector(dict(self), name)
+    def __missing__(self, name):
+        return vector(self, name)
 
 
 def flat_devices(netlist):
