@@ -8,9 +8,9 @@ KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS = build/gds/pqo_top.gds
 MERGED = build/merged/pqo_top.spice
 
-.PHONY: all channels startup test unit signoff records gds extracted layout-png crossings
+.PHONY: all model channels startup test unit signoff records gds extracted layout-png crossings curves
 
-all: extracted channels
+all: model extracted channels
 
 # Layout of the whole circuit except the inductor
 gds: $(GDS)
@@ -18,6 +18,15 @@ gds: $(GDS)
 $(GDS): layout/pqo_top.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/pqo_top.py -rd out=$(GDS)
+
+# Verilog-A model, compiled by OpenVAF
+OSDI = build/model/pqo_vco.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/pqo_vco.va
+	mkdir -p build/model
+	openvaf model/pqo_vco.va -o $(OSDI)
 
 # Magic's extraction, reduced for simulation; every bench runs it
 extracted: $(MERGED)
@@ -42,7 +51,7 @@ startup: extracted
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: extracted
+signoff: model extracted
 	signoff run signoff/pqo_top.toml
 	signoff run signoff/pqo.toml
 
@@ -65,3 +74,13 @@ records:
 	signoff sim $(RECORDS) varactor_cv --corner slow_1p14V_m40C -j 1
 	signoff sim $(RECORDS) band_bank --corner slow_1p14V_m40C,fast_1p26V_m40C -j 1
 	signoff sim $(RECORDS) band0_stress --corner fast_1p26V_m40C --at boost_set=1,0 -j 1
+
+# Long records on the model, outside CI: tuning curves, supply and temperature, I and Q,
+# and the start-up of the extracted circuit; the plots go to doc/
+CURVES = typ_1p20V_27C,slow_1p14V_85C,slow_1p14V_m40C,fast_1p26V_m40C,typ_1p14V_m40C,typ_1p14V_27C,typ_1p14V_85C,typ_1p20V_m40C,typ_1p20V_85C,typ_1p26V_m40C,typ_1p26V_27C,typ_1p26V_85C
+
+curves: model extracted
+	signoff sim benches/curves.toml curves --corner $(CURVES) --out build/curves/curves
+	signoff sim signoff/pqo.toml startup --corner typ_1p20V_27C --out build/curves/startup
+	$(PYTHON) benches/plot_curves.py build/curves doc
+
