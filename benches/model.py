@@ -1,6 +1,5 @@
 """Model bench: block runs, the Verilog-A model and the circuit"""
 
-import math
 import os
 import re
 import sys
@@ -31,8 +30,8 @@ LIMITER_AMPLITUDES = (0.5, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 LIMITER_STOP, LIMITER_FROM = 50e-9, 35e-9
 
 # Comparison runs
-# The tank starts from a step held by .ic; both the circuit and the model are fitted over the
-# same window, 30 cycles or more after node X has had two of its time constants.
+# The tank starts from a step held by .ic, and the circuit and the model are fitted over the
+# same window of 35 cycles or more, about two node-X time constants after the start.
 BOOST_OF = {0: 0, 1: 0, 2: 1, 3: 1}
 COMPARE_VTUNES = (V_TUNE_LO, 0.6, V_TUNE_HI)
 STEP_V = 0.04

@@ -56,13 +56,29 @@ def save(figure, path, source):
     print(f"plot_curves: wrote {path}")
 
 
+def finish(figure, axis, labels, path, source):
+    """Label one axis, then stamp and save its figure."""
+    xlabel, ylabel, title = labels
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=8)
+    if axis.get_legend_handles_labels()[0]:
+        axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    stamp(figure, source)
+    save(figure, path, source)
+
+
 def tuning(folders, out):
     """Tuning curves at the four corners, and the channel settings over supply and temperature."""
     figure, (left, right) = plt.subplots(1, 2, figsize=(9.0, 3.8))
     for style, corner in zip(CORNER_STYLES, SPEC_CORNERS):
         rows = read_curves(folders[corner] / "curves.csv")
         for word, colour in enumerate(WORD_COLOURS):
-            mine = sorted((r["vtune_v"], r["freq_hz"]) for r in rows if r["band"] == word)[:19]
+            # The channel-setting runs lie off the 50 mV grid of the curve
+            mine = sorted((r["vtune_v"], r["freq_hz"]) for r in rows if r["band"] == word
+                          and abs(20 * r["vtune_v"] - round(20 * r["vtune_v"])) < 1e-6)
             v, f = np.array(mine).T
             left.plot(v, f / 1e6, style, color=colour, lw=1.0,
                       label=f"band {word}" if corner == SPEC_CORNERS[0] else None)
@@ -109,16 +125,10 @@ def quadrature(folders, out):
     figure, axis = plt.subplots(figsize=(5.0, 3.0))
     axis.plot((t[shown] - 396e-9) * 1e9, 1e3 * i_diff[shown], label="I (i_p - i_n)")
     axis.plot((t[shown] - 396e-9) * 1e9, 1e3 * q_diff[shown], label="Q (q_p - q_n)")
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("differential output (mV)")
-    axis.set_title(f"I and Q at the 1090 MHz setting ({fit.freq / 1e6:.1f} MHz), typical, model",
-                   fontsize=8)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    source = "Verilog-A model at typ_1p20V_27C, band 0, boost low, vtune 0.5545 V, 0.5 pF loads"
-    stamp(figure, source)
-    save(figure, out / "iq.png", source)
+    finish(figure, axis, ("time (ns)", "differential output (mV)",
+                          f"I and Q at the 1090 MHz setting ({fit.freq / 1e6:.1f} MHz), typical, model"),
+           out / "iq.png",
+           "Verilog-A model at typ_1p20V_27C, band 0, boost low, vtune 0.5545 V, 0.5 pF loads")
 
 
 def startup(base, out):
@@ -133,14 +143,9 @@ def startup(base, out):
     figure, axis = plt.subplots(figsize=(5.0, 3.0))
     axis.plot(t[shown] * 1e9, tank[shown], lw=0.5)
     axis.axvline(5.0, color="0.6", lw=0.6)
-    axis.set_xlabel("time (ns), en rises at 5 ns")
-    axis.set_ylabel("tank_p - tank_n (V)")
-    axis.set_title("Start-up at typ_1p20V_27C, band 3, vtune 0.15 V, extracted", fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    source = "extracted netlist, signoff sim signoff/pqo.toml startup"
-    stamp(figure, source)
-    save(figure, out / "startup.png", source)
+    finish(figure, axis, ("time (ns), en rises at 5 ns", "tank_p - tank_n (V)",
+                          "Start-up at typ_1p20V_27C, band 3, vtune 0.15 V, extracted"),
+           out / "startup.png", "extracted netlist, signoff sim signoff/pqo.toml startup")
 
 
 def main():

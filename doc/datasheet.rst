@@ -110,23 +110,25 @@ Operation
 Enable
 ~~~~~~
 
-Apply vdd and iref, set b1, b0, boost and vtune, then raise en. The
-oscillator starts from its own noise or from the step on en and reaches
-90 percent of its final amplitude within 14 ns at every corner. With en low
-the IP draws at most 0.633 mA from vdd (extracted, ``signoff run
-signoff/pqo_top.toml``, typical, slow and fast corners, 2026-12-23).
+Apply vdd and iref, set b1, b0, boost and vtune, then raise en. In the
+start-up bench a 50 fC kick into tank_p at enable stands in for noise, and
+the tank reaches 90 percent of its final amplitude within 14 ns at every
+corner. With en low the IP draws at most 0.633 mA from vdd (extracted,
+``signoff run signoff/pqo_top.toml`` in the CI run of commit c854681,
+typ_1p20V_27C, slow_1p14V_85C and fast_1p26V_m40C).
 
 Setting a channel
 ~~~~~~~~~~~~~~~~~
 
-Four band words split the tuning range. Each word covers 130 MHz to 220 MHz
-over the vtune window, and neighbouring words overlap, so each channel lies
-inside at least one word at every corner with at least 60 MHz to spare. Set
-boost high for 978 MHz and low for 1090 MHz, because the tank's loss rises
-with frequency and the 978 MHz setting needs the larger tail current at the
-slow corners. Choose the band word by corner, then close the loop on vtune.
+Four band words split the tuning range. On the model each word spans
+128 MHz to 239 MHz over the vtune window, and neighbouring words overlap, so
+each channel lies inside at least one word at every corner with at least
+60 MHz to spare (extracted). Set boost high for 978 MHz and low for
+1090 MHz. The inductor's parallel resistance rises with the square of
+frequency, so the 978 MHz setting needs the larger tail current at the slow
+corners. Choose the band word by corner, then close the loop on vtune.
 
-.. list-table:: Channel settings found on the extracted circuit (channels bench, ``signoff run signoff/pqo.toml``, 2026-12-23)
+.. list-table:: Channel settings found on the extracted circuit (channels bench, CI run of commit c854681, 2026-12-23)
    :header-rows: 1
 
    * - Corner
@@ -150,15 +152,28 @@ either end of the window, step the band word (word 0 is the highest band)
 and let it settle again. The tuning curves of every word at every corner are
 in the plots below.
 
+Supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+The varactor divider follows vdd, so the supply pushes the frequency. With
+the typical settings held at typical process, the model gives about
+-180 MHz/V at the 978 MHz setting and -260 MHz/V at the 1090 MHz setting,
+and -0.10 MHz/C and -0.15 MHz/C over temperature (make curves, 2026-12-23).
+A PLL tracks both, but 10 mV of supply ripple moves the carrier by 2 MHz to
+3 MHz, so give the IP a quiet supply or a loop bandwidth that covers the
+ripple. These are model figures, which read up to 0.57 percent high at
+mid-tuning.
+
 Results
 -------
 
 Each figure says where it comes from: the extracted netlist of the drawn
-circuit, or the Verilog-A model. Extracted figures come from one whole
-``signoff run signoff/pqo.toml`` on 2026-12-23, in which every bench simulated
-the extracted netlist of pqo_top. Model figures come from the model bench
-(``signoff sim signoff/pqo.toml model --corner CORNER``, 2026-12-23, one corner
-at a time).
+circuit, or the Verilog-A model. The extracted figures come from the CI run
+of commit c854681 on 2026-12-23 (``signoff run signoff/pqo.toml``, whole, on a
+clean clone), in which every bench simulated the extracted netlist of
+pqo_top. The circuit and its layout have not changed since. The model figures
+come from the model bench, run one corner at a time on 2026-12-23 (``signoff
+sim signoff/pqo.toml model --corner CORNER``), on the same extraction.
 
 .. list-table:: Results at each corner
    :header-rows: 1
@@ -199,12 +214,26 @@ at a time).
      - 0.813 deg
      - 0.623 deg
      - extracted
-   * - I swing at 978 / 1090 MHz, peak differential into 0.5 pF
+   * - Quadrature error, worst of 30 mismatch samples
+     - at most 3 deg
+     - 1.288 deg
+     - 0.939 deg
+     - 1.086 deg
+     - 0.842 deg
+     - extracted
+   * - I/Q amplitude imbalance, worse channel
+     - at most 0.8 dB
+     - 0.004 dB
+     - 0.002 dB
+     - 0.002 dB
+     - 0.006 dB
+     - extracted
+   * - Output swing, I and Q each, peak differential into 0.5 pF, worse channel
      - at least 250 mV
-     - 303.5 / 278.8 mV
-     - 323.9 / 302.7 mV
-     - 309.6 / 288.3 mV
-     - 297.7 / 271.0 mV
+     - 278.8 mV
+     - 302.7 mV
+     - 288.3 mV
+     - 271.0 mV
      - extracted
    * - Supply power, enabled
      - at most 18 mW at typical
@@ -229,28 +258,24 @@ at a time).
      - estimate, extracted
    * - Model against the circuit, worst frequency error over 12 points
      - at most 1 percent
-     - MODEL_TYP
-     - MODEL_SLOW_COLD
-     - MODEL_SLOW_HOT
-     - MODEL_FAST
+     - 0.485 %
+     - 0.569 %
+     - 0.562 %
+     - 0.366 %
      - model and extracted
    * - Model tuning margin
      - at least 0 MHz at typical
-     - MARGIN_TYP
-     - MARGIN_SLOW_COLD
-     - MARGIN_SLOW_HOT
-     - MARGIN_FAST
+     - 65.7 MHz
+     - 60.4 MHz
+     - 59.8 MHz
+     - 71.4 MHz
      - model
 
-The I/Q amplitude imbalance is at most 0.006 dB at every corner (limit
-0.8 dB), and the Q swing is within that of the I swing. Over 30 fixed
-mismatch samples at each corner the worst quadrature error is 1.288 deg, at
-typ_1p20V_27C (limit 3 deg). The specification states the power limit at the
-typical corner only. At the seven crossings of the supply, temperature and
-process ranges that CI does not run (``make crossings``, 2026-12-23), every
-figure above still meets its limit. The thinnest are the swing at
-fast_1p14V_85C (261.7 mV) and the device voltage at typ_1p26V_m40C
-(1.616 V).
+The specification states the power limit at the typical corner only. At the
+seven crossings of the supply, temperature and process ranges that CI does
+not run (``make crossings``, 2026-12-23, extracted), every figure above still
+meets its limit. The thinnest are the swing at fast_1p14V_85C (261.7 mV) and
+the device voltage at typ_1p26V_m40C (1.616 V).
 
 Phase noise
 ~~~~~~~~~~~
@@ -259,9 +284,11 @@ ngspice has no periodic noise analysis, so the phase noise is an estimate.
 It combines Leeson's equation, with the tank Q and power of the channels run
 and a noise factor from the tail current, with the FM noise of the varactor
 dividers and the vtune source (1 kOhm) from one .noise run, through the tuning
-gain at the 1090 MHz setting. The estimate is -113.96 dBc/Hz at 1 MHz from
-1090 MHz at typical. The FM part dominates, so a quieter vtune source than
-1 kOhm of thermal noise lowers it.
+gain at the 1090 MHz setting (371 MHz/V at typical). At typical the estimate
+is -113.96 dBc/Hz at 1 MHz from 1090 MHz, made of -122.69 dBc/Hz from
+Leeson's equation, -116.20 dBc/Hz from the dividers and -119.68 dBc/Hz from
+the vtune source. The divider noise is inside the IP. The vtune share is
+that of 1 kOhm of thermal noise, so a noisier loop filter raises it.
 
 Device voltages
 ~~~~~~~~~~~~~~~
@@ -309,8 +336,8 @@ or quadrature figures.
 
 The model bench starts both the extracted circuit and the model from the same
 initial tank step and fits both over 120 ns to 160 ns. At mid-tuning node X is
-still recovering there, and the model moves by up to about 1 MHz more by
-400 ns, which is included in neither figure.
+still recovering there, and the model moves by up to 1.1 MHz more by 400 ns,
+which neither figure includes.
 
 Curves
 ------
@@ -338,4 +365,178 @@ the start-up bench on the extracted circuit at typical.
 
    Layout of pqo_top (make layout-png).
 
-CHANGES_SECTION
+Changes from the 0.18 um CMOS original
+---------------------------------------
+
+PassiveQuadOsc is derived from the doctoral dissertation "High-Power
+High-Efficiency Multi-Functional CMOS Radio Frequency Integrated Circuits for
+Wireless Communication of Unmanned Aircraft System (UAS)" by Palash Roy, North
+Dakota State University, 2017. It follows the cross-coupled VCO type-2 of
+Chapter 2 (Figure 2.4, Table 4) and the passive hybrid of Section 4.3.2, and it
+serves the same two channels, 978 MHz UAT and 1090 MHz 1090ES (Section 1.2).
+
+The original figures below are typed in from the dissertation. Its VCO figures
+are measured on the fabricated chip, and its hybrid figures are simulated.
+Where the dissertation gives no figure, the table says "not stated". The limits
+given for this IP are those of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 28 32
+
+   * - Aspect
+     - Original
+     - This IP
+     - Reason
+   * - Process
+     - 0.18 um CMOS (Section 2.3, Table 4).
+     - IHP SG13G2, 130 nm. Low-voltage sg13_lv MOS, rppd resistors and
+       cap_cmim MIM capacitors only, drawn from the PDK's parameterized cells.
+     - The specification targets SG13G2 and these device types. The kit's
+       process specification allows 1.65 V on VGS of sg13_lv devices and
+       gives 2.0 V as the least drain-source breakdown, so every device is
+       held to 1.65 V. That limit drives the supply, tuning and amplitude
+       choices below.
+   * - Supply
+     - 1.8 V (Section 2.3).
+     - 1.20 V, 1.14 V to 1.26 V, over -40 C to 85 C.
+     - The original 1.8 V is already above the 1.65 V that sg13_lv devices
+       take. The drains of the pair swing above vdd by half the tank
+       amplitude, so even at 1.2 V the tank must be held near 1 V peak
+       differential. The tank nodes still reach about 1.95 V against the
+       substrate (see Device voltages).
+   * - Frequency and tuning range
+     - 980 MHz to 1100 MHz, a span of 120 MHz in one continuous range
+       (Section 2.3, Table 4). Section 4.3.1 gives 978 MHz to 1100 MHz.
+     - Four overlapping bands selected by b1 and b0, from about 850 MHz
+       (band word 3, slow_1p14V_m40C) to 1260 MHz (band word 0,
+       fast_1p26V_m40C) on the model. Each word spans 128 MHz to 239 MHz
+       over the vtune window. Both channels lie inside the window of some
+       band word at every corner, with at least 60 MHz to spare
+       (extracted).
+     - The two channels are 112 MHz apart, and the corners move the whole
+       frequency plan by about 4 percent either way (cap_cmim alone by
+       10 percent). One continuous range of 0.9 V cannot hold both channels
+       at every corner without trimming.
+   * - Tuning voltage
+     - 0 V to 3.6 V (Section 2.3, Figure 2.13).
+     - vtune from 0.15 V to 1.05 V.
+     - The specification sets the window inside the lowest supply of
+       1.14 V. The original 3.6 V is twice its own supply and would exceed
+       the 1.65 V limit here. The narrow window is why the varactor bias
+       and the band bank are needed.
+   * - Varactor
+     - Diode-connected NMOS devices TN3 and TN4, 150 um, used through
+       accumulation, depletion and inversion (Section 2.2.4, Figure 2.8).
+       They were chosen over the kit varactor for lower loss
+       (Section 2.2.2). Gate bias and coupling are not stated.
+     - sg13_lv_nmos MOS diodes, 720 um x 0.5 um per side, with source and
+       drain joined on vtune. Each gate (node X) is AC-coupled to its tank
+       node through 10 pF of cap_cmim and biased by an rppd divider near
+       0.78 VDD with about 5 kOhm Thevenin resistance.
+     - The tank common mode sits at vdd, so a gate tied to the tank would
+       put the capacitance step near vtune = VDD minus one threshold, close
+       to the top of the window and moving with the supply. The coupling cap
+       lets the divider place the gate one threshold above the middle of the
+       window, which keeps the step inside 0.15 V to 1.05 V at every corner
+       (at VDD/2 it fell below 0.15 V at slow_1p14V_m40C). A gate-to-drain
+       connection was rejected because it conducts about 0.5 mA per 100 um
+       at 0.4 V forward, which no rppd divider can supply.
+   * - Band switching
+     - None described. The VCO is tuned by the NMOS diodes alone. A switched
+       capacitor is discussed only as a discrete alternative
+       (Section 2.2.4, Figure 2.9).
+     - 2-bit switched cap_cmim bank on static pins b1 and b0, 0.7 pF per
+       side for bit 0 and 1.4 pF per side for bit 1. Band word 0 is the
+       highest band. Each switch node is biased through rppd from the
+       complement of its bit.
+     - The bank absorbs the corner spread that the 0.9 V window cannot.
+       With the switch node at 0 V a set switch gets the full supply as
+       VGS and keeps the branch Q above 50 at slow_1p14V_m40C. With it near
+       VDD/2 a clear switch keeps its junctions reverse-biased under full
+       swing.
+   * - Quadrature generation
+     - Two single-stage RC hybrids, with I taken across the capacitor of the
+       low-pass arm and Q across the resistor of the high-pass arm
+       (Sections 4.2 and 4.3.2, Figure 4.4). R is 254√2 ohm, matched to the
+       254 ohm buffer output. Over 900 MHz to 1.2 GHz the gain is -5.5 dB to
+       -4 dB, the phase mismatch 0 and the gain mismatch 0.55 dB to 1 dB
+       (Table 8).
+     - Two-stage RC polyphase hybrid of rppd and cap_cmim. Both stages use
+       400 ohm. The first stage has 0.47 pF (pole near 0.85 GHz) and the
+       second 0.32 pF (pole near 1.25 GHz). The inputs are driven in
+       adjacent pairs, and I leads Q by 90 degrees.
+     - The specification asks for 3 degrees and 0.8 dB at both channels,
+       untrimmed. A single RC section has equal I and Q amplitude only at
+       its corner frequency, and the original already reaches 1 dB of gain
+       mismatch. Driving the polyphase inputs in adjacent pairs gives equal
+       amplitudes by symmetry, and the staggered poles hold the phase error
+       near 1 degree while RC moves by plus or minus 20 percent over the
+       corners. The lower pole comes first because the other order loses
+       about 0.8 dB more into the mixer load.
+   * - Tail and amplitude control
+     - Diode-connected tail transistor TN_tail, which raises the source node
+       and lowers the pair current (Section 2.2.2). The amplitude is set by
+       running at the border of the voltage-limited and current-limited
+       regimes (Section 2.2.2). Tail current is not stated, and no amplitude
+       control loop is described.
+     - Tail mirrored from the 20 uA iref, 3.4 mA in the main leg plus a
+       1.0 mA leg switched by the static pin boost (4.4 mA for 978 MHz,
+       3.4 mA for 1090 MHz). en switches series devices in each leg. An
+       amplitude limiter senses both tank nodes and takes current from the
+       pair once the tank passes about 1 V peak differential.
+     - With the Q of 10 inductor the tank Rp grows with the square of
+       frequency, and the tail alone gave up to 1.7 V peak differential at
+       the top of band 0, which put node X and the pair above 1.65 V. The
+       follower headroom at slow_1p14V_m40C allows only about 1.0 V of
+       tank, while the output swing needs about 0.85 V. boost follows the
+       channel and not the band word, because the band that serves a channel
+       moves with the corner. The mirror sets the tail from iref rather than
+       from the threshold voltage of a diode-connected device.
+   * - Buffer
+     - Common-source buffer between VCO and hybrid, to keep the VCO frequency
+       insensitive to the hybrid (Section 4.3.1). Output impedance 254 ohm
+       (Section 4.3.2). 39.5 mW (Section 4.5).
+     - NMOS source followers, 900 um x 0.13 um, each with a cascoded 4.5 mA
+       sink on nbias and an enable switch. Gain near 0.78 into the hybrid.
+     - The follower gates sit directly on the tank nodes and need no coupling
+       caps, and the low output impedance drives the 400 ohm hybrid and its
+       0.5 pF loads within the power limit. The cascode is needed because
+       the bare 6490 um sink loaded the follower output until the follower
+       cut off on the falling edge.
+   * - Inductor
+     - On-chip spiral with a wide trace to lower its series resistance
+       (Section 2.2.2). Inductance and Q are not stated.
+     - Lumped model, two uncoupled 4 nH halves with 2.6 ohm each (Q of 10 at
+       1034 MHz), centre tap on vdd. It lies outside the drawn circuit, so
+       you must connect it at tank_p and tank_n.
+     - The specification places the inductor outside the drawn circuit as a
+       lumped model with a Q of 10. Every result assumes this model. A
+       different inductance or Q moves the band plan, the amplitude and the
+       start-up margin, and was not simulated.
+   * - Output
+     - 0.62 dBm single-ended at 980 MHz, peak 1.4 dBm single-ended at
+       1097 MHz and 4.4 dBm differential (Section 2.3, Table 4). Output swing
+       and load are not stated.
+     - No output power figure. I and Q must each reach at least 250 mV peak
+       differential into the 0.5 pF mixer load.
+     - The original aims at high RF power so that the PA needs fewer driver
+       stages (Chapter 2). Here the hybrid loads the up-converter directly,
+       which is a capacitive load, so the mixer needs voltage swing and not
+       power. The swing is the thinnest row, because the tank is limited to
+       about 1 V and the followers (gain near 0.78) and the hybrid (up to
+       9 dB of loss) come after it.
+   * - DC power
+     - 8.5 mW for the core and 48 mW for the whole VCO chip with buffer
+       (Section 2.3, Table 4).
+     - At most 18 mW at typical for the whole IP, followers included.
+     - The specification sets 18 mW. Most of it goes to the 9.0 mA of the
+       follower sinks, which set the drive into the hybrid.
+   * - Phase noise
+     - -125 dBc/Hz at 1 MHz from 980 MHz (Section 2.3, Table 4).
+     - Stretch goal of -112 dBc/Hz at 1 MHz from 1090 MHz, an estimate from
+       .noise and Leeson's equation.
+     - ngspice has no periodic noise analysis, so the figure is an estimate
+       and gates nothing. The estimate is dominated by the noise of the
+       varactor dividers and the vtune source, which reaches the tank as FM
+       through the steep tuning gain of the MOS diodes.

@@ -55,8 +55,11 @@ has not been built yet, and its key stands in signoff/pending.
    * - R6
      - Model bench and its fault too slow for CI
      - serious
-     - Model runs from .ic, model fault as a command fault at one corner
-     - open, with the model (pqo_model)
+     - Model runs from .ic with a 40 ns window, model fault on a model row
+       held at one corner
+     - model bench run time recorded in README.md (7.6 min to 10.7 min a
+       corner); tests/faults/varactor_short_gate.patch fails the
+       model_tuning_range row, held at typ_1p20V_27C
    * - R7
      - Start-up kick with a spectral null; fit with no amplitude check
      - minor

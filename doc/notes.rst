@@ -872,3 +872,113 @@ the tuning margin is not affected. The closeness of the search is not a row,
 and this is left as it is (see the listed miss pqo_search_narrow_step for the
 search's known weakness). The largest drift left after the fit window is
 551 kHz, at typ_1p26V_85C.
+
+Verilog-A model
+---------------
+
+model/pqo_vco.va takes every parameter from block runs of the extracted
+netlist at the corner that it serves (benches/model.py). The model bench
+compares it with the extracted circuit at vtune 0.15 V, 0.6 V and 1.05 V in
+each band word, both started from the same 40 mV tank step held by .ic and
+fitted over 120 ns to 160 ns. Three cuts were needed at typ_1p20V_27C
+(``signoff sim signoff/pqo.toml model --corner typ_1p20V_27C``, 2026-12-23).
+
+.. list-table:: Model cuts, worst frequency error over 12 points, typical
+   :header-rows: 1
+
+   * - Cut
+     - Limiter and pair
+     - Integration
+     - Band ends
+     - vtune 0.6 V
+   * - 1
+     - Pair current equal to the mean tank current under drive
+     - trapezoidal
+     - within 0.17 %
+     - -5.1 % to -7.7 %
+   * - 2
+     - Pair current from the in-phase fundamental under drive
+     - trapezoidal
+     - within 0.21 %
+     - -4.2 % to -6.9 %
+   * - 3
+     - same as cut 2
+     - Gear, reltol 1e-4
+     - within 0.28 %
+     - +0.11 % to +0.49 %
+
+* A single tanh step fitted the gate C(V) to within 5 % to 12 % of the branch
+  capacitance, because the MOS diode turns on exponentially and approaches
+  its inversion capacitance only as 1 - kappa/u. The curve in pqo/modelfit.py
+  (GateCurve) has that shape, a closed-form charge, and fits within 1.05 % at
+  every point of the sweep at typical (1.26 % at slow_1p14V_m40C).
+* In cut 1 the model's tank was 7 % to 21 % below the circuit's. The mean
+  current under drive understates the pair: the tail node's capacitance
+  supplies current at twice the frequency, and the fundamental that the pair
+  gives the tank is larger than a tanh of the mean current gives. The
+  limiter drive now fits the model's pair current to the measured in-phase
+  fundamental, which also takes in the circuit's own losses, and the
+  amplitudes agree within 2.6 %.
+* In cuts 1 and 2 the model's node X climbed from 0.94 V to 1.14 V at
+  vtune 0.6 V, and its frequency kept falling by 14 MHz to 16 MHz after the
+  window. The trapezoidal rule does not conserve the steep gate charge of the
+  model, and the error rectifies into a DC current into node X. Gear
+  integration removes it (node X stays within 20 mV of its divider tap). The
+  model and circuit decks both use method=gear and reltol=1e-4.
+* The quadratic terms in vtune went negative for Newton steps far outside
+  the window, and the first transient stopped at its first time point. vtune
+  is clamped to 0 V to 1.2 V inside the model, and the width and kappa are
+  kept positive.
+* ngspice's notes on standard error landed inside echoed lines of the
+  varactor sweep at slow_1p14V_m40C. pqo/deck.py keeps standard error apart.
+
+At mid-tuning node X is still recovering at the window. The model moves by
+0.6 MHz to 1.1 MHz more by 400 ns at typ_1p20V_27C, slow_1p14V_85C and
+fast_1p26V_m40C (the log of slow_1p14V_m40C was not kept). The circuit is not
+run that long in the bench. Both see the same start, so the comparison is like with like, but it
+is not a settled figure at mid-tuning.
+
+.. list-table:: Model bench, one corner at a time (signoff sim signoff/pqo.toml model, 2026-12-23)
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_m40C
+     - slow_1p14V_85C
+     - fast_1p26V_m40C
+   * - Worst frequency error over 12 points
+     - 0.485 %
+     - 0.569 %
+     - 0.562 %
+     - 0.366 %
+   * - Worst amplitude error
+     - 1.96 %
+     - 2.57 %
+     - 1.74 %
+     - 2.56 %
+   * - Model tuning margin
+     - 65.7 MHz
+     - 60.4 MHz
+     - 59.8 MHz
+     - 71.4 MHz
+   * - Gate C(V) fit, worst point of the branch
+     - 1.05 %
+     - 1.26 %
+     - 1.07 %
+     - 1.05 %
+   * - Bench run time, with other runs sharing the machine
+     - 8.4 min
+     - 7.6 min
+     - 10.7 min
+     - 9.0 min
+
+The model fault (tests/faults/varactor_short_gate.patch) draws the varactors
+at 0.13 um in the schematic and the layout. Run on a patched clone at
+typ_1p20V_27C (``make -B model extracted``, then ``signoff sim
+signoff/pqo.toml model``, 2026-12-23), the block runs found the gate
+capacitance at vtune 1.05 V between 0.57 pF and 0.86 pF over the gate sweep,
+against 0.96 pF and 4.0 pF without the fault, and every band
+word shrank to a span of 22 MHz to 38 MHz (band word 3: 1019 MHz to
+1041 MHz). 978 MHz then lies below every band, and the model tuning margin
+falls from 65.7 MHz to -42.2 MHz, so the model_tuning_range row fails. The
+run was stopped before its circuit comparisons.

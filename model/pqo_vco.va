@@ -26,17 +26,19 @@ module pqo_vco(tank_p, tank_n, i_p, i_n, q_p, q_n, vtune, b1, b0, boost, vdd, vs
     parameter real kappa0 = 1, kappa1 = 0, kappa2 = 0;
     parameter real c_slope0 = 0, c_slope1 = 0, c_slope2 = 0;
 
-    // Differential tank capacitance and loss outside the varactor branches, per band word
+    // Differential tank capacitance outside the varactor branches, and loss against band word 0
     parameter real c_word0 = 2e-12, c_word1 = 2.4e-12, c_word2 = 2.8e-12, c_word3 = 3.2e-12;
     parameter real g_word0 = 0, g_word1 = 0, g_word2 = 0, g_word3 = 0;
 
-    // Pair: differential current i_pair tanh(v / v_sat)
+    // Pair: differential current 0.5 i_pair tanh(v / v_sat), i_pair per tail step
     parameter real i_tail_low = 3.4e-3 from [0:inf);
     parameter real i_tail_high = 4.4e-3 from [0:inf);
     parameter real v_sat_low = 0.1 from (0:inf);
     parameter real v_sat_high = 0.1 from (0:inf);
 
-    // Amplitude limiter: the tail loses g_limit per volt of peak differential amplitude above a_on
+    // Amplitude limiter: i_pair falls by g_limit per volt of envelope above a_on, softened over
+    // a_soft. It is fitted to the in-phase fundamental under drive, so it also carries the loss
+    // of the circuit outside the inductor at band word 0.
     parameter real g_limit = 0 from [0:inf);
     parameter real a_on = 0.8 from (0:inf);
     parameter real a_soft = 0.02 from (0:inf);

@@ -139,12 +139,5 @@ def _pair(x, y, least):
     return x[order], y[order]
 
 
-def relative_error(model, data):
-    """Largest |model - data| / |data|."""
-    model = np.asarray(model, dtype=float)
-    data = np.asarray(data, dtype=float)
-    return float(np.max(np.abs(model - data) / np.abs(data)))
-
-
 __all__ = ["FIELDS", "FitError", "GateCurve", "fit_gate", "fit_limiter", "fit_pair", "fit_quadratic",
-           "quadratic", "relative_error", "series", "softplus"]
+           "quadratic", "series", "softplus"]
