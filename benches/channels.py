@@ -12,7 +12,6 @@ measured.
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -22,6 +21,7 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
+from pqo import deck  # noqa: E402
 from pqo.leeson import (combine_dbc, fm_noise_dbc_hz, leeson_dbc_hz,  # noqa: E402
                         rael_abidi_noise_factor, tank_power_w)
 from pqo.noise import device_totals, read_noise_print, remove_share  # noqa: E402
@@ -81,12 +81,6 @@ OUT_P, OUT_N = "v(xdut.out_p)", "v(xdut.out_n)"
 SINK_P, SINK_N = "v(xdut.xbuffer.sink_drain_p)", "v(xdut.xbuffer.sink_drain_n)"
 L1, L2 = "i(l.xinductor.l1)", "i(l.xinductor.l2)"
 OUTPUTS = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)")
-
-# Lines that void a run, as signoff reads them
-FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
-                    r"interrupted due to error|Timestep too small|no such command|"
-                    r"Unable to open input file|^Undefined parameter", re.M)
-
 
 class BenchError(RuntimeError):
     """A simulation failed or a figure cannot be measured."""
@@ -149,27 +143,13 @@ class Bench:
     # Simulation
 
     def simulate(self, name, template, fields):
-        """Write a deck from a template, run ngspice in batch mode and return its log."""
+        """Write a deck from a template, run ngspice in batch mode and return its output."""
         text = (ROOT / "benches" / template).read_text()
         fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, **fields}
-        for key, value in fields.items():
-            text = text.replace(f"@{key}@", str(value))
-        text = self.probe(text)
-        left = re.findall(r"@[A-Z_]+@", text)
-        if left:
-            raise BenchError(f"{template} holds unfilled fields {' '.join(sorted(set(left)))}")
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text(text)
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                  stdout=handle, stderr=subprocess.STDOUT)
-        output = log.read_text(errors="replace")
-        problem = FAILED.search(output)
-        if done.returncode != 0 or problem:
-            reason = problem[0].strip() if problem else f"exit status {done.returncode}"
-            raise BenchError(f"simulation {name} failed ({reason}); see {log}")
-        return output
+        try:
+            return deck.run(self.folder, name, self.probe(deck.fill(text, fields)))
+        except deck.DeckError as error:
+            raise BenchError(str(error)) from None
 
     def transient(self, word, boost, vtune):
         """Run the whole circuit from rest at one setting and measure it (cached)."""

@@ -151,14 +151,14 @@ def varactor(setup):
          f"divider {r_divider / 1e3:.3f} kOhm to {k_divider:.4f} vdd")
 
     rows = np.array(deck.records(output, "gate", 4))
-    curves = {}
+    sweeps, curves = {}, {}
     for vt in GATE_VTUNES:
         mine = rows[np.isclose(rows[:, 0], vt)]
         if len(mine) != len(GATES):
             raise BenchError(f"{len(mine)} gate points at vtune {vt}, not {len(GATES)}")
-        gate_c = 0.5 * (mine[:, 2] + mine[:, 3]) - c_couple
+        sweeps[vt] = (mine[:, 1] - vt, 0.5 * (mine[:, 2] + mine[:, 3]) - c_couple)
         try:
-            curves[vt] = fit_gate(mine[:, 1] - vt, gate_c, c_couple)
+            curves[vt] = fit_gate(*sweeps[vt], c_couple)
         except FitError as error:
             raise BenchError(f"varactor fit at vtune {vt}: {error}") from None
     terms = {field: fit_quadratic(list(curves), [getattr(curves[vt], field) for vt in curves])
@@ -166,11 +166,8 @@ def varactor(setup):
 
     # Check the surface against every point, on the branch as the tank sees it
     worst = 0.0
-    for vt in GATE_VTUNES:
-        mine = rows[np.isclose(rows[:, 0], vt)]
-        gate_c = 0.5 * (mine[:, 2] + mine[:, 3]) - c_couple
-        model_c = surface(terms, mine[:, 1] - vt, vt)
-        error = np.abs(series(c_couple, model_c) / series(c_couple, gate_c) - 1)
+    for vt, (v, gate_c) in sweeps.items():
+        error = np.abs(series(c_couple, surface(terms, v, vt)) / series(c_couple, gate_c) - 1)
         worst = max(worst, float(np.max(error)))
         note(f"gate C(V) at vtune {vt:.2f} V: {gate_c.min() * 1e12:.3f} pF to "
              f"{gate_c.max() * 1e12:.3f} pF, " + ", ".join(
@@ -196,13 +193,13 @@ def pair(setup):
     found = {}
     for boost in (0, 1):
         rows = table(setup.folder / f"pair_boost{boost}.txt", 4)
-        mine = rows[np.abs(rows[:, 0]) <= PAIR_FIT_SPAN + 1e-9][:, [0, 0, 1, 3]]
+        near = np.abs(rows[:, 0]) <= PAIR_FIT_SPAN + 1e-9
+        v, diff = rows[near, 0], rows[near, 3]
         try:
-            peak, v_sat = fit_pair(mine[:, 1], mine[:, 3])
+            peak, v_sat = fit_pair(v, diff)
         except FitError as error:
             raise BenchError(f"pair fit at boost {boost}: {error}") from None
-        model = -0.5 * peak * np.tanh(mine[:, 1] / v_sat)
-        error = float(np.max(np.abs(model - mine[:, 3]))) / (0.5 * peak)
+        error = float(np.max(np.abs(-0.5 * peak * np.tanh(v / v_sat) - diff))) / (0.5 * peak)
         found[boost] = (peak, v_sat)
         note(f"pair at boost {boost}: peak {peak * 1e3:.4f} mA, v_sat {v_sat * 1e3:.2f} mV, "
              f"fit within {100 * error:.2f} % of the half current over +-{PAIR_FIT_SPAN} V")
