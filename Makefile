@@ -6,6 +6,8 @@ CHANNELS_LOG = build/signoff/pqo.sim.channels/spec/channels/$(CORNER)/command.lo
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS = build/gds/pqo_top.gds
+LAYOUT = layout/primitives.py layout/pqo_core.py layout/pqo_bias.py layout/pqo_buffer.py layout/pqo_hybrid.py \
+	layout/pqo_top.py
 MERGED = build/merged/pqo_top.spice
 
 .PHONY: all model channels startup test unit signoff records gds extracted layout-png crossings curves
@@ -15,7 +17,7 @@ all: model extracted channels
 # Layout of the whole circuit except the inductor
 gds: $(GDS)
 
-$(GDS): layout/pqo_top.py
+$(GDS): $(LAYOUT)
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/pqo_top.py -rd out=$(GDS)
 

@@ -95,7 +95,7 @@ You need ngspice, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | Folder | Contents |
 |---|---|
 | ip/ | One SPICE subcircuit a file, with the reason for each size beside the device |
-| layout/ | pqo_top.py, which draws the whole circuit except the inductor; reduce_extraction.py, which merges parallel fingers of the extracted netlist and moves sub-femtofarad coupling caps to ground; extract.toml, the configuration used to extract |
+| layout/ | pqo_core.py, pqo_bias.py, pqo_buffer.py and pqo_hybrid.py, one KLayout script a drawn block, each of which writes that block alone when run by itself; pqo_top.py, which places and wires them into the whole circuit except the inductor; primitives.py, the layer table and drawing helpers that they share; reduce_extraction.py, which merges parallel fingers of the extracted netlist and moves sub-femtofarad coupling caps to ground; extract.toml, the configuration used to extract |
 | model/ | pqo_vco.va, the Verilog-A model |
 | benches/ | ngspice decks and their scripts; records.toml runs the recorded benches, curves.toml the long records on the model |
 | pqo/ | Measurement package: raw reader, sine fit, envelope, settling, quadrature, channel search, tank resonance, noise summary, Leeson estimate, deck runner, model parameter fits |
