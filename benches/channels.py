@@ -22,31 +22,33 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from pqo import deck  # noqa: E402
-from pqo.leeson import (combine_dbc, fm_noise_dbc_hz, leeson_dbc_hz,  # noqa: E402
-                        rael_abidi_noise_factor, tank_power_w)
-from pqo.noise import device_totals, read_noise_print, remove_share  # noqa: E402
+from pqo.leeson import (combine_dbc, fm_noise_dbc_hz, leeson_share_dbc_hz,  # noqa: E402
+                        rael_abidi_noise_factor, tail_noise_term, tank_power_w)
+from pqo.noise import device_totals, group_totals, read_noise_print, remove_share  # noqa: E402
 from pqo.quadrature import measure_channel  # noqa: E402
 from pqo.raw import RawFileError, flat_name, read_raw, vector  # noqa: E402
 from pqo.search import V_TUNE_HI, V_TUNE_LO, find_setting, tune_margin, tuning_gain  # noqa: E402
-from pqo.settle import NotSettled, cycle_mean, settling_time, time_constant  # noqa: E402
+from pqo.settle import (LIMITER_TAU, NotSettled, cycle_mean, drift_left, settling_time,  # noqa: E402
+                        time_constant)
 from pqo.sinefit import NoOscillation, fit_sine  # noqa: E402
 from pqo.tank import resonance  # noqa: E402
 
 # Timing of every transient run
-# en rises at 5 ns. Measured at typ_1p20V_27C in 1 us runs (doc/notes.rst): the
-# tank amplitude stays within 1 % of its final value from at most 45 ns after
-# enable, and node X recovers with a time constant of 61 ns at mid-tuning
-# (57 ns at vtune 1.05 V, 73 ns at 0.15 V, where the varactors are in
-# inversion and the frequency hardly depends on node X). The fit window starts
-# 45 ns + 3 x 61 ns after enable and holds 15 cycles or more. Every run checks
-# itself against this and estimates the frequency drift left at the window.
+# en rises at 5 ns. With the 1.6 kOhm dividers node X recovers with a time
+# constant near 20 ns, and the slowest mode left is the limiter's threshold
+# filter (Xlim_roff and Xlim_filter, about 49 ns), which moves the amplitude
+# and so the frequency at the fast corner. The fit window starts 150 ns
+# after enable and holds 15 cycles or more. Every run estimates the drift
+# still to go from the slope across its window and the longer of the two
+# time constants.
 T_ENABLE = 5e-9
-SETTLE_ALLOWED = 45e-9
-TAU_X_ALLOWED = 61e-9
-WINDOW_START = 235e-9
-WINDOW_STOP = 250e-9
+SETTLE_ALLOWED = 60e-9
+TAU_X_ALLOWED = 25e-9
+WINDOW_START = 155e-9
+WINDOW_STOP = 170e-9
 SETTLE_TOL = 0.01
 STEP = "5p"
+DRIFT_ALLOWED_HZ = 100e3
 
 # Settings
 BOOST_FOR = {978e6: 1, 1090e6: 0}
@@ -62,12 +64,21 @@ GAMMA = 1.0
 NOISE_CHANNEL = 1090e6
 RPPD_CHECKED = "n.xdut.xvco.xcore.xdt_p.nr1_body thermal noise"
 
-# Devices that the noise deck probes, found by their nets in a flat extracted netlist
+# Devices that the noise decks probe, found in a flat extracted netlist by model,
+# gate and the two other ends (drain and source either way round, or a resistor's ends)
 DEVICES = {
-    "xdut.xvco.xbias.xtail_main": ("sg13_lv_nmos", "nbias", "xvco_xbias_main_drain"),
-    "xdut.xvco.xbias.xtail_boost": ("sg13_lv_nmos", "nbias", "xvco_xbias_boost_drain"),
-    "xdut.xvco.xcore.xdt_p": ("rppd", "vdd", "xvco_xcore_x_p"),
+    "xdut.xvco.xbias.xtail_main": ("sg13_lv_nmos", "nbias", ("xvco_xbias_main_drain", "vss")),
+    "xdut.xvco.xbias.xtail_boost": ("sg13_lv_nmos", "nbias", ("xvco_xbias_boost_drain", "vss")),
+    "xdut.xvco.xbias.xlim_inject": ("sg13_lv_pmos", "xvco_xbias_lim_det", ("xvco_tail", "vdd")),
+    "xdut.xvco.xbias.xlim_mirror": ("sg13_lv_pmos", "xvco_xbias_lim_det", ("xvco_xbias_lim_det", "vdd")),
+    "xdut.xvco.xcore.xdt_p": ("rppd", None, ("vdd", "xvco_xcore_x_p")),
 }
+
+# Nets of pqo_bias by which the tail noise is grouped: the limiter, and the mirror legs with
+# the reference that sets nbias (drain or source on one of these)
+LIMITER_PREFIX = "lim_"
+LEG_NETS = {"main_drain", "boost_drain", "boost_top", "reference_drain", "nbias", "iref"}
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 VTUNE_SOURCE = "rtune"
 
 # Nodes as saved by the run deck
@@ -208,14 +219,56 @@ def flat_devices(netlist):
     if any(fields[0].lower() == "xvco" for fields in lines):
         return {}
     found = {}
-    for schematic, (model, first, second) in DEVICES.items():
-        hits = [fields[0].lower() for fields in lines
-                if model in fields and first in fields[1:4] and second in fields[1:4]]
+    for schematic, (model, gate, ends) in DEVICES.items():
+        hits = [fields[0].lower() for fields in lines if matches(fields, model, gate, ends)]
         if len(hits) != 1:
-            raise BenchError(f"the flat pqo_top holds {len(hits)} {model} on {first} and {second}, "
-                             f"not one, for {schematic}")
+            raise BenchError(f"the flat pqo_top holds {len(hits)} {model} with gate {gate} between "
+                             f"{' and '.join(ends)}, not one, for {schematic}")
         found[schematic] = "xdut." + hits[0]
     return found
+
+
+def matches(fields, model, gate, ends):
+    """Whether a netlist line is a device of this model, gate and two ends."""
+    if model in MOS:
+        return (len(fields) > 5 and fields[5] == model and fields[2] == gate
+                and sorted((fields[1], fields[3])) == sorted(ends))
+    return len(fields) > 4 and fields[4] == model and sorted(fields[1:3]) == sorted(ends)
+
+
+def noise_groups(netlist):
+    """Map the instance paths of the bias cell's devices to 'limiter' or 'legs'.
+
+    A flat extracted pqo_top carries its nets with the prefix xvco_xbias_; a hierarchical
+    one is read from the pqo_bias subcircuit. Other devices belong to no group.
+    """
+    text = Path(netlist).read_text(errors="replace")
+    if flat_devices(netlist):
+        cell, prefix = "pqo_top", "xdut."
+    else:
+        cell, prefix = "pqo_bias", "xdut.xvco.xbias."
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError(f"{netlist} defines no {cell}")
+    groups = {}
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        if len(fields) > 5 and fields[5] in MOS:
+            nets, channel = fields[1:4], (fields[1], fields[3])
+        elif len(fields) > 4 and fields[4] == "rppd":
+            nets, channel = fields[1:3], fields[1:3]
+        else:
+            continue
+        local = [net.removeprefix("xvco_xbias_") for net in nets]
+        if any(net.startswith(LIMITER_PREFIX) for net in local):
+            groups[prefix + fields[0].lower()] = "limiter"
+        elif fields[4] != "rppd" and LEG_NETS & {net.removeprefix("xvco_xbias_") for net in channel}:
+            groups[prefix + fields[0].lower()] = "legs"
+    if "limiter" not in groups.values() or "legs" not in groups.values():
+        raise BenchError(f"no limiter or no mirror-leg device found in {cell} of {netlist}")
+    return groups
 
 
 def measure_run(data, word, boost, vtune, seconds, raw):
@@ -248,14 +301,10 @@ def measure_run(data, word, boost, vtune, seconds, raw):
         except ValueError:
             tau_x = math.nan
 
-    # Frequency drift left at the window
-    # The frequency of each half of the window gives its slope; an exponential
-    # settling with node X's time constant has tau times that slope still to go.
-    middle = 0.5 * (WINDOW_START + WINDOW_STOP)
-    first = fit_sine(t, tank, freq_guess=fit.freq, floor=FLOOR_V, t_start=WINDOW_START, t_stop=middle)
-    second = fit_sine(t, tank, freq_guess=fit.freq, floor=FLOOR_V, t_start=middle, t_stop=WINDOW_STOP)
-    slope = (second.freq - first.freq) / (middle - WINDOW_START)
-    residual_hz = slope * (tau_x if math.isfinite(tau_x) else TAU_X_ALLOWED)
+    # Frequency drift left at the window, with the longer of node X's and the limiter's
+    # time constants
+    tau = max(tau_x if math.isfinite(tau_x) else TAU_X_ALLOWED, LIMITER_TAU)
+    residual_hz, _ = drift_left(t, tank, WINDOW_START, WINDOW_STOP, tau, floor=FLOOR_V)
 
     # Output figures where the window allows
     try:
@@ -410,8 +459,12 @@ def report_stress(bench):
 
 
 def window_slack(run):
-    """Time left between three node-X time constants after settling and the window start."""
-    return WINDOW_START - T_ENABLE - run.settle - 3 * run.tau_x
+    """Time left between three node-X time constants after settling and the window start.
+
+    A run whose node X moved by less than 0.5 mV after settling has no time constant to wait for.
+    """
+    tau = run.tau_x if math.isfinite(run.tau_x) else 0.0
+    return WINDOW_START - T_ENABLE - run.settle - 3 * tau
 
 
 def report_timing(bench):
@@ -419,20 +472,27 @@ def report_timing(bench):
     oscillating = [run for run in bench.runs.values() if math.isfinite(run.freq)]
     settle = max(run.settle for run in oscillating)
     measured = [run for run in oscillating if math.isfinite(run.tau_x)]
-    tau = max((run.tau_x for run in measured), default=math.nan)
-    slack = min((window_slack(run) for run in measured), default=math.nan)
+    tau = max((run.tau_x for run in measured), default=0.0)
+    slack = min(window_slack(run) for run in oscillating)
     figure("settle_ns_max", settle * 1e9, 1)
     figure("node_x_tau_ns_max", tau * 1e9, 1)
     figure("window_slack_ns_min", slack * 1e9, 1)
+    print(f"channels: node X moved by 0.5 mV or more after settling in {len(measured)} of "
+          f"{len(oscillating)} runs; its time constant is fitted in those alone")
     drift = max(oscillating, key=lambda run: abs(run.residual_hz))
     figure("freq_drift_left_khz_max", abs(drift.residual_hz) / 1e3, 1)
     print(f"channels: largest frequency drift left at the window, {drift.residual_hz / 1e3:+.1f} kHz, "
           f"at band {drift.word} boost {drift.boost} vtune {drift.vtune:.4f} V")
-    late = [run for run in measured if window_slack(run) < 0]
+    for run in oscillating:
+        if abs(run.residual_hz) > DRIFT_ALLOWED_HZ:
+            print(f"channels: band {run.word} boost {run.boost} vtune {run.vtune:.4f} V has "
+                  f"{run.residual_hz / 1e3:+.1f} kHz still to go, more than "
+                  f"{DRIFT_ALLOWED_HZ / 1e3:.0f} kHz")
+    late = [run for run in oscillating if window_slack(run) < 0]
     for run in late:
         print(f"channels: band {run.word} boost {run.boost} vtune {run.vtune:.4f} V settled at "
               f"{run.settle * 1e9:.1f} ns with node X tau {run.tau_x * 1e9:.1f} ns: its window starts "
-              f"{(WINDOW_START - T_ENABLE - run.settle) / run.tau_x:.2f} time constants after settling")
+              f"{-window_slack(run) * 1e9:.1f} ns too early")
     print(f"channels: fit window {WINDOW_START * 1e9:.0f} ns to {WINDOW_STOP * 1e9:.0f} ns, "
           f"en at {T_ENABLE * 1e9:.0f} ns; allowed {SETTLE_ALLOWED * 1e9:.0f} ns to settle "
           f"within {100 * SETTLE_TOL:.0f} % and 3 x {TAU_X_ALLOWED * 1e9:.0f} ns for node X")
@@ -442,31 +502,56 @@ def report_timing(bench):
 
 
 def phase_noise(bench, ends, rows):
-    """Leeson's equation with the Rael-Abidi noise factor, plus FM of the varactor bias noise."""
+    """Leeson's equation with every tail current counted, plus FM of the bias and tail noise.
+
+    The noise factor is Rael and Abidi's 1 + pair + tail, where the tail term takes the
+    noise that the mirror legs and the limiter put into the tail node near twice the
+    carrier. Near the offset the same currents move the frequency through the tank's
+    pushing by tail current, measured as the tuning gain is.
+    """
     setting, boost, _, run = rows[NOISE_CHANNEL]
     word, vtune = setting.band_word, setting.vtune
+    controls = {"VTUNE": f"{vtune:.9g}", "BAND1": (word >> 1) & 1, "BAND0": word & 1, "BOOST": boost}
     log = bench.simulate("noise_1090", "channels_noise.sp", {
-        "VTUNE": f"{vtune:.9g}", "BAND1": (word >> 1) & 1, "BAND0": word & 1, "BOOST": boost,
+        **controls, "VDD": f"{bench.vdd:g}", "BOOST_V": f"{boost * bench.vdd:g}",
         "AC_RAW": "noise_1090_ac.raw"})
 
-    # Tail transconductance with the oscillator enabled
+    # Tail currents with the oscillator enabled, and the boost leg switched on
     values = {match[1]: float(match[2]) for match in
-              re.finditer(r"^(tail_\w+|held_\w+) = (\S+)$", log, re.M)}
-    for name in ("tail_main_gm_s", "tail_boost_gm_s", "held_tank_p_v"):
+              re.finditer(r"^(tail_\w+|held_\w+|boost_\w+) = (\S+)$", log, re.M)}
+    for name in ("tail_main_gm_s", "tail_boost_gm_s", "tail_main_ids_a", "tail_boost_ids_a",
+                 "boost_leg_on_a", "held_tank_p_v"):
         if name not in values:
             raise BenchError(f"the noise deck printed no {name}")
-    gm_bias = values["tail_main_gm_s"] + values["tail_boost_gm_s"]
+    sink_a = abs(values["tail_main_ids_a"]) + abs(values["tail_boost_ids_a"])
+    step_a = abs(values["boost_leg_on_a"])
 
     # Loaded tank, oscillator held off
     ac = read_raw(bench.folder / "noise_1090_ac.raw")
     tank = resonance(ac["frequency"], ac["v(tank_p,tank_n)"])
 
-    # Leeson term
+    # Limiter at its mean oscillating current: what the sinks carry and the pair does not
+    inject_a = sink_a - run.tail_a
+    if not inject_a > 0:
+        raise BenchError(f"the 1090 MHz run takes {1e3 * run.tail_a:.4f} mA through the pair "
+                         f"against {1e3 * sink_a:.4f} mA in the sinks, so the limiter carries nothing")
+    tail = tail_noise(bench, controls, 2 * run.freq, inject_a)
+
+    # Pushing: the same setting at the other tail step
+    other = bench.transient(word, 1 - boost, vtune)
+    if not math.isfinite(other.freq):
+        raise BenchError("no oscillation at the 1090 MHz setting with the other tail step")
+    push = abs(other.freq - run.freq) / step_a
+
+    # Noise factor and Leeson terms
     temp_k = bench.temp_c + 273.15
-    factor = rael_abidi_noise_factor(run.tail_a, tank.r_peak, run.amplitude, gamma=GAMMA,
-                                     gm_bias_s=gm_bias)
+    pair = rael_abidi_noise_factor(run.tail_a, tank.r_peak, run.amplitude, gamma=GAMMA) - 1
+    shares = {"tank": 1.0, "pair": pair}
+    for group in ("legs", "limiter"):
+        shares[group] = tail_noise_term(tail["2f0"][group] ** 2, tank.r_peak, temp_k)
     power = tank_power_w(run.amplitude, tank.r_peak)
-    leeson = leeson_dbc_hz(run.freq, OFFSET_HZ, tank.q, power, factor, temp_k=temp_k)
+    leeson = {name: leeson_share_dbc_hz(run.freq, OFFSET_HZ, tank.q, power, share, temp_k)
+              for name, share in shares.items()}
 
     # Varactor bias noise: the vtune source is common to both sides, the rest is each side's own
     noise = read_noise_print(log)
@@ -482,27 +567,44 @@ def phase_noise(bench, ends, rows):
     f_lo, f_hi = ends[boost][word]
     points = [(V_TUNE_LO, f_lo), (V_TUNE_HI, f_hi), *setting.history]
     kv = abs(tuning_gain(points, vtune))
-    divider = fm_noise_dbc_hz(kv / 2, own, OFFSET_HZ, sides=2)
-    common_term = fm_noise_dbc_hz(kv, common, OFFSET_HZ, sides=1)
-    total_dbc = combine_dbc(leeson, divider, common_term)
+    fm = {"divider": fm_noise_dbc_hz(kv / 2, own, OFFSET_HZ, sides=2),
+          "vtune": fm_noise_dbc_hz(kv, common, OFFSET_HZ, sides=1),
+          "legs_push": fm_noise_dbc_hz(push, tail["offset"]["legs"], OFFSET_HZ, sides=1),
+          "limiter_push": fm_noise_dbc_hz(push, tail["offset"]["limiter"], OFFSET_HZ, sides=1)}
+    total_dbc = combine_dbc(*leeson.values(), *fm.values())
 
     # Print
     print("channels: phase noise at 1 MHz from 1090 MHz below is an ESTIMATE, not a simulated "
-          "figure: Leeson's equation with Rael and Abidi's noise factor "
-          "F = 1 + 4 gamma I R / (pi V0) + gamma (4/9) gm_tail R with gamma 1, R and Q from the "
-          "tank impedance with the oscillator held off, I and V0 from the 1090 MHz run, plus the "
-          "FM of the varactor bias noise from one .noise run (each side's own noise independent "
-          "at Kv/2 a side, the vtune source common at Kv)")
+          "figure: Leeson's equation with Rael and Abidi's noise factor F = 1 + 4 gamma I R / "
+          "(pi V0) + (4/9) R S_tail(2 f0) / (4 k T), gamma 1, R and Q from the tank impedance with "
+          "the oscillator held off, I and V0 from the 1090 MHz run, S_tail the noise current of the "
+          "mirror legs and of the limiter into the tail node from .noise with the detectors held "
+          "at their mean oscillating current; plus FM of the varactor bias noise (each side's own "
+          "noise at Kv/2 a side, the vtune source common at Kv) and of the tail noise at the "
+          "offset through the measured pushing")
     figure("pn_es_dbc_hz", total_dbc, 2)
-    figure("pn_leeson_dbc_hz", leeson, 2)
-    figure("pn_divider_dbc_hz", divider, 2)
-    figure("pn_vtune_dbc_hz", common_term, 2)
-    figure("pn_noise_factor", factor, 3)
+    for name, level in leeson.items():
+        figure(f"pn_{name}_dbc_hz", level, 2)
+    for name, level in fm.items():
+        figure(f"pn_{name}_dbc_hz", level, 2)
+    figure("pn_leeson_dbc_hz", combine_dbc(*leeson.values()), 2)
+    figure("pn_noise_factor", sum(shares.values()), 3)
+    for name, share in shares.items():
+        figure(f"pn_factor_{name}", share, 3)
     figure("pn_loaded_q", tank.q, 3)
     figure("pn_tank_r_ohm", tank.r_peak, 1)
     figure("pn_tank_power_mw", 1e3 * power, 4)
     figure("pn_tail_ma", 1e3 * run.tail_a)
-    figure("pn_tail_gm_ms", 1e3 * gm_bias, 3)
+    figure("pn_sink_ma", 1e3 * sink_a)
+    gm_legs = values["tail_main_gm_s"] + values["tail_boost_gm_s"]
+    figure("pn_legs_gm_ms", 1e3 * gm_legs, 3)
+    figure("pn_factor_legs_from_gm", GAMMA * 4 / 9 * gm_legs * tank.r_peak, 3)
+    figure("pn_limiter_inject_ma", 1e3 * inject_a)
+    figure("pn_limiter_hold_v", tail["hold_v"])
+    for where in ("2f0", "offset"):
+        for group in ("legs", "limiter"):
+            figure(f"pn_{group}_in_{where}_pa_rthz", 1e12 * tail[where][group], 3)
+    figure("pn_push_mhz_per_ma", push / 1e9, 4)
     figure("pn_kv_mhz_per_v", kv / 1e6, 3)
     figure("pn_vn_total_nv_rthz", 1e9 * total, 4)
     figure("pn_vn_side_nv_rthz", 1e9 * own, 4)
@@ -511,6 +613,8 @@ def phase_noise(bench, ends, rows):
     print(f"channels: tank held off resonates at {tank.freq / 1e6:.2f} MHz; the current-limited "
           f"estimate pi V0 / (4 I) gives R = {math.pi * run.amplitude / (4 * run.tail_a):.1f} ohm "
           f"against {tank.r_peak:.1f} ohm from the impedance")
+    print(f"channels: pushing from the other tail step, {(other.freq - run.freq) / 1e6:+.4f} MHz "
+          f"for {1e3 * step_a:.4f} mA of boost leg")
     if not rppd > 0:
         print("channels: warning: the rppd divider resistor shows no thermal noise in .noise")
     ranked = sorted(totals.items(), key=lambda item: -item[1])
@@ -519,6 +623,36 @@ def phase_noise(bench, ends, rows):
     with open(bench.folder / "noise_1090_devices.txt", "w") as handle:
         for name, value in ranked:
             handle.write(f"{name}\t{value:.6e}\n")
+
+
+def tail_noise(bench, controls, f2, inject_a):
+    """Noise current of the legs and the limiter into the tail node, at 2 f0 and the offset."""
+    log = bench.simulate("tail_noise_1090", "channels_limiter_noise.sp", {
+        **controls, "VDD": f"{bench.vdd:g}", "INJECT_A": f"{inject_a:.9g}", "F2": f"{f2:.9g}",
+        "OFFSET": f"{OFFSET_HZ:g}"})
+    values = {match[1]: float(match[2]) for match in
+              re.finditer(r"^(hold_\w+|tail_z_\w+) = (\S+)$", log, re.M)}
+    for name in ("hold_v", "hold_inject_a", "tail_z_2f0_ohm", "tail_z_offset_ohm"):
+        if name not in values:
+            raise BenchError(f"the tail noise deck printed no {name}")
+    if abs(values["hold_inject_a"] / inject_a - 1) > 1e-3:
+        raise BenchError(f"the detector hold reached {1e3 * values['hold_inject_a']:.4f} mA, "
+                         f"not {1e3 * inject_a:.4f} mA")
+    parts = re.split(r"^tail noise at (twice the carrier|the offset)$", log, flags=re.M)
+    if len(parts) != 5:
+        raise BenchError("the tail noise deck did not print both noise runs")
+    groups = noise_groups(bench.netlist)
+    found = {"hold_v": values["hold_v"]}
+    for label, text in zip(parts[1::2], parts[2::2]):
+        where = "2f0" if label.startswith("twice") else "offset"
+        by_group = group_totals(device_totals(read_noise_print(text)), groups.get)
+        z = values[f"tail_z_{where}_ohm"]
+        found[where] = {group: by_group.get(group, 0.0) / z for group in ("legs", "limiter")}
+    print(f"channels: detectors held at {values['hold_v']:.4f} V for {1e3 * inject_a:.4f} mA injected "
+          f"(mirror diode {1e6 * values.get('hold_mirror_a', math.nan):.3f} uA); tail node "
+          f"{values['tail_z_2f0_ohm']:.2f} ohm at 2 f0 and {values['tail_z_offset_ohm']:.2f} ohm at "
+          f"the offset")
+    return found
 
 
 def main():
@@ -539,14 +673,14 @@ def main():
         ends = band_ends(bench)
         settings = search(bench, ends)
         rows = report_channels(bench, ends, settings)
+        phase_noise(bench, ends, rows)
         report_stress(bench)
         report_timing(bench)
-        phase_noise(bench, ends, rows)
     except (BenchError, RawFileError, NoOscillation, ValueError) as error:
         print(f"channels: failed: {error}")
         return 1
     minutes = (time.monotonic() - bench.started) / 60
-    print(f"channels: {len(bench.runs)} transient runs and 1 noise run took {minutes:.1f} min")
+    print(f"channels: {len(bench.runs)} transient runs and 2 noise runs took {minutes:.1f} min")
     return 0
 
 

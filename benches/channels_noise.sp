@@ -44,6 +44,13 @@ let tail_main_ids_a = @n.xdut.xvco.xbias.xtail_main.nsg13_lv_nmos[ids]
 let tail_boost_ids_a = @n.xdut.xvco.xbias.xtail_boost.nsg13_lv_nmos[ids]
 print tail_main_gm_s tail_boost_gm_s tail_main_ids_a tail_boost_ids_a
 
+* Boost leg current, the tail step by which pushing is measured
+alter vboost dc = @VDD@
+op
+let boost_leg_on_a = @n.xdut.xvco.xbias.xtail_boost.nsg13_lv_nmos[ids]
+print boost_leg_on_a
+alter vboost dc = @BOOST_V@
+
 * Hold the oscillator off, so the linearised circuit is stable;
 * the tank nodes sit at vdd through the inductor.
 alter ven dc = 0

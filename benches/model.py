@@ -16,6 +16,7 @@ from pqo.modelfit import (FIELDS, FitError, GateCurve, fit_gate, fit_limiter, fi
                           fit_quadratic, quadratic, series, softplus)
 from pqo.raw import RawFileError, read_raw  # noqa: E402
 from pqo.search import V_TUNE_HI, V_TUNE_LO, tune_margin  # noqa: E402
+from pqo.settle import LIMITER_TAU, drift_left  # noqa: E402
 from pqo.sinefit import NoOscillation, fit_sine  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "pqo_vco.osdi"
@@ -39,6 +40,7 @@ WINDOW = (120e-9, 160e-9)
 MODEL_STOP = 400e-9
 MODEL_LATE = (360e-9, 400e-9)
 FLOOR_V = 0.05
+DRIFT_ALLOWED_HZ = 100e3
 CHANNELS = {978e6: 1, 1090e6: 0}
 
 # Long records (make curves)
@@ -325,7 +327,7 @@ def run_circuit(setup, word, boost, vtune):
     setup.simulate(name, "model_circuit.sp", VTUNE=f"{vtune:g}", BAND1=(word >> 1) & 1,
                    BAND0=word & 1, BOOST=boost, STEP=f"{STEP_V:g}",
                    STOP=f"{WINDOW[1] * 1e9:g}n", RAW=raw.name)
-    found = measure(raw, name, WINDOW)
+    found = measure(raw, name, WINDOW, drift=True)
     raw.unlink()
     return found
 
@@ -345,8 +347,9 @@ def run_model(setup, card, word, boost, vtune, name=None):
     return found
 
 
-def measure(raw, name, window):
-    """Frequency and amplitude of the tank over a window."""
+def measure(raw, name, window, drift=False):
+    """Frequency and amplitude of the tank over a window, and with drift the frequency
+    drift still to go after the window's middle."""
     try:
         data = read_raw(raw)
     except RawFileError as error:
@@ -358,7 +361,10 @@ def measure(raw, name, window):
         fit = fit_sine(data["time"], tank, floor=FLOOR_V, t_start=window[0], t_stop=window[1])
     except NoOscillation as reason:
         raise BenchError(f"{name}: no oscillation in the window ({reason})") from None
-    return fit.freq, fit.amplitude
+    if not drift:
+        return fit.freq, fit.amplitude
+    residual, _ = drift_left(data["time"], tank, *window, LIMITER_TAU, floor=FLOOR_V)
+    return fit.freq, fit.amplitude, residual
 
 
 def block_runs(setup):
@@ -395,22 +401,35 @@ def model_margin(setup, card):
 
 def agreement(setup, card):
     """Circuit against model at three tuning voltages in each band word."""
-    errors, amplitude_errors = [], []
+    errors, amplitude_errors, drifts = [], [], []
     for word, boost in BOOST_OF.items():
         for vtune in COMPARE_VTUNES:
             tick = time.monotonic()
-            f_circuit, a_circuit = run_circuit(setup, word, boost, vtune)
+            f_circuit, a_circuit, residual = run_circuit(setup, word, boost, vtune)
             seconds = time.monotonic() - tick
             (f_model, a_model), (f_late, _) = run_model(setup, card.name, word, boost, vtune)
             error = 100 * (f_model / f_circuit - 1)
             errors.append(error)
             amplitude_errors.append(100 * (a_model / a_circuit - 1))
+            drifts += [("circuit", word, vtune, residual), ("model", word, vtune, f_late - f_model)]
             note(f"band {word} boost {boost} vtune {vtune:.2f} V: circuit {f_circuit / 1e6:.3f} MHz "
                  f"{1e3 * a_circuit:.1f} mV, model {f_model / 1e6:.3f} MHz {1e3 * a_model:.1f} mV, "
-                 f"error {error:+.3f} %; model moves {(f_late - f_model) / 1e3:+.1f} kHz by "
-                 f"{MODEL_LATE[1] * 1e9:.0f} ns; circuit run {seconds:.1f} s")
+                 f"error {error:+.3f} %; circuit drift to go {residual / 1e3:+.1f} kHz, model moves "
+                 f"{(f_late - f_model) / 1e3:+.1f} kHz by {MODEL_LATE[1] * 1e9:.0f} ns; circuit run "
+                 f"{seconds:.1f} s")
     figure("freq_error_pct", max(abs(e) for e in errors), 3)
     figure("amp_error_pct", max(abs(e) for e in amplitude_errors), 2)
+
+    # Settled readings: the circuit's drift still to go (estimated from the slope across the
+    # window) and the model's own move to the late window (measured)
+    worst = max(drifts, key=lambda item: abs(item[3]))
+    figure("freq_drift_left_khz_max", abs(worst[3]) / 1e3, 1)
+    note(f"largest drift after the window: {worst[0]} at band {worst[1]} vtune {worst[2]:.2f} V, "
+         f"{worst[3] / 1e3:+.1f} kHz")
+    for kind, word, vtune, residual in drifts:
+        if abs(residual) > DRIFT_ALLOWED_HZ:
+            note(f"{kind} at band {word} vtune {vtune:.2f} V moves {residual / 1e3:+.1f} kHz after "
+                 f"the window, more than {DRIFT_ALLOWED_HZ / 1e3:.0f} kHz")
 
 
 def curves(setup, card):
@@ -435,7 +454,10 @@ def curves(setup, card):
 
 
 def main():
-    drawing = "--curves" in sys.argv[1:]
+    mode = sys.argv[1] if len(sys.argv) > 1 else "--agreement"
+    if mode not in ("--agreement", "--margin", "--curves"):
+        print(f"model: unknown mode {mode}; use --agreement, --margin or --curves", file=sys.stderr)
+        return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         setup = Setup(folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
@@ -449,10 +471,11 @@ def main():
             raise BenchError(f"{OSDI.relative_to(ROOT)} is missing; build it with 'make model'")
         note(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, working in {folder}")
         card = block_runs(setup)
-        if drawing:
+        if mode == "--curves":
             curves(setup, card)
-        else:
+        elif mode == "--margin":
             model_margin(setup, card)
+        else:
             agreement(setup, card)
         figure("seconds", time.monotonic() - started, 1)
     except (BenchError, deck.DeckError) as error:

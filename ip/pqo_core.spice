@@ -19,11 +19,13 @@ Xvar_p vtune x_p vtune vss sg13_lv_nmos w=720u l=0.5u ng=72
 Xvar_n vtune x_n vtune vss sg13_lv_nmos w=720u l=0.5u ng=72
 
 * varactor gate dividers
-* tap near 0.78 VDD, one threshold above mid-window; about 5 kOhm Thevenin for a 60 ns settling
-Xdt_p vdd x_p vss rppd w=1u l=24u
-Xdb_p x_p vss vss rppd w=1u l=86u
-Xdt_n vdd x_n vss rppd w=1u l=24u
-Xdb_n x_n vss vss rppd w=1u l=86u
+* tap near 0.78 VDD, one threshold above mid-window, heads counted
+* 1.7 kOhm Thevenin settles node X with a time constant near 20 ns and keeps its noise low,
+* for 0.25 mA through both dividers
+Xdt_p vdd x_p vss rppd w=1u l=8u
+Xdb_p x_p vss vss rppd w=1u l=29.1u
+Xdt_n vdd x_n vss rppd w=1u l=8u
+Xdb_n x_n vss vss rppd w=1u l=29.1u
 
 * fixed tank capacitance
 * differential, sets the top of band 0 near 1170 MHz with device and wiring capacitance

@@ -254,10 +254,10 @@ def draw_pqo_core(ly):
         def at(b):
             return b if s > 0 else mirror(b)
         yj = (lanes[kind][0] + lanes[kind][1]) / 2
-        bottom, top = res(c, at((-75.0, 0, -74.0, 0))[0], yj - 0.28 - 86.0, 1.0, 86.0)
+        bottom, top = res(c, at((-75.0, 0, -74.0, 0))[0], yj - 0.28 - 29.1, 1.0, 29.1)
         box(c, "M1", *top)
         box(c, "M1", bottom[0], RING - 0.5, bottom[2], bottom[3])
-        _, high = res(c, at((-77.0, 0, -76.0, 0))[0], yj + 0.28, 1.0, 24.0)
+        _, high = res(c, at((-77.0, 0, -76.0, 0))[0], yj + 0.28, 1.0, 8.0)
         box(c, "M1", *at((-76.98, top[1], -72.0, top[3])))
         tower(c, at((-73.6, yj - 0.9, -72.0, yj + 0.9)), "M1", "M4")
         # feed vdd from the channel

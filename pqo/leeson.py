@@ -12,15 +12,25 @@ def leeson_dbc_hz(f0, offset, q_loaded, power_w, noise_factor, temp_k=300.15):
     flicker corner. The result is an estimate, not a simulated figure. The
     noise factor F must be at least 1.
     """
+    noise_factor = _positive(noise_factor, "noise_factor")
+    if noise_factor < 1:
+        raise ValueError(f"noise_factor must be at least 1, not {noise_factor}")
+    return leeson_share_dbc_hz(f0, offset, q_loaded, power_w, noise_factor, temp_k)
+
+
+def leeson_share_dbc_hz(f0, offset, q_loaded, power_w, share, temp_k=300.15):
+    """Part of Leeson's estimate that one term of the noise factor gives, in dBc/Hz.
+
+    The equation is linear in F, so the terms of F (tank 1, pair, tail)
+    add as powers to the whole estimate.
+    """
     f0 = _positive(f0, "f0")
     offset = _positive(offset, "offset")
     q_loaded = _positive(q_loaded, "q_loaded")
     power_w = _positive(power_w, "power_w")
     temp_k = _positive(temp_k, "temp_k")
-    noise_factor = _positive(noise_factor, "noise_factor")
-    if noise_factor < 1:
-        raise ValueError(f"noise_factor must be at least 1, not {noise_factor}")
-    floor = 2 * noise_factor * BOLTZMANN * temp_k / power_w
+    share = _positive(share, "share")
+    floor = 2 * share * BOLTZMANN * temp_k / power_w
     return 10 * math.log10(floor * (1 + (f0 / (2 * q_loaded * offset)) ** 2))
 
 
@@ -60,6 +70,22 @@ def rael_abidi_noise_factor(tail_a, r_tank_ohm, amplitude_v, gamma=1.0, gm_bias_
     pair = 4 * gamma * tail_a * r_tank_ohm / (math.pi * amplitude_v)
     tail = gamma * 4 / 9 * gm_bias_s * r_tank_ohm
     return 1 + pair + tail
+
+
+def tail_noise_term(noise_a2_hz, r_tank_ohm, temp_k=300.15):
+    """Noise factor term of a current noise at the tail node near twice the carrier.
+
+    (4/9) R S / (4 k T), with S the single-sided density in A^2/Hz. For a
+    tail device of noise 4 k T gamma gm this is Rael and Abidi's
+    gamma (4/9) gm R. It counts any current that the tail node carries,
+    so the limiter's injection device and the mirror legs each give one.
+    """
+    noise_a2_hz = float(noise_a2_hz)
+    if not math.isfinite(noise_a2_hz) or noise_a2_hz < 0:
+        raise ValueError(f"noise_a2_hz must be zero or positive, not {noise_a2_hz}")
+    r_tank_ohm = _positive(r_tank_ohm, "r_tank_ohm")
+    temp_k = _positive(temp_k, "temp_k")
+    return 4 / 9 * r_tank_ohm * noise_a2_hz / (4 * BOLTZMANN * temp_k)
 
 
 def tank_power_w(amplitude_v, r_tank_ohm):

@@ -47,6 +47,34 @@ def device_totals(noise):
     return totals
 
 
+def instance_of(device):
+    """Instance path of a device's noise entry ('n.xdut.xm19.nsg13_lv_pmos' is 'xdut.xm19').
+
+    Entries of top-level elements (a bench resistor such as 'rtune') have none.
+    """
+    if not device.startswith("n.") or device.count(".") < 2:
+        return None
+    return device[2:].rsplit(".", 1)[0]
+
+
+def group_totals(totals, group_of):
+    """Power sum of device totals in groups: {group: density}.
+
+    group_of maps an instance path to a group name, or to None for a device
+    that belongs to none; a group with no device is absent.
+    """
+    groups = {}
+    for device, density in totals.items():
+        density = float(density)
+        if not math.isfinite(density) or density < 0:
+            raise ValueError(f"noise of {device} is not a density: {density}")
+        path = instance_of(device)
+        group = group_of(path) if path else None
+        if group is not None:
+            groups[group] = groups.get(group, 0.0) + density ** 2
+    return {group: math.sqrt(power) for group, power in groups.items()}
+
+
 def remove_share(total, share):
     """Noise density left when an uncorrelated share is taken out of a total."""
     total = float(total)

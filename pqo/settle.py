@@ -5,6 +5,13 @@ import math
 import numpy as np
 from scipy.optimize import curve_fit
 
+from .sinefit import fit_sine
+
+
+# Slowest settling mode of the bias cell: the limiter threshold filter, Xlim_roff
+# (49 kOhm) on Xlim_filter (1 pF). Drift estimates never take a shorter time constant.
+LIMITER_TAU = 49e-9
+
 
 class NotSettled(ValueError):
     """Raised when a waveform has not settled within the record."""
@@ -113,6 +120,27 @@ def time_constant(t, y):
     if not (math.isfinite(tau) and tau > 0):
         raise ValueError(f"fit gives no decaying exponential (tau {tau:.3g} s)")
     return float(tau), float(final), float(step)
+
+
+def drift_left(t, y, t_start, t_stop, tau, floor=0.05):
+    """Frequency drift still to go after the middle of a window, in Hz.
+
+    The window is fitted in two halves. For a frequency settling as
+    f_final + a exp(-t / tau), the slope between the halves times tau is
+    what remains from the middle of the window on. Returns (residual_hz,
+    slope_hz_per_s); NoOscillation from the fit is passed on.
+    """
+    tau = float(tau)
+    if not math.isfinite(tau) or tau <= 0:
+        raise ValueError(f"tau must be positive, not {tau}")
+    if not t_stop > t_start:
+        raise ValueError(f"the window {t_start} to {t_stop} is empty")
+    whole = fit_sine(t, y, floor=floor, t_start=t_start, t_stop=t_stop)
+    middle = 0.5 * (t_start + t_stop)
+    first = fit_sine(t, y, freq_guess=whole.freq, floor=floor, t_start=t_start, t_stop=middle)
+    second = fit_sine(t, y, freq_guess=whole.freq, floor=floor, t_start=middle, t_stop=t_stop)
+    slope = (second.freq - first.freq) / (middle - t_start)
+    return slope * tau, slope
 
 
 def _checked(t, y):

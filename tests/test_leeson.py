@@ -4,8 +4,9 @@ import math
 
 import pytest
 
-from pqo.leeson import (combine_dbc, fm_noise_dbc_hz, leeson_dbc_hz, rael_abidi_noise_factor,
-                         tank_power_w)
+from pqo.leeson import (BOLTZMANN, combine_dbc, fm_noise_dbc_hz, leeson_dbc_hz,
+                        leeson_share_dbc_hz, rael_abidi_noise_factor, tail_noise_term,
+                        tank_power_w)
 
 TANK = dict(f0=1090e6, offset=1e6, q_loaded=8, power_w=1.25e-3, noise_factor=3)
 TUNING = dict(kv_hz_per_v=65e6, vn_v_per_rthz=9e-9, offset=1e6, sides=2)
@@ -97,3 +98,42 @@ def test_tank_power():
     assert tank_power_w(1.0, 500.0) == pytest.approx(1e-3)
     with pytest.raises(ValueError):
         tank_power_w(0.0, 500.0)
+
+
+def test_tail_noise_term_matches_a_tail_device():
+    # A device of 4 k T gamma gm at the tail gives Rael and Abidi's gamma (4/9) gm R.
+    temp_k = 300.0
+    density = 4 * BOLTZMANN * temp_k * 0.045
+    assert tail_noise_term(density, 500.0, temp_k) == pytest.approx(4 / 9 * 0.045 * 500.0)
+
+
+def test_noise_factor_with_limiter_term():
+    # Limiter worth a 0.6 S device at the tail beside 40 mS of mirror legs, R = 200 ohm
+    temp_k = 300.0
+    unit = 4 * BOLTZMANN * temp_k
+    pair = rael_abidi_noise_factor(3.4e-3, 200.0, 4 / math.pi * 3.4e-3 * 200.0)
+    legs = tail_noise_term(unit * 0.040, 200.0, temp_k)
+    limiter = tail_noise_term(unit * 0.6, 200.0, temp_k)
+    assert pair == pytest.approx(2.0)
+    assert legs == pytest.approx(3.5556, abs=1e-3)
+    assert limiter == pytest.approx(53.333, abs=1e-3)
+    assert pair + legs + limiter == pytest.approx(58.889, abs=1e-3)
+
+
+def test_leeson_shares_add_to_the_whole():
+    shares = {"tank": 1.0, "pair": 1.0, "tail": 1.5}
+    parts = [leeson_share_dbc_hz(TANK["f0"], TANK["offset"], TANK["q_loaded"], TANK["power_w"], value)
+             for value in shares.values()]
+    whole = leeson_dbc_hz(**{**TANK, "noise_factor": sum(shares.values())})
+    assert combine_dbc(*parts) == pytest.approx(whole, abs=1e-9)
+    assert parts[0] == pytest.approx(leeson_dbc_hz(**{**TANK, "noise_factor": 1.0}))
+
+
+def test_tail_noise_term_rejects_bad_input():
+    for density in (-1e-22, math.nan):
+        with pytest.raises(ValueError):
+            tail_noise_term(density, 200.0)
+    with pytest.raises(ValueError):
+        tail_noise_term(1e-22, 0.0)
+    with pytest.raises(ValueError):
+        leeson_share_dbc_hz(1090e6, 1e6, 8, 1e-3, 0.0)

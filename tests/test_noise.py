@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from pqo.noise import device_totals, read_noise_print, remove_share
+from pqo.noise import device_totals, group_totals, instance_of, read_noise_print, remove_share
 
 # Lines as ngspice 45 prints them for a one-point noise run with pts_per_summary
 PRINT = """
@@ -52,3 +52,21 @@ def test_remove_share():
         remove_share(3e-9, 4e-9)
     with pytest.raises(ValueError):
         remove_share(math.nan, 1e-9)
+
+
+def test_instance_paths():
+    assert instance_of("n.xdut.xm19.nsg13_lv_pmos") == "xdut.xm19"
+    assert instance_of("n.xdut.xvco.xcore.xdt_p.nr1") == "xdut.xvco.xcore.xdt_p"
+    assert instance_of("rtune") is None
+
+
+def test_groups_add_as_powers():
+    totals = {"n.xdut.xa.nsg13_lv_nmos": 3e-9, "n.xdut.xb.nsg13_lv_nmos": 4e-9,
+              "n.xdut.xc.nr1": 1e-9, "rtune": 5e-9}
+    groups = group_totals(totals, {"xdut.xa": "limiter", "xdut.xb": "limiter", "xdut.xc": "legs"}.get)
+    assert groups == {"limiter": pytest.approx(5e-9), "legs": pytest.approx(1e-9)}
+
+
+def test_groups_reject_a_bad_density():
+    with pytest.raises(ValueError):
+        group_totals({"n.xdut.xa.nsg13_lv_nmos": math.nan}, lambda path: "legs")

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from pqo.settle import NotSettled, cycle_envelope, cycle_mean, settling_time, time_constant
+from pqo.settle import NotSettled, cycle_envelope, cycle_mean, drift_left, settling_time, time_constant
+from pqo.sinefit import NoOscillation
 
 FREQ = 1e9
 TAU = 60e-9
@@ -67,3 +68,32 @@ def test_bad_frequency(freq):
     t, y = ringing_start(stop=20e-9)
     with pytest.raises(ValueError):
         cycle_envelope(t, y, freq)
+
+
+def settling_tone(start_offset_hz, tau, stop=200e-9, step=5e-12, final=1.09e9):
+    """Tone whose frequency settles as final + a exp(-t / tau), phase integrated exactly."""
+    t = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * (final * t + start_offset_hz * tau * (1 - np.exp(-t / tau)))
+    return t, 0.9 * np.sin(phase)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_left_of_a_known_settling(sign):
+    # 2 MHz above the final value at t = 0 with tau 20 ns still has to fall by
+    # 2 MHz exp(-157.5 / 20) = 0.76 kHz past the middle of a 150 ns to 165 ns window;
+    # with tau 50 ns by 85.7 kHz.
+    for tau, left in ((20e-9, 2e6 * np.exp(-157.5 / 20)), (50e-9, 2e6 * np.exp(-157.5 / 50))):
+        t, y = settling_tone(sign * 2e6, tau)
+        residual, slope = drift_left(t, y, 150e-9, 165e-9, tau)
+        assert residual == pytest.approx(-sign * left, rel=0.05, abs=0.2e3)
+        assert np.sign(slope) == -sign
+
+
+def test_drift_left_rejects_bad_input():
+    t, y = settling_tone(2e6, 20e-9)
+    with pytest.raises(ValueError):
+        drift_left(t, y, 150e-9, 165e-9, 0.0)
+    with pytest.raises(ValueError):
+        drift_left(t, y, 165e-9, 150e-9, 20e-9)
+    with pytest.raises(NoOscillation):
+        drift_left(t, 0.001 * y, 150e-9, 165e-9, 20e-9)
