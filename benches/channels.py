@@ -39,13 +39,14 @@ from pqo.tank import resonance  # noqa: E402
 # filter (Xlim_roff and Xlim_filter, about 49 ns), which moves the amplitude
 # and so the frequency at the fast corner. The fit window starts 150 ns
 # after enable and holds 15 cycles or more. Every run estimates the drift
-# still to go from the slope across its window and the longer of the two
-# time constants.
+# still to go from the change since an earlier window of the same length,
+# with the longer of the two time constants.
 T_ENABLE = 5e-9
 SETTLE_ALLOWED = 60e-9
 TAU_X_ALLOWED = 25e-9
 WINDOW_START = 155e-9
 WINDOW_STOP = 170e-9
+EARLY_WINDOW = (130e-9, 145e-9)
 SETTLE_TOL = 0.01
 STEP = "5p"
 DRIFT_ALLOWED_HZ = 100e3
@@ -304,7 +305,8 @@ def measure_run(data, word, boost, vtune, seconds, raw):
     # Frequency drift left at the window, with the longer of node X's and the limiter's
     # time constants
     tau = max(tau_x if math.isfinite(tau_x) else TAU_X_ALLOWED, LIMITER_TAU)
-    residual_hz, _ = drift_left(t, tank, WINDOW_START, WINDOW_STOP, tau, floor=FLOOR_V)
+    residual_hz, _ = drift_left(t, tank, EARLY_WINDOW, (WINDOW_START, WINDOW_STOP), tau,
+                                floor=FLOOR_V)
 
     # Output figures where the window allows
     try:

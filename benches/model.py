@@ -32,11 +32,13 @@ LIMITER_STOP, LIMITER_FROM = 50e-9, 35e-9
 
 # Comparison runs
 # The tank starts from a step held by .ic, and the circuit and the model are fitted over the
-# same window of 35 cycles or more, about two node-X time constants after the start.
+# same window of 35 cycles or more, well after node X has settled; the drift still to go is
+# estimated from an earlier window.
 BOOST_OF = {0: 0, 1: 0, 2: 1, 3: 1}
 COMPARE_VTUNES = (V_TUNE_LO, 0.6, V_TUNE_HI)
 STEP_V = 0.04
 WINDOW = (120e-9, 160e-9)
+EARLY_WINDOW = (90e-9, 110e-9)
 MODEL_STOP = 400e-9
 MODEL_LATE = (360e-9, 400e-9)
 FLOOR_V = 0.05
@@ -363,7 +365,7 @@ def measure(raw, name, window, drift=False):
         raise BenchError(f"{name}: no oscillation in the window ({reason})") from None
     if not drift:
         return fit.freq, fit.amplitude
-    residual, _ = drift_left(data["time"], tank, *window, LIMITER_TAU, floor=FLOOR_V)
+    residual, _ = drift_left(data["time"], tank, EARLY_WINDOW, window, LIMITER_TAU, floor=FLOOR_V)
     return fit.freq, fit.amplitude, residual
 
 

@@ -122,25 +122,26 @@ def time_constant(t, y):
     return float(tau), float(final), float(step)
 
 
-def drift_left(t, y, t_start, t_stop, tau, floor=0.05):
-    """Frequency drift still to go after the middle of a window, in Hz.
+def drift_left(t, y, early, late, tau, floor=0.05):
+    """Frequency drift still to go after the middle of the late window, in Hz.
 
-    The window is fitted in two halves. For a frequency settling as
-    f_final + a exp(-t / tau), the slope between the halves times tau is
-    what remains from the middle of the window on. Returns (residual_hz,
-    slope_hz_per_s); NoOscillation from the fit is passed on.
+    Each window (start, stop) is fitted whole. For a frequency settling as
+    f_final + a exp(-t / tau), the change between the window middles, d, is
+    followed by d / (exp(gap / tau) - 1) more. Two whole windows apart read
+    far less fit noise than the two halves of one. Returns (residual_hz,
+    change_hz); NoOscillation from the fit is passed on.
     """
     tau = float(tau)
     if not math.isfinite(tau) or tau <= 0:
         raise ValueError(f"tau must be positive, not {tau}")
-    if not t_stop > t_start:
-        raise ValueError(f"the window {t_start} to {t_stop} is empty")
-    whole = fit_sine(t, y, floor=floor, t_start=t_start, t_stop=t_stop)
-    middle = 0.5 * (t_start + t_stop)
-    first = fit_sine(t, y, freq_guess=whole.freq, floor=floor, t_start=t_start, t_stop=middle)
-    second = fit_sine(t, y, freq_guess=whole.freq, floor=floor, t_start=middle, t_stop=t_stop)
-    slope = (second.freq - first.freq) / (middle - t_start)
-    return slope * tau, slope
+    (a, b), (c, d) = early, late
+    if not (b > a and d > c and c >= b):
+        raise ValueError(f"windows {early} and {late} must be non-empty, in order, without overlap")
+    first = fit_sine(t, y, floor=floor, t_start=a, t_stop=b)
+    second = fit_sine(t, y, freq_guess=first.freq, floor=floor, t_start=c, t_stop=d)
+    change = second.freq - first.freq
+    gap = 0.5 * (c + d) - 0.5 * (a + b)
+    return change / math.expm1(gap / tau), change
 
 
 def _checked(t, y):

@@ -80,20 +80,30 @@ def settling_tone(start_offset_hz, tau, stop=200e-9, step=5e-12, final=1.09e9):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_drift_left_of_a_known_settling(sign):
     # 2 MHz above the final value at t = 0 with tau 20 ns still has to fall by
-    # 2 MHz exp(-157.5 / 20) = 0.76 kHz past the middle of a 150 ns to 165 ns window;
-    # with tau 50 ns by 85.7 kHz.
-    for tau, left in ((20e-9, 2e6 * np.exp(-157.5 / 20)), (50e-9, 2e6 * np.exp(-157.5 / 50))):
+    # 2 MHz exp(-162.5 / 20) = 0.59 kHz past the middle of a 155 ns to 170 ns window;
+    # with tau 50 ns by 77.6 kHz.
+    for tau, left in ((20e-9, 2e6 * np.exp(-162.5 / 20)), (50e-9, 2e6 * np.exp(-162.5 / 50))):
         t, y = settling_tone(sign * 2e6, tau)
-        residual, slope = drift_left(t, y, 150e-9, 165e-9, tau)
-        assert residual == pytest.approx(-sign * left, rel=0.05, abs=0.2e3)
-        assert np.sign(slope) == -sign
+        residual, change = drift_left(t, y, (130e-9, 145e-9), (155e-9, 170e-9), tau)
+        assert residual == pytest.approx(-sign * left, rel=0.03, abs=0.1e3)
+        assert np.sign(change) == -sign
+
+
+def test_drift_left_takes_the_assumed_time_constant():
+    # A longer assumed tau gives a larger estimate from the same change.
+    t, y = settling_tone(2e6, 20e-9)
+    short, _ = drift_left(t, y, (130e-9, 145e-9), (155e-9, 170e-9), 20e-9)
+    long, _ = drift_left(t, y, (130e-9, 145e-9), (155e-9, 170e-9), 49e-9)
+    assert abs(long) > 2 * abs(short)
 
 
 def test_drift_left_rejects_bad_input():
     t, y = settling_tone(2e6, 20e-9)
     with pytest.raises(ValueError):
-        drift_left(t, y, 150e-9, 165e-9, 0.0)
+        drift_left(t, y, (130e-9, 145e-9), (155e-9, 170e-9), 0.0)
     with pytest.raises(ValueError):
-        drift_left(t, y, 165e-9, 150e-9, 20e-9)
+        drift_left(t, y, (155e-9, 170e-9), (130e-9, 145e-9), 20e-9)
+    with pytest.raises(ValueError):
+        drift_left(t, y, (130e-9, 160e-9), (155e-9, 170e-9), 20e-9)
     with pytest.raises(NoOscillation):
-        drift_left(t, 0.001 * y, 150e-9, 165e-9, 20e-9)
+        drift_left(t, 0.001 * y, (130e-9, 145e-9), (155e-9, 170e-9), 20e-9)
