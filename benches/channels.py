@@ -28,19 +28,17 @@ from pqo.noise import device_totals, group_totals, read_noise_print, remove_shar
 from pqo.quadrature import measure_channel  # noqa: E402
 from pqo.raw import RawFileError, flat_name, read_raw, vector  # noqa: E402
 from pqo.search import V_TUNE_HI, V_TUNE_LO, find_setting, tune_margin, tuning_gain  # noqa: E402
-from pqo.settle import (LIMITER_TAU, NotSettled, cycle_mean, drift_left, settling_time,  # noqa: E402
+from pqo.settle import (SETTLING_TAU, NotSettled, cycle_mean, drift_left, settling_time,  # noqa: E402
                         time_constant)
 from pqo.sinefit import NoOscillation, fit_sine  # noqa: E402
 from pqo.tank import resonance  # noqa: E402
 
 # Timing of every transient run
-# en rises at 5 ns. With the 1.6 kOhm dividers node X recovers with a time
-# constant near 20 ns, and the slowest mode left is the limiter's threshold
-# filter (Xlim_roff and Xlim_filter, about 49 ns), which moves the amplitude
-# and so the frequency at the fast corner. The fit window starts 150 ns
-# after enable and holds 15 cycles or more. Every run estimates the drift
-# still to go from the change since an earlier window of the same length,
-# with the longer of the two time constants.
+# en rises at 5 ns. With the 1.7 kOhm dividers node X recovers with a time
+# constant near 20 ns, and the limiter's threshold filter settles in 12 ns.
+# The fit window starts 150 ns after enable and holds 15 cycles or more.
+# Every run estimates the drift still to go from the change since an earlier
+# window of the same length.
 T_ENABLE = 5e-9
 SETTLE_ALLOWED = 60e-9
 TAU_X_ALLOWED = 25e-9
@@ -302,9 +300,9 @@ def measure_run(data, word, boost, vtune, seconds, raw):
         except ValueError:
             tau_x = math.nan
 
-    # Frequency drift left at the window, with the longer of node X's and the limiter's
-    # time constants
-    tau = max(tau_x if math.isfinite(tau_x) else TAU_X_ALLOWED, LIMITER_TAU)
+    # Frequency drift left at the window, with node X's time constant or the longest
+    # expected one, whichever is longer
+    tau = max(tau_x if math.isfinite(tau_x) else 0.0, SETTLING_TAU)
     residual_hz, _ = drift_left(t, tank, EARLY_WINDOW, (WINDOW_START, WINDOW_STOP), tau,
                                 floor=FLOOR_V)
 

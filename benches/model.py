@@ -16,7 +16,7 @@ from pqo.modelfit import (FIELDS, FitError, GateCurve, fit_gate, fit_limiter, fi
                           fit_quadratic, quadratic, series, softplus)
 from pqo.raw import RawFileError, read_raw  # noqa: E402
 from pqo.search import V_TUNE_HI, V_TUNE_LO, tune_margin  # noqa: E402
-from pqo.settle import LIMITER_TAU, drift_left  # noqa: E402
+from pqo.settle import SETTLING_TAU, drift_left  # noqa: E402
 from pqo.sinefit import NoOscillation, fit_sine  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "pqo_vco.osdi"
@@ -365,7 +365,7 @@ def measure(raw, name, window, drift=False):
         raise BenchError(f"{name}: no oscillation in the window ({reason})") from None
     if not drift:
         return fit.freq, fit.amplitude
-    residual, _ = drift_left(data["time"], tank, EARLY_WINDOW, window, LIMITER_TAU, floor=FLOOR_V)
+    residual, _ = drift_left(data["time"], tank, EARLY_WINDOW, window, SETTLING_TAU, floor=FLOOR_V)
     return fit.freq, fit.amplitude, residual
 
 

@@ -41,7 +41,8 @@ Xlim_rtop vdd lim_ref vss rppd w=0.5u l=17u $ about 30 uA
 Xlim_replica lim_ref lim_ref lim_src vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xlim_roff lim_ref lim_bias vss rppd w=0.5u l=94u $ 49 kOhm, Voff near 0.49 V
 Xlim_offset lim_bias nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ 10 uA, half the reference
-Xlim_filter lim_bias vss cap_cmim w=25.8u l=25.8u $ 1 pF keeps lim_bias quiet through the enable step
+Xlim_filter lim_bias vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, 12 ns with Xlim_roff: quiet through the enable step, and the threshold settles
+*                                                   with the amplitude instead of trailing it by 50 ns
 
 * Limiter output
 Xlim_mirror lim_det lim_det vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -248,9 +248,9 @@ def draw_pqo_bias(ly):
     box(cell, "M1", mirror["d"][0] + 0.55, mirror["d"][3], mirror["d"][0] + 0.76, gm[3])
     stack(cell, AXIS - 0.4, gm[1] - 0.03, AXIS + 0.4, gm[3] + 0.05, "M1", "M3")
 
-    # Place the two 1 pF caps over the array corner
+    # Place the source and filter caps over the array corner, bottom plates up to the vss bar
     source_top = mim(cell, 3.2, 67.6, 25.8)
-    filter_top = mim(cell, 30.9, 67.6, 25.8)
+    filter_top = mim(cell, 30.9, 80.5, 12.9)
     island(cell, (19.5, 96.0, 22.5, 98.0), source_top[3] - 1.0)
     box(cell, "M2", 20.0, 96.0, 22.0, 99.9)
     island(cell, (31.0, 96.0, 34.0, 98.0), filter_top[3] - 1.0)

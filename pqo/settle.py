@@ -8,9 +8,10 @@ from scipy.optimize import curve_fit
 from .sinefit import fit_sine
 
 
-# Slowest settling mode of the bias cell: the limiter threshold filter, Xlim_roff
-# (49 kOhm) on Xlim_filter (1 pF). Drift estimates never take a shorter time constant.
-LIMITER_TAU = 49e-9
+# Longest time constant after start-up: node X on its 1.7 kOhm dividers, about 20 ns (the
+# limiter threshold filter, Xlim_roff on Xlim_filter, is 12 ns). Drift estimates never take a
+# shorter one.
+SETTLING_TAU = 25e-9
 
 
 class NotSettled(ValueError):
