@@ -36,15 +36,16 @@ from pqo.tank import resonance  # noqa: E402
 # Timing of every transient run
 # en rises at 5 ns. With the 1.7 kOhm dividers node X recovers with a time
 # constant near 20 ns, and the limiter's threshold filter settles in 12 ns.
-# The fit window starts 150 ns after enable and holds 15 cycles or more.
+# The amplitude is within 1 % from about 45 ns after enable, so the fit window
+# starts 125 ns after enable and holds 15 cycles or more.
 # Every run estimates the drift still to go from the change since an earlier
 # window of the same length.
 T_ENABLE = 5e-9
 SETTLE_ALLOWED = 60e-9
 TAU_X_ALLOWED = 25e-9
-WINDOW_START = 155e-9
-WINDOW_STOP = 170e-9
-EARLY_WINDOW = (130e-9, 145e-9)
+WINDOW_START = 130e-9
+WINDOW_STOP = 145e-9
+EARLY_WINDOW = (105e-9, 120e-9)
 SETTLE_TOL = 0.01
 STEP = "5p"
 DRIFT_ALLOWED_HZ = 100e3

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed for faults before design work (R1 to R9), read again
 after the first cut (R10 to R13), and read once more after the boost, drawing
 and sign changes (R14 to R17). R18 was found when the amplitude limiter was
-added to the architecture. The table keeps each finding in the project's
+added to the architecture. R19 to R23 came from reading the extracted
+circuit's CI run, and R24 to R27 from a reading of the bias, core and buffer
+netlists together with the plan of the synthesizer mode. The table keeps each finding in the project's
 own words, its fix and the test or run that covers it. A cover marked "open"
 has not been built yet, and its key stands in signoff/pending.
 
@@ -69,8 +71,10 @@ has not been built yet, and its key stands in signoff/pending.
    * - R8
      - Node X drifts for microseconds after start-up
      - minor
-     - 5 kOhm divider, fit windows after three time constants
-     - 2 us drift record at typical in doc/notes.rst
+     - 5 kOhm divider, fit windows after three time constants; later
+       1.7 kOhm (R20)
+     - 2 us drift record at typical in doc/notes.rst; channel_settling and
+       model_settling rows
    * - R9
      - Follower gain and hybrid loss optimistic
      - minor
@@ -142,5 +146,69 @@ has not been built yet, and its key stands in signoff/pending.
      - The amplitude limiter adds a feedback loop around the tail, and nothing
        shows its phase margin
      - minor
-     - None yet
-     - open (pqo_bias_loop_stability)
+     - A loops bench gives the phase margin of the limiter loop (envelope
+       domain, by tone injection at its mirror node) and of the helper
+       follower loop (AC loop gain at nbias)
+     - loop_stability row at every corner (loops bench); closed
+   * - R19
+     - The phase-noise estimate's tail term leaves out the limiter, whose
+       injection device mirrors its diode and detectors by about 100
+     - minor
+     - The estimate takes the noise current that the mirror legs and the
+       limiter put into the tail node from .noise with the detectors held at
+       their mean oscillating current, near twice the carrier, and near the
+       offset through the measured pushing; every term is printed
+     - pn_es_dbc_hz and its terms at every corner (channels bench);
+       tests/test_leeson.py noise factor with a limiter term; closed
+   * - R20
+     - Channel frequencies read before node X settles, up to 0.52 MHz of
+       drift left
+     - minor
+     - Node X dividers cut to 1.7 kOhm (time constant near 20 ns) and the
+       limiter threshold filter to 0.25 pF; each run estimates the drift
+       still to go from two whole windows
+     - channel_settling and model_settling rows, at most 100 kHz, at every
+       corner; closed
+   * - R21
+     - The extracted circuit's operating point needs gmin stepping, once the
+       transient fallback
+     - minor
+     - See doc/notes.rst, Operating point of the extracted circuit
+     - quadrature_mc runs with no stepping or fallback note; mismatch row
+   * - R22
+     - CI has no room for the loops and band-select benches
+     - serious
+     - Shorter channels runs after the settling mend, a short model margin
+       bench for the model fault, direct operating points in the mismatch
+       samples
+     - CI's CPU-minutes and the README's table of each bench and corner
+   * - R23
+     - The band word that serves a channel moves with the corner, so a fixed
+       table fails on part of the process spread
+     - serious
+     - Synthesizer mode with a divider and a band-select search in logic
+     - open (band_select_typical, band_select; pqo_divider, pqo_bandsel)
+   * - R24
+     - A loop-gain reader that senses the diode leg reads T (1 + jwC/gm_d),
+       about 45 degrees and 3 dB high at 50 MHz
+     - minor
+     - T = -i_d / (i_t + i_d) from the injected and the detector currents
+     - tests/test_loopgain.py (two-pole loop with a pole at the injection
+       node); loop_stability row; closed
+   * - R25
+     - The helper follower loop has about 20 degrees of margin by hand
+     - serious
+     - See doc/notes.rst, Loop stability
+     - loop_stability row (helper loop term); startup rows
+   * - R26
+     - A window with no div_clk edges hands over a stale count
+     - serious
+     - Bounded wait for the enable's return, a window with no return counts
+       zero, rst_n clears the div_clk side asynchronously
+     - open (logic_bench)
+   * - R27
+     - A 12-bit target cannot hold the longer windows
+     - minor
+     - Target, counter and distances 16 bits wide; a counter at its top
+       marks only that word as far
+     - open (logic_bench)

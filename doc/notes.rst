@@ -982,3 +982,128 @@ word shrank to a span of 22 MHz to 38 MHz (band word 3: 1019 MHz to
 1041 MHz). 978 MHz then lies below every band, and the model tuning margin
 falls from 65.7 MHz to -42.2 MHz, so the model_tuning_range row fails. The
 run was stopped before its circuit comparisons.
+
+Layout by block
+---------------
+
+The layout script was split into one script for each drawn block
+(layout/pqo_core.py, pqo_bias.py, pqo_buffer.py, pqo_hybrid.py and
+pqo_top.py) and a module of the primitives that they share
+(layout/primitives.py). Each leaf script run alone writes a GDS of its own
+leaf. The whole GDS built from the split scripts was compared with the one
+from the single script of commit 80fbf30 by KLayout's LayoutDiff (KLayout
+0.30.8, no tolerance) on 2026-12-23. It was identical, with the same 77 cell
+names and the same 261.46 x 578.56 um bounding box. The same comparison with
+each of the three fault patches, original against rebased, was identical too.
+
+Settled readings
+----------------
+
+The channels bench read its frequencies 235 ns to 250 ns after enable, while
+node X, held by 4.9 kOhm dividers on about 12 pF, still moved with a time
+constant of 50 ns to 85 ns. Up to 0.52 MHz of drift was left
+(slow_1p14V_m40C). The cause was the divider's Thevenin resistance, so it
+was lowered. The trials below ran the whole schematic from rest at the
+1090 MHz setting for 500 ns with the divider resistors widened
+(``signoff sim`` of a trial deck on copies of the project, --schematic,
+2026-12-23). Drift is the frequency over 150 ns to 175 ns against the one
+over 475 ns to 500 ns.
+
+.. list-table:: Divider trials, schematic, 1090 MHz setting, band word 0, boost low
+   :header-rows: 1
+
+   * - Divider width
+     - Drift at 150 ns, typical
+     - Drift at 150 ns, slow_1p14V_85C
+     - Drift at 150 ns, fast_1p26V_m40C
+     - I swing at typical
+     - I swing at fast_1p26V_m40C
+   * - 1 um (4.9 kOhm)
+     - +851 kHz
+     - +1056 kHz
+     - +401 kHz
+     - 291.3 mV
+     - 280.2 mV
+   * - 2 um
+     - +74 kHz
+     -
+     -
+     - 287.7 mV
+     -
+   * - 3 um (1.6 kOhm)
+     -
+     - -12 kHz
+     - -66 kHz
+     -
+     - 272.7 mV
+   * - 4 um
+     - -16 kHz
+     - -30 kHz
+     - -62 kHz
+     - 280.6 mV
+     - 268.9 mV
+
+A stiffer divider loads the tank, so the swing falls. The 3 um divider was
+taken, and it is drawn as 1 um resistors of a third of the length (8 um and
+29.1 um), which gives the same 1.7 kOhm Thevenin resistance and the same tap
+of 0.78 VDD in less area. The dividers now carry 0.25 mA, so the power at
+typical rose from 16.49 mW to 16.68 mW. Their noise on node X fell by about
+4 dB, which is worth 3.8 dB in the divider term of the phase-noise estimate.
+
+On the extracted circuit the band ends still drifted, by +193 kHz at band
+word 0, vtune = 1.05 V, boost high, at typical, where the limiter takes the
+most current. The slow mode was the limiter's threshold. When the detectors
+conduct, lim_src rises, the replica lifts lim_ref, and lim_bias follows
+through Xlim_roff (49 kOhm) on Xlim_filter (1 pF), about 50 ns later. The
+amplitude and so the frequency trail it. With Xlim_filter cut to 0.25 pF the
+same start from rest, at band word 0, vtune = 1.05 V, boost high, settles in
+about 20 ns:
+
+.. list-table:: Limiter filter trials, schematic, frequency against the final one
+   :header-rows: 1
+
+   * - Corner, filter
+     - 80 ns
+     - 120 ns
+     - 160 ns
+     - Start-up peak of the tank
+     - Peak of node X
+   * - typ_1p20V_27C, 1 pF
+     - -861 kHz
+     - -372 kHz
+     - -164 kHz
+     - 1221 mV
+     - 1.504 V
+   * - typ_1p20V_27C, 0.25 pF
+     - -118 kHz
+     - -22 kHz
+     - -5 kHz
+     - 1232 mV
+     - 1.513 V
+   * - fast_1p26V_m40C, 1 pF
+     - -1043 kHz
+     - -388 kHz
+     - -146 kHz
+     - 1238 mV
+     - 1.539 V
+   * - fast_1p26V_m40C, 0.25 pF
+     - -93 kHz
+     - -12 kHz
+     - -2 kHz
+     - 1256 mV
+     - 1.553 V
+
+The final amplitude is the same to 0.1 mV. The start-up peak rises by
+11 mV to 18 mV, which the device-voltage row sees.
+
+The drift left is estimated in each run. The first estimate fitted the two
+halves of the 15 ns window and multiplied their slope by a time constant. A
+500 ns record at a mid-tuning setting showed that fits over 7.5 ns scatter by
+20 kHz to 40 kHz, so the estimate read up to 261 kHz where the true drift was
+about 20 kHz. pqo.settle.drift_left now fits two whole windows 25 ns apart
+and takes the change between them as the part of an exponential that has
+already passed, with a time constant of 25 ns (node X, about 20 ns, is the
+longest left). With the settling mends in, the channels bench reads its
+frequencies 125 ns to 140 ns after enable, and the model bench still fits the
+circuit over 120 ns to 160 ns after its tank step. Two project rows hold the
+drift still to go at 100 kHz, channel_settling and model_settling.
