@@ -7,7 +7,7 @@ import pya
 # Put this folder on sys.path, because klayout -r does not add it.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import box, li, ly, tower  # noqa: E402
-from pqo_bias import draw_pqo_bias  # noqa: E402
+from pqo_bias import draw_pqo_bias, mim  # noqa: E402
 from pqo_buffer import BUFFER_HEIGHT, draw_pqo_buffer  # noqa: E402
 from pqo_core import draw_pqo_core  # noqa: E402
 from pqo_hybrid import HYBRID_HEIGHT, HYBRID_WIDTH, draw_pqo_hybrid  # noqa: E402
@@ -156,6 +156,15 @@ def draw_pqo_top(ly):
     box(top, "M3", X_PIN, a_en[1], a_en[0] + 1.0, a_en[3])
     pins.append(("en", "M3", (X_PIN, a_en[1], X_PIN + 2.0, a_en[3])))
 
+    # Place the reference filter cap west of the bias, under the iref line
+    # Its bottom plate joins the vss trunk on Metal5 and its top plate drops onto the iref line.
+    plate = mim(top, X_IREF_CAP, y_bias + 50.0, 25.8)
+    box(top, "M5", X_VSS, y_bias + 55.0, X_IREF_CAP + 5.0, y_bias + 59.0)
+    _, b = only(bia, "iref")
+    drop = (X_IREF_CAP + 10.0, b[1] + 0.8, X_IREF_CAP + 14.0, b[3] - 1.7)
+    box(top, "TM1", drop[0], plate[3] - 1.0, drop[2], drop[3])
+    tower(top, drop, "M3", "TM1")
+
     # Bring the remaining controls out to the west edge
     for ports, net in ((bia, "iref"), (bia, "boost"), (cor, "vtune"), (cor, "b1"), (cor, "b0")):
         metal, b = only(ports, net)
@@ -175,6 +184,7 @@ def draw_pqo_top(ly):
 OUT_STUB = 12.0
 TANK_WIDTH, TANK_CLEAR, TAIL_WIDTH, TRUNK_WIDTH, FEED_HALF = 6.0, 8.0, 6.0, 8.0, 4.0
 X_NBIAS, X_EN = -115.0, -119.0
+X_IREF_CAP = -100.0
 X_VSS, X_VDD = -131.0, -143.0
 X_PIN = -150.0
 
