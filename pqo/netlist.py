@@ -1,0 +1,124 @@
+"""Devices of pqo_top netlists, flat or hierarchical"""
+
+import re
+from pathlib import Path
+
+from pqo.raw import flat_name
+
+
+class NetlistError(ValueError):
+    """A netlist lacks a subcircuit, or a device is not found exactly once."""
+
+
+def _spans(lines, name):
+    """Indices of the first body line and of the .ends line of every definition of a subcircuit."""
+    spans = []
+    start = None
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if start is None and keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
+            start = index + 1
+        elif start is not None and keyword == ".ends":
+            spans.append((start, index))
+            start = None
+    if not spans:
+        raise NetlistError(f"the netlist defines no {name}")
+    return spans
+
+
+def subcircuit(text, name):
+    """Fields of every instance line of a subcircuit's first definition, continuation lines joined.
+
+    ngspice keeps the first definition of a subcircuit and ignores the rest.
+    """
+    lines = text.splitlines()
+    start, stop = _spans(lines, name)[0]
+    found = []
+    for line in lines[start:stop]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == "+" and found:
+            found[-1].extend(fields[1:])
+        else:
+            found.append(fields)
+    return found
+
+
+def is_flat(text):
+    """True for an extracted pqo_top, which holds its devices itself, False for the schematic."""
+    return not any(fields[0].lower() == "xvco" for fields in subcircuit(text, "pqo_top"))
+
+
+def flat_devices(netlist, devices):
+    """Map schematic device paths to flat instance paths, or {} for a hierarchical pqo_top.
+
+    devices maps a schematic path (xdut.xvco.xbias.xtail_main) to its model and two nets that
+    it touches among its first three terminals in the flat netlist, for example
+    ("sg13_lv_nmos", "nbias", "xvco_xbias_main_drain"). Exactly one device must match.
+    """
+    text = Path(netlist).read_text(errors="replace")
+    if not is_flat(text):
+        return {}
+    lines = subcircuit(text, "pqo_top")
+    found = {}
+    for schematic, (model, first, second) in devices.items():
+        hits = [fields[0].lower() for fields in lines
+                if model in fields and first in fields[1:4] and second in fields[1:4]]
+        if len(hits) != 1:
+            raise NetlistError(f"the flat pqo_top holds {len(hits)} {model} on {first} and {second}, "
+                               f"not one, for {schematic}")
+        found[schematic] = "xdut." + hits[0]
+    return found
+
+
+def probe(text, devices, flat=None):
+    """Rewrite the schematic device and node names of a deck for a flat netlist.
+
+    A device path becomes its flat instance, and any other xdut.a.b.net becomes xdut.a_b_net,
+    the name that the extraction gives that net. flat defaults to whether devices is empty.
+    """
+    flat = bool(devices) if flat is None else flat
+    for schematic, instance in devices.items():
+        text = text.replace(schematic + ".", instance + ".")
+    if flat:
+        inside = tuple(instance + "." for instance in devices.values())
+
+        def node(match):
+            name = match.group(0)
+            return name if inside and name.startswith(inside) else flat_name(f"v({name})")[2:-1]
+        text = re.sub(r"\bxdut\.[a-z0-9_.]+?(?=[),\s])", node, text)
+    return text
+
+
+def move_terminal(text, subckt, model, nets, position, net):
+    """Netlist text with one terminal of one device moved to another net.
+
+    The device is the one instance of model in subckt whose terminals at the given positions
+    (1 for the first terminal) are on the given nets; its terminal at position goes to net. A
+    subcircuit defined more than once is changed in every definition.
+    """
+    lines = text.splitlines(keepends=True)
+    wanted = {int(key): value.lower() for key, value in nets.items()}
+    described = ", ".join(f"terminal {key} on {value}" for key, value in sorted(wanted.items()))
+    for start, stop in _spans(lines, subckt.lower()):
+        hits = []
+        for index in range(start, stop):
+            fields = lines[index].split()
+            if len(fields) <= max(wanted) or fields[0].startswith("*") or fields[0] == "+":
+                continue
+            if model.lower() not in (field.lower() for field in fields):
+                continue
+            if all(fields[key].lower() == value for key, value in wanted.items()):
+                hits.append(index)
+        if len(hits) != 1:
+            raise NetlistError(f"{subckt} holds {len(hits)} {model} with {described}, not one")
+        fields = lines[hits[0]].split()
+        if position < 1 or position >= len(fields) or fields[position].lower() == model.lower():
+            raise NetlistError(f"{fields[0]} has no terminal {position}")
+        fields[position] = net
+        lines[hits[0]] = " ".join(fields) + "\n"
+    return "".join(lines)

@@ -1,0 +1,90 @@
+"""Tests of device lookup and terminal moves in pqo_top netlists"""
+
+from pathlib import Path
+
+import pytest
+
+from pqo.netlist import NetlistError, flat_devices, is_flat, move_terminal, probe, subcircuit
+
+CASES = Path(__file__).parent / "cases"
+FLAT = CASES / "pqo_top_flat_small.spice"
+HIERARCHY = CASES / "pqo_top_hierarchy_small.spice"
+DEVICES = {
+    "xdut.xvco.xbias.xtail_main": ("sg13_lv_nmos", "nbias", "xvco_xbias_main_drain"),
+    "xdut.xvco.xbias.xhelper": ("sg13_lv_nmos", "iref", "nbias"),
+}
+
+
+def test_flat_and_hierarchical_told_apart():
+    assert is_flat(FLAT.read_text())
+    assert not is_flat(HIERARCHY.read_text())
+    with pytest.raises(NetlistError, match="no pqo_top"):
+        is_flat(".subckt cell a b\nR1 a b 1k\n.ends cell\n")
+
+
+def test_subcircuit_skips_comments_and_joins_continuations():
+    text = ".subckt cell a b\n* note\nR1 a\n+ b 1k\n\nC1 a 0 1p\n.ends cell\n"
+    assert subcircuit(text, "cell") == [["R1", "a", "b", "1k"], ["C1", "a", "0", "1p"]]
+
+
+def test_flat_devices_found_by_their_nets():
+    found = flat_devices(FLAT, DEVICES)
+    assert found == {"xdut.xvco.xbias.xtail_main": "xdut.xm5", "xdut.xvco.xbias.xhelper": "xdut.xm17"}
+    assert flat_devices(HIERARCHY, DEVICES) == {}
+
+
+def test_flat_device_found_twice_or_never_raises():
+    with pytest.raises(NetlistError, match="2 sg13_lv_nmos"):
+        flat_devices(FLAT, {"xdut.xvco.xbias.xlim_det_p": ("sg13_lv_nmos", "xvco_xbias_lim_det",
+                                                          "xvco_xbias_lim_src")})
+    with pytest.raises(NetlistError, match="0 sg13_lv_pmos"):
+        flat_devices(FLAT, {"xdut.xvco.xbias.xhelper": ("sg13_lv_pmos", "iref", "nbias")})
+
+
+def test_probe_rewrites_devices_and_nodes_for_a_flat_netlist():
+    deck = ("Vsense xdut.xvco.xbias.lim_det xdut.xvco.xbias.lim_sense_p 0\n"
+            ".save @m.xdut.xvco.xbias.xtail_main.m1[gm] v(xdut.xvco.tail) v(tank_p)\n")
+    devices = {"xdut.xvco.xbias.xtail_main": "xdut.xm5"}
+    assert probe(deck, devices) == (
+        "Vsense xdut.xvco_xbias_lim_det xdut.xvco_xbias_lim_sense_p 0\n"
+        ".save @m.xdut.xm5.m1[gm] v(xdut.xvco_tail) v(tank_p)\n")
+    assert probe(deck, {}, flat=True).startswith("Vsense xdut.xvco_xbias_lim_det ")
+    assert probe(deck, {}) == deck
+
+
+def test_move_terminal_in_the_flat_netlist():
+    text = FLAT.read_text()
+    moved = move_terminal(text, "pqo_top", "sg13_lv_nmos", {1: "vdd", 2: "iref", 3: "nbias"}, 3,
+                          "xvco_xbias_helper_source")
+    changed = [(a, b) for a, b in zip(text.splitlines(), moved.splitlines()) if a != b]
+    assert len(changed) == 1
+    assert changed[0][1].split()[:5] == ["Xm17", "vdd", "iref", "xvco_xbias_helper_source", "vss"]
+    assert changed[0][1].split()[5:] == changed[0][0].split()[5:]
+
+
+def test_move_terminal_in_the_hierarchy():
+    text = HIERARCHY.read_text()
+    moved = move_terminal(text, "pqo_bias", "sg13_lv_nmos", {1: "lim_det", 2: "lim_gate_n"}, 1,
+                          "lim_sense_n")
+    assert "Xlim_det_n lim_sense_n lim_gate_n lim_src vss sg13_lv_nmos w=4u l=0.13u ng=1\n" in moved
+    assert "Xlim_det_p lim_det lim_gate_p" in moved
+    assert moved.count("\n") == text.count("\n")
+
+
+def test_move_terminal_needs_exactly_one_device():
+    text = HIERARCHY.read_text()
+    with pytest.raises(NetlistError, match="2 sg13_lv_nmos"):
+        move_terminal(text, "pqo_bias", "sg13_lv_nmos", {1: "lim_det"}, 1, "lim_sense")
+    with pytest.raises(NetlistError, match="0 sg13_lv_nmos"):
+        move_terminal(text, "pqo_bias", "sg13_lv_nmos", {1: "vdd", 2: "nbias"}, 3, "other")
+    with pytest.raises(NetlistError, match="no pqo_core"):
+        move_terminal(text, "pqo_core", "sg13_lv_nmos", {1: "vdd"}, 3, "other")
+
+
+def test_move_terminal_changes_every_definition():
+    text = HIERARCHY.read_text()
+    bias = text[text.index(".subckt pqo_bias"):text.index(".ends pqo_bias") + len(".ends pqo_bias\n")]
+    moved = move_terminal(text + "\n" + bias, "pqo_bias", "sg13_lv_nmos", {1: "vdd", 3: "nbias"}, 3,
+                          "helper_source")
+    assert moved.count("Xhelper vdd iref helper_source vss") == 2
+    assert "Xhelper vdd iref nbias" not in moved
