@@ -8,6 +8,7 @@ Xreference_cascode iref vdd reference_drain vss sg13_lv_nmos w=4u l=0.13u ng=1 $
 Xreference reference_drain nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ 1 uA/um at 20 uA, the unit finger of every mirror on nbias
 Xhelper vdd iref nbias vss sg13_lv_nmos w=20u l=0.3u ng=2 $ small gate keeps iref fast, L 0.3 um lowers VGS and the iref voltage
 Xhelper_load nbias nbias vss vss sg13_lv_nmos w=600u l=0.5u ng=120 $ about 0.5 mA through the helper; pulls nbias back within 5 ns of the enable step
+Xreference_filter iref vss cap_cmim w=25.8u l=25.8u $ 1 pF sets the helper loop's crossover near 15 MHz, below the pole of the nbias line, for about 70 deg of margin
 
 * Main tail leg, 3.4 mA
 Xtail_main_en tail en main_drain vss sg13_lv_nmos w=400u l=0.13u ng=40 $ below 50 mV at tail 0.5 V, slow cold
