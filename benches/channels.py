@@ -26,7 +26,8 @@ from pqo.leeson import (combine_dbc, fm_noise_dbc_hz, leeson_share_dbc_hz,  # no
                         rael_abidi_noise_factor, tail_noise_term, tank_power_w)
 from pqo.noise import device_totals, group_totals, read_noise_print, remove_share  # noqa: E402
 from pqo.quadrature import measure_channel  # noqa: E402
-from pqo.raw import RawFileError, flat_name, read_raw, vector  # noqa: E402
+from pqo.netlist import MOS, NetlistError, flat_devices, is_flat, probe, subcircuit  # noqa: E402
+from pqo.raw import RawFileError, read_raw, vector  # noqa: E402
 from pqo.search import V_TUNE_HI, V_TUNE_LO, find_setting, tune_margin, tuning_gain  # noqa: E402
 from pqo.settle import (SETTLING_TAU, NotSettled, cycle_mean, drift_left, settling_time,  # noqa: E402
                         time_constant)
@@ -78,7 +79,6 @@ DEVICES = {
 # the reference that sets nbias (drain or source on one of these)
 LIMITER_PREFIX = "lim_"
 LEG_NETS = {"main_drain", "boost_drain", "boost_top", "reference_drain", "nbias", "iref"}
-MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 VTUNE_SOURCE = "rtune"
 
 # Nodes as saved by the run deck
@@ -133,23 +133,17 @@ class Bench:
     devices: dict = field(default_factory=dict)
 
     def __post_init__(self):
-        self.devices = flat_devices(self.netlist)
+        try:
+            self.devices = flat_devices(self.netlist, DEVICES)
+        except NetlistError as error:
+            raise BenchError(str(error)) from None
         if self.devices:
             print("channels: the netlist of pqo_top is flat (extracted); probes: "
                   + ", ".join(f"{a} is {b}" for a, b in self.devices.items()))
 
     def probe(self, text):
         """Rewrite schematic probes of a deck or a noise name for a flat netlist."""
-        for schematic, flat in self.devices.items():
-            text = text.replace(schematic + ".", flat + ".")
-        if self.devices:
-            inside = tuple(flat + "." for flat in self.devices.values())
-
-            def node(match):
-                name = match.group(0)
-                return name if name.startswith(inside) else flat_name(f"v({name})")[2:-1]
-            text = re.sub(r"\bxdut\.[a-z0-9_.]+?(?=[),\s])", node, text)
-        return text
+        return probe(text, self.devices)
 
     # Simulation
 
@@ -209,33 +203,6 @@ class Vectors(dict):
         return vector(self, name)
 
 
-def flat_devices(netlist):
-    """Map schematic device paths to flat instance paths, or {} for a hierarchical pqo_top."""
-    text = Path(netlist).read_text(errors="replace")
-    body = re.search(r"^\.subckt\s+pqo_top\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise BenchError(f"{netlist} defines no pqo_top")
-    lines = [line.split() for line in body.group(1).splitlines() if line.strip()]
-    if any(fields[0].lower() == "xvco" for fields in lines):
-        return {}
-    found = {}
-    for schematic, (model, gate, ends) in DEVICES.items():
-        hits = [fields[0].lower() for fields in lines if matches(fields, model, gate, ends)]
-        if len(hits) != 1:
-            raise BenchError(f"the flat pqo_top holds {len(hits)} {model} with gate {gate} between "
-                             f"{' and '.join(ends)}, not one, for {schematic}")
-        found[schematic] = "xdut." + hits[0]
-    return found
-
-
-def matches(fields, model, gate, ends):
-    """Whether a netlist line is a device of this model, gate and two ends."""
-    if model in MOS:
-        return (len(fields) > 5 and fields[5] == model and fields[2] == gate
-                and sorted((fields[1], fields[3])) == sorted(ends))
-    return len(fields) > 4 and fields[4] == model and sorted(fields[1:3]) == sorted(ends)
-
-
 def noise_groups(netlist):
     """Map the instance paths of the bias cell's devices to 'limiter' or 'legs'.
 
@@ -243,17 +210,14 @@ def noise_groups(netlist):
     one is read from the pqo_bias subcircuit. Other devices belong to no group.
     """
     text = Path(netlist).read_text(errors="replace")
-    if flat_devices(netlist):
-        cell, prefix = "pqo_top", "xdut."
-    else:
-        cell, prefix = "pqo_bias", "xdut.xvco.xbias."
-    body = re.search(rf"^\.subckt\s+{cell}\b.*?\n(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise BenchError(f"{netlist} defines no {cell}")
+    try:
+        cell, prefix = ("pqo_top", "xdut.") if is_flat(text) else ("pqo_bias", "xdut.xvco.xbias.")
+        lines = subcircuit(text, cell)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
     groups = {}
-    for line in body.group(1).splitlines():
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith("x"):
+    for fields in lines:
+        if not fields[0].lower().startswith("x"):
             continue
         if len(fields) > 5 and fields[5] in MOS:
             nets, channel = fields[1:4], (fields[1], fields[3])
@@ -667,10 +631,10 @@ def main():
         print(f"channels: run me through signoff (signoff sim signoff/pqo.toml channels); "
               f"missing or bad {error}")
         return 2
-    bench = Bench(folder, header, netlist, vdd, temp_c,
-                  keep_raw=os.environ.get("CHANNELS_KEEP_RAW", "") not in ("", "0"))
     print(f"channels: corner {os.environ.get('SIGNOFF_CORNER', '?')}, working in {folder}", flush=True)
     try:
+        bench = Bench(folder, header, netlist, vdd, temp_c,
+                      keep_raw=os.environ.get("CHANNELS_KEEP_RAW", "") not in ("", "0"))
         ends = band_ends(bench)
         settings = search(bench, ends)
         rows = report_channels(bench, ends, settings)

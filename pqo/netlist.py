@@ -53,26 +53,38 @@ def is_flat(text):
     return not any(fields[0].lower() == "xvco" for fields in subcircuit(text, "pqo_top"))
 
 
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
 def flat_devices(netlist, devices):
     """Map schematic device paths to flat instance paths, or {} for a hierarchical pqo_top.
 
-    devices maps a schematic path (xdut.xvco.xbias.xtail_main) to its model and two nets that
-    it touches among its first three terminals in the flat netlist, for example
-    ("sg13_lv_nmos", "nbias", "xvco_xbias_main_drain"). Exactly one device must match.
+    devices maps a schematic path (xdut.xvco.xbias.xtail_main) to its model, its gate net and
+    its two other ends in the flat netlist, for example ("sg13_lv_nmos", "nbias",
+    ("xvco_xbias_main_drain", "vss")). Drain and source match either way round, because the
+    extraction may swap them; a resistor has no gate (None) and its two ends. Exactly one device
+    must match.
     """
     text = Path(netlist).read_text(errors="replace")
     if not is_flat(text):
         return {}
     lines = subcircuit(text, "pqo_top")
     found = {}
-    for schematic, (model, first, second) in devices.items():
-        hits = [fields[0].lower() for fields in lines
-                if model in fields and first in fields[1:4] and second in fields[1:4]]
+    for schematic, (model, gate, ends) in devices.items():
+        hits = [fields[0].lower() for fields in lines if matches(fields, model, gate, ends)]
         if len(hits) != 1:
-            raise NetlistError(f"the flat pqo_top holds {len(hits)} {model} on {first} and {second}, "
-                               f"not one, for {schematic}")
+            raise NetlistError(f"the flat pqo_top holds {len(hits)} {model} with gate {gate} between "
+                               f"{' and '.join(ends)}, not one, for {schematic}")
         found[schematic] = "xdut." + hits[0]
     return found
+
+
+def matches(fields, model, gate, ends):
+    """Whether an instance line is a device of this model, gate and two other ends."""
+    if model in MOS:
+        return (len(fields) > 5 and fields[5] == model and fields[2] == gate
+                and sorted((fields[1], fields[3])) == sorted(ends))
+    return len(fields) > 4 and fields[4] == model and sorted(fields[1:3]) == sorted(ends)
 
 
 def probe(text, devices, flat=None):

@@ -10,8 +10,11 @@ CASES = Path(__file__).parent / "cases"
 FLAT = CASES / "pqo_top_flat_small.spice"
 HIERARCHY = CASES / "pqo_top_hierarchy_small.spice"
 DEVICES = {
-    "xdut.xvco.xbias.xtail_main": ("sg13_lv_nmos", "nbias", "xvco_xbias_main_drain"),
-    "xdut.xvco.xbias.xhelper": ("sg13_lv_nmos", "iref", "nbias"),
+    "xdut.xvco.xbias.xtail_main": ("sg13_lv_nmos", "nbias", ("xvco_xbias_main_drain", "vss")),
+    "xdut.xvco.xbias.xhelper": ("sg13_lv_nmos", "iref", ("vdd", "nbias")),
+    "xdut.xvco.xbias.xlim_mirror": ("sg13_lv_pmos", "xvco_xbias_lim_det", ("xvco_xbias_lim_det", "vdd")),
+    "xdut.xvco.xbias.xlim_inject": ("sg13_lv_pmos", "xvco_xbias_lim_det", ("xvco_tail", "vdd")),
+    "xdut.xvco.xcore.xdt_p": ("rppd", None, ("vdd", "xvco_xcore_x_p")),
 }
 
 
@@ -28,17 +31,28 @@ def test_subcircuit_skips_comments_and_joins_continuations():
 
 
 def test_flat_devices_found_by_their_nets():
+    # The mirror diode and the injection device share gate and source; their drains tell them apart.
     found = flat_devices(FLAT, DEVICES)
-    assert found == {"xdut.xvco.xbias.xtail_main": "xdut.xm5", "xdut.xvco.xbias.xhelper": "xdut.xm17"}
+    assert found == {"xdut.xvco.xbias.xtail_main": "xdut.xm5", "xdut.xvco.xbias.xhelper": "xdut.xm17",
+                     "xdut.xvco.xbias.xlim_mirror": "xdut.xm22", "xdut.xvco.xbias.xlim_inject": "xdut.xm19",
+                     "xdut.xvco.xcore.xdt_p": "xdut.x1569"}
     assert flat_devices(HIERARCHY, DEVICES) == {}
 
 
-def test_flat_device_found_twice_or_never_raises():
+def test_flat_device_matched_with_drain_and_source_swapped():
+    swapped = {"xdut.xvco.xbias.xtail_main": ("sg13_lv_nmos", "nbias", ("vss", "xvco_xbias_main_drain"))}
+    assert flat_devices(FLAT, swapped) == {"xdut.xvco.xbias.xtail_main": "xdut.xm5"}
+
+
+def test_flat_device_found_twice_or_never_raises(tmp_path):
+    doubled = tmp_path / "doubled.spice"
+    text = FLAT.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("Xm5 "))
+    doubled.write_text(text.replace(line, line + "\n" + line.replace("Xm5 ", "Xm55 ")))
     with pytest.raises(NetlistError, match="2 sg13_lv_nmos"):
-        flat_devices(FLAT, {"xdut.xvco.xbias.xlim_det_p": ("sg13_lv_nmos", "xvco_xbias_lim_det",
-                                                          "xvco_xbias_lim_src")})
+        flat_devices(doubled, DEVICES)
     with pytest.raises(NetlistError, match="0 sg13_lv_pmos"):
-        flat_devices(FLAT, {"xdut.xvco.xbias.xhelper": ("sg13_lv_pmos", "iref", "nbias")})
+        flat_devices(FLAT, {"xdut.xvco.xbias.xhelper": ("sg13_lv_pmos", "iref", ("vdd", "nbias"))})
 
 
 def test_probe_rewrites_devices_and_nodes_for_a_flat_netlist():
