@@ -1172,3 +1172,70 @@ circuit, the dividers' included, and the model then loads the tank with its
 own divider branches again, so the dividers' loss is counted twice. The
 amplitude is printed and judges nothing, and the frequency error stayed at
 0.49 %, so this was not mended.
+
+Loop stability
+--------------
+
+The loops bench (benches/loops.py) measures both feedback loops of pqo_bias
+at every corner on the extracted circuit, with the loop-gain reader of
+pqo/loopgain.py.
+
+The helper-follower loop is broken at nbias, between the helper's source and
+the mirror gates, in a copy of the netlist in which the helper's source is
+moved to a net of its own. Its loop gain comes from two AC runs by
+Middlebrook's double injection, with both probes as bench elements. The tank
+nodes are held at vdd with en high, so the tail carries its enabled current
+and the pair does not oscillate.
+
+The limiter loop is measured in the envelope domain. The circuit starts from
+a tank step held by .ic, and seven tones of 0.15 uA from 5 MHz to 195 MHz
+(odd multiples of 5 MHz) are injected into lim_det from 50 ns to 250 ns. The
+loop gain is T = -i_d / (i_t + i_d), from the injected current and the
+detector current, sensed by zero-volt sources at the detector drains (moved
+to a net of their own in a copy of the netlist). A sense in the diode leg
+would read T (1 + jwC / gm_d), about 45 degrees and 3 dB high at 50 MHz,
+because lim_det also carries the injection device's gate. The tones move the
+tank by at most 1.24 %. A setting whose loop gain stays below 1 over those
+tones runs again with tones from 1 MHz (1.05 us). If it still stays below 1
+with the phase within 30 degrees of zero at 1 MHz, the loop gain is below 1
+at every frequency, the setting cannot oscillate and has no phase margin,
+and the bench prints crossings = 0 with its largest gain. Otherwise the
+bench fails. A DC check at slow_1p14V_85C (two 700 ns runs with 0 and 0.5 uA
+injected) gave a loop gain of 0.80 at the 978 MHz setting.
+
+.. list-table:: Loop stability attempts, least margin over both loops
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit, corners
+     - Helper loop
+     - Limiter loop, least
+     - Kept
+   * - First cut
+     - schematic, typical
+     - 18.3 deg at 106 MHz
+     - 98.9 deg
+     - no
+   * - First cut
+     - extracted, four corners
+     - 26.1 deg to 28.5 deg at 72 MHz to 96 MHz
+     - 101.4 deg
+     - no
+   * - 1 pF of cap_cmim from iref to vss (Xreference_filter)
+     - schematic, four corners
+     - 66.7 deg to 73.7 deg at 12 MHz to 20 MHz
+     - 90.6 deg (fast_1p26V_m40C, top of band word 0)
+     - yes
+
+The helper loop failed loop_stability at every corner, as the hand estimate
+of the design review had it (about 20 degrees). The reference gate node iref
+carried only the helper's gate and the cascode's drain, while the helper
+drives about 80 pF of mirror gates on nbias, a second pole near 20 MHz. The
+1 pF capacitor makes iref the dominant pole. It is drawn in pqo_top west of
+the bias cell, under the iref line, because the bias cell has no free
+25.8 um square. The startup bench on the schematic at typ_1p20V_27C shows no
+cost in its rows: the start-up time falls from 10.6 ns to 7.9 ns and the
+pair's peak VDS from 1.07 V to 0.99 V, because iref no longer rings after
+enable (0.35 V to 0.89 V before). nbias settles within 5 mV 24.9 ns after
+enable instead of 17.5 ns, and dips by 9 mV instead of 16 mV. The limiter
+loop has a long margin, so no mend was tried on it.
