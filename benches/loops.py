@@ -25,15 +25,15 @@ HELPER_BOOSTS = (0, 1)
 
 # Limiter settings: band word, boost, vtune
 # The top of band word 0 with boost high is where the limiter takes the most current. The
-# channel settings are those that the channels bench found on the extracted circuit in the
-# signoff run of 2026-12-23 (design notes, "Extracted circuit over the corners"). A corner
-# missing here stops the bench.
+# channel settings are those that the channels bench found on the extracted circuit with the
+# stiffer node X dividers and the 0.25 pF limiter filter (signoff sim, one corner a run,
+# 2026-12-23). A corner missing here stops the bench.
 BAND0_TOP = (0, 1, 1.05)
 CHANNEL_SETTINGS = {
-    "typ_1p20V_27C": {978: (2, 1, 0.5709), 1090: (0, 0, 0.5545)},
-    "slow_1p14V_m40C": {978: (2, 1, 0.5824), 1090: (0, 0, 0.5150)},
-    "fast_1p26V_m40C": {978: (3, 1, 0.6867), 1090: (1, 0, 0.7056)},
-    "slow_1p14V_85C": {978: (2, 1, 0.6326), 1090: (0, 0, 0.5669)},
+    "typ_1p20V_27C": {978: (2, 1, 0.5700), 1090: (0, 0, 0.5539)},
+    "slow_1p14V_m40C": {978: (2, 1, 0.5777), 1090: (0, 0, 0.5123)},
+    "fast_1p26V_m40C": {978: (3, 1, 0.6831), 1090: (1, 0, 0.7014)},
+    "slow_1p14V_85C": {978: (2, 1, 0.6294), 1090: (0, 0, 0.5647)},
 }
 
 
