@@ -9,6 +9,17 @@ AREA = ("ad", "as", "pd", "ps")
 SMALL_F = 1e-15
 GROUND = "vss"
 
+# Newton starting values
+# Start these nets near their working voltage. At zero bias nothing conducts into them, so the
+# first Newton steps of the operating point ran to kilovolts, where the kit's models, which limit
+# no step, did not recover. A nodeset is released before the answer is taken, so it moves nothing.
+START = {
+    "iref": 0.9,                    # ideal 20 uA into the cascode drain and the helper gate
+    "xvco_xbias_lim_det": 0.93,     # limiter mirror diode, about 15 nA in DC
+    "xbuffer_cascode_src_p": 0.22,  # between the output cascode and the enable switch
+    "xbuffer_cascode_src_n": 0.22,
+}
+
 
 def value(text):
     """SPICE number with an optional scale suffix, in base units."""
@@ -86,22 +97,51 @@ def lump(lines):
     return out, total, sum(grounded.values()), dropped
 
 
+def nets(lines):
+    """Every net named on the subcircuit line or by a device, resistor or capacitor."""
+    found = set()
+    for line in lines:
+        fields = [f for f in line.split() if "=" not in f]
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            found.update(fields[2:])
+        elif fields[0][0].upper() == "X":
+            found.update(fields[1:-1])
+        elif fields[0][0].upper() in "RC":
+            found.update(fields[1:3])
+    return found
+
+
+def start(lines, values):
+    """Return the lines with a nodeset for each net of values, written before .ends."""
+    missing = sorted(set(values) - nets(lines))
+    if missing:
+        raise ValueError(f"the netlist has no net {' '.join(missing)} to start")
+    end = max(i for i, line in enumerate(lines) if line.lower().startswith(".ends"))
+    settings = " ".join(f"v({net})={volts:g}" for net, volts in values.items())
+    return lines[:end] + [f".nodeset {settings}\n"] + lines[end:]
+
+
 def main(source, target):
     with open(source) as handle:
         lines = handle.readlines()
     fingers = sum(1 for line in lines if len(line.split()) > 5 and line.split()[5] in MOS)
     merged, count = merge(lines)
     reduced, total, grounded, dropped = lump(merged)
-    with open(target, "w") as handle:
-        handle.write(f"* {source} reduced by layout/reduce_extraction.py: parallel MOS fingers merged, "
-                     f"coupling caps under {SMALL_F * 1e15:g} fF moved to ground\n")
-        handle.writelines(reduced)
-    print(f"reduce_extraction: {fingers} fingers written as {count} devices in {target}")
-    print(f"reduce_extraction: of {total * 1e15:.1f} fF of wiring caps, {grounded * 1e15:.1f} fF "
-          f"moved to ground and {dropped * 1e15:.2f} fF on segment nets dropped")
     if not fingers or not count or not total:
         print("reduce_extraction: the netlist holds no MOS fingers or no wiring caps")
         return 1
+    started = start(reduced, START)
+    with open(target, "w") as handle:
+        handle.write(f"* {source} reduced by layout/reduce_extraction.py: parallel MOS fingers merged, "
+                     f"coupling caps under {SMALL_F * 1e15:g} fF moved to ground, "
+                     f"{len(START)} nets given Newton starting values\n")
+        handle.writelines(started)
+    print(f"reduce_extraction: {fingers} fingers written as {count} devices in {target}")
+    print(f"reduce_extraction: of {total * 1e15:.1f} fF of wiring caps, {grounded * 1e15:.1f} fF "
+          f"moved to ground and {dropped * 1e15:.2f} fF on segment nets dropped")
+    print(f"reduce_extraction: starting values for {' '.join(START)}")
     return 0
 
 

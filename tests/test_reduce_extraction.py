@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import reduce_extraction  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "extracted_small.spice"
+START_CASE = ROOT / "tests" / "cases" / "extracted_start.spice"
 
 
 def reduced():
@@ -44,6 +45,32 @@ def test_small_caps_go_to_ground_and_large_ones_stay():
 def test_resistors_pass_through():
     (lines, _, _, _), _ = reduced()
     assert any(line.startswith("X3 d vss vss rppd") for line in lines)
+
+
+def test_starting_values_go_inside_the_cell():
+    (lines, _, _, _), _ = reduced()
+    started = reduce_extraction.start(lines, {"s": 0.2, "d": 0.9})
+    assert started[-2] == ".nodeset v(s)=0.2 v(d)=0.9\n"
+    assert started[-1].startswith(".ends") and len(started) == len(lines) + 1
+
+
+def test_a_starting_value_on_a_missing_net_fails():
+    (lines, _, _, _), _ = reduced()
+    with pytest.raises(ValueError, match="net_9_9"):
+        reduce_extraction.start(lines, {"s": 0.2, "net_9_9": 0.5})
+
+
+def test_the_drawn_nets_get_their_starting_values(tmp_path):
+    target = tmp_path / "out.spice"
+    assert reduce_extraction.main(START_CASE, target) == 0
+    line = [line for line in target.read_text().splitlines() if line.startswith(".nodeset")]
+    assert line == [".nodeset v(iref)=0.9 v(xvco_xbias_lim_det)=0.93 "
+                    "v(xbuffer_cascode_src_p)=0.22 v(xbuffer_cascode_src_n)=0.22"]
+
+
+def test_a_netlist_without_the_started_nets_fails(tmp_path):
+    with pytest.raises(ValueError, match="xvco_xbias_lim_det"):
+        reduce_extraction.main(CASE, tmp_path / "out.spice")
 
 
 def test_a_netlist_without_fingers_fails(tmp_path):
