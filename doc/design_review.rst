@@ -173,8 +173,11 @@ has not been built yet, and its key stands in signoff/pending.
      - The extracted circuit's operating point needs gmin stepping, once the
        transient fallback
      - minor
-     - See doc/notes.rst, Operating point of the extracted circuit
-     - quadrature_mc runs with no stepping or fallback note; mismatch row
+     - Newton starting values (.nodeset) for iref, lim_det and the two
+       output cascode sources in the reduced netlist, released before the
+       answer is taken
+     - quadrature_mc runs with no stepping or fallback note; mismatch row;
+       closed
    * - R22
      - CI has no room for the loops and band-select benches
      - serious
@@ -198,8 +201,9 @@ has not been built yet, and its key stands in signoff/pending.
    * - R25
      - The helper follower loop has about 20 degrees of margin by hand
      - serious
-     - See doc/notes.rst, Loop stability
-     - loop_stability row (helper loop term); startup rows
+     - 1 pF of cap_cmim from iref to vss (Xreference_filter) makes iref the
+       dominant pole, crossover 11 MHz to 19 MHz
+     - loop_stability row (helper loop term); startup rows; closed
    * - R26
      - A window with no div_clk edges hands over a stale count
      - serious

@@ -1239,3 +1239,24 @@ pair's peak VDS from 1.07 V to 0.99 V, because iref no longer rings after
 enable (0.35 V to 0.89 V before). nbias settles within 5 mV 24.9 ns after
 enable instead of 17.5 ns, and dips by 9 mV instead of 16 mV. The limiter
 loop has a long margin, so no mend was tried on it.
+
+Operating point of the extracted circuit
+----------------------------------------
+
+In CI's quadrature_mc runs the operating point of the extracted circuit
+needed dynamic gmin stepping in 238 of 240 analyses, and one sample fell back
+to a transient operating point. ngspice reported a singular matrix at nets
+between rppd segments and at the internal nodes of the rppd model, but those
+were where the first Newton steps failed, not the cause. At zero bias nothing
+conducts into four nets (iref, fed by the ideal 20 uA source into the
+cascode drain and the helper gate; lim_det, the limiter's mirror diode at
+about 15 nA; and the two nodes between the output cascodes and their enable
+switches), so the first Newton steps ran them to kilovolts, where the kit's
+models did not recover. layout/reduce_extraction.py now writes a .nodeset
+for these nets near their working voltage into the reduced netlist. A
+nodeset is released before the answer is taken, so it moves no figure. With
+it, none of 30 mismatch samples at typ_1p20V_27C printed a gmin, source
+stepping or transient note, the 30 samples took 16 s on two cores, and the
+startup, model and channels benches at typical gave the same figures as
+before (startup 921.94 mV, 12.406 ns, 16.494 mW; model 0.485 %), all on the
+circuit before the divider and filter mends (signoff sim, 2026-12-23).
