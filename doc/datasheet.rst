@@ -112,9 +112,9 @@ Enable
 
 Apply vdd and iref, set b1, b0, boost and vtune, then raise en. In the
 start-up bench a 50 fC kick into tank_p at enable stands in for noise, and
-the tank reaches 90 percent of its final amplitude within 14 ns at every
+the tank reaches 90 percent of its final amplitude within 11 ns at every
 corner. With en low the IP draws at most 0.633 mA from vdd (extracted,
-``signoff run signoff/pqo_top.toml`` in the CI run of commit c854681,
+``signoff run signoff/pqo_top.toml`` in the CI run of commit a6fc1a4,
 typ_1p20V_27C, slow_1p14V_85C and fast_1p26V_m40C).
 
 Setting a channel
@@ -128,24 +128,24 @@ each channel lies inside at least one word at every corner with at least
 frequency, so the 978 MHz setting needs the larger tail current at the slow
 corners. Choose the band word by corner, then close the loop on vtune.
 
-.. list-table:: Channel settings found on the extracted circuit (channels bench, CI run of commit c854681, 2026-12-23)
+.. list-table:: Channel settings found on the extracted circuit (channels bench, CI run of commit a6fc1a4, 2026-12-23)
    :header-rows: 1
 
    * - Corner
      - 978 MHz: band, boost, vtune
      - 1090 MHz: band, boost, vtune
    * - typ_1p20V_27C
-     - 2, high, 0.5709 V
-     - 0, low, 0.5545 V
+     - 2, high, 0.5699 V
+     - 0, low, 0.5538 V
    * - slow_1p14V_m40C
-     - 2, high, 0.5824 V
-     - 0, low, 0.5150 V
+     - 2, high, 0.5777 V
+     - 0, low, 0.5123 V
    * - slow_1p14V_85C
-     - 2, high, 0.6326 V
-     - 0, low, 0.5669 V
+     - 2, high, 0.6293 V
+     - 0, low, 0.5647 V
    * - fast_1p26V_m40C
-     - 3, high, 0.6867 V
-     - 1, low, 0.7056 V
+     - 3, high, 0.6831 V
+     - 1, low, 0.7014 V
 
 A PLL that drives vtune can start from these settings. If the loop reaches
 either end of the window, step the band word (word 0 is the highest band)
@@ -158,7 +158,9 @@ Supply and temperature
 The varactor divider follows vdd, so the supply pushes the frequency. With
 the typical settings held at typical process, the model gives about
 -180 MHz/V at the 978 MHz setting and -260 MHz/V at the 1090 MHz setting,
-and -0.10 MHz/C and -0.15 MHz/C over temperature (make curves, 2026-12-23).
+and -0.10 MHz/C and -0.15 MHz/C over temperature (make curves, 2026-12-23, on
+the circuit before the node X dividers were made stiffer and the limiter filter
+smaller; make curves was not run again).
 A PLL tracks both, but 10 mV of supply ripple moves the carrier by 2 MHz to
 3 MHz, so give the IP a quiet supply or a loop bandwidth that covers the
 ripple. These are model figures, which read up to 0.57 percent high at
@@ -168,12 +170,11 @@ Results
 -------
 
 Each figure says where it comes from: the extracted netlist of the drawn
-circuit, or the Verilog-A model. The extracted figures come from the CI run
-of commit c854681 on 2026-12-23 (``signoff run signoff/pqo.toml``, whole, on a
-clean clone), in which every bench simulated the extracted netlist of
-pqo_top. The circuit and its layout have not changed since. The model figures
-come from the model bench, run one corner at a time on 2026-12-23 (``signoff
-sim signoff/pqo.toml model --corner CORNER``), on the same extraction.
+circuit, or the Verilog-A model. The figures come from the clean-clone CI run
+of commit a6fc1a4 on 2026-12-23 (``signoff run signoff/pqo.toml``, whole), in
+which every bench simulated the extracted netlist of pqo_top. The I/Q
+amplitude imbalance is 0.006 dB or less at every corner. The model's own
+tuning margin at typical is 65.8 MHz.
 
 .. list-table:: Results at each corner
    :header-rows: 1
@@ -188,123 +189,155 @@ sim signoff/pqo.toml model --corner CORNER``), on the same extraction.
      - From
    * - Tank amplitude from rest (peak differential)
      - at least 200 mV
-     - 922 mV
-     - 988 mV
-     - 933 mV
-     - 897 mV
+     - 903 mV
+     - 966 mV
+     - 912 mV
+     - 880 mV
      - extracted
    * - Start-up to 90 percent of final amplitude
      - at most 100 ns
-     - 12.4 ns
-     - 11.6 ns
-     - 13.8 ns
-     - 6.3 ns
+     - 7.9 ns
+     - 9.9 ns
+     - 10.9 ns
+     - 5.6 ns
      - extracted
    * - Tuning margin of both channels inside a band word
      - at least 0 MHz
-     - 68.3 MHz
-     - 61.6 MHz
-     - 60.1 MHz
-     - 72.0 MHz
+     - 68.1 MHz
+     - 61.3 MHz
+     - 60.3 MHz
+     - 72.6 MHz
      - extracted
    * - Quadrature error, worse channel
      - at most 3 deg
      - 1.001 deg
-     - 0.670 deg
-     - 0.813 deg
+     - 0.669 deg
+     - 0.814 deg
      - 0.623 deg
      - extracted
    * - Quadrature error, worst of 30 mismatch samples
      - at most 3 deg
-     - 1.288 deg
-     - 0.939 deg
-     - 1.086 deg
-     - 0.842 deg
-     - extracted
-   * - I/Q amplitude imbalance, worse channel
-     - at most 0.8 dB
-     - 0.004 dB
-     - 0.002 dB
-     - 0.002 dB
-     - 0.006 dB
+     - 1.283 deg
+     - 0.882 deg
+     - 1.030 deg
+     - 0.829 deg
      - extracted
    * - Output swing, I and Q each, peak differential into 0.5 pF, worse channel
      - at least 250 mV
-     - 278.8 mV
-     - 302.7 mV
-     - 288.3 mV
-     - 271.0 mV
+     - 271.7 mV
+     - 294.3 mV
+     - 280.0 mV
+     - 263.6 mV
      - extracted
    * - Supply power, enabled
      - at most 18 mW at typical
-     - 16.49 mW
-     - 15.47 mW
-     - 15.66 mW
-     - 17.37 mW
+     - 16.68 mW
+     - 15.63 mW
+     - 15.82 mW
+     - 17.60 mW
      - extracted
    * - Peak device voltage (node X against vss)
      - at most 1.65 V
-     - 1.562 V
-     - 1.552 V
-     - 1.530 V
-     - 1.595 V
+     - 1.543 V
+     - 1.545 V
+     - 1.521 V
+     - 1.567 V
+     - extracted
+   * - Least phase margin of the two bias loops
+     - at least 45 deg
+     - 72.7 deg
+     - 75.3 deg
+     - 75.8 deg
+     - 70.0 deg
      - extracted
    * - Phase-noise estimate at 1 MHz from 1090 MHz
      - -112 dBc/Hz (goal)
-     - -113.96 dBc/Hz
-     - -115.68 dBc/Hz
-     - -114.05 dBc/Hz
-     - -114.38 dBc/Hz
+     - -115.61 dBc/Hz
+     - -115.18 dBc/Hz
+     - -113.90 dBc/Hz
+     - -112.18 dBc/Hz
      - estimate, extracted
    * - Model against the circuit, worst frequency error over 12 points
      - at most 1 percent
-     - 0.485 %
-     - 0.569 %
-     - 0.562 %
-     - 0.366 %
+     - 0.491 %
+     - 0.645 %
+     - 0.610 %
+     - 0.414 %
      - model and extracted
-   * - Model tuning margin
-     - at least 0 MHz at typical
-     - 65.7 MHz
-     - 60.4 MHz
-     - 59.8 MHz
-     - 71.4 MHz
-     - model
 
-The specification states the power limit at the typical corner only. At the
-seven crossings of the supply, temperature and process ranges that CI does
-not run (``make crossings``, 2026-12-23, extracted), every figure above still
-meets its limit. The thinnest are the swing at fast_1p14V_85C (261.7 mV) and
-the device voltage at typ_1p26V_m40C (1.616 V).
+The specification states the power limit at the typical corner only. The
+crossings of the supply, temperature and process ranges that CI does not run
+were last run (``make crossings``) before the node X dividers were made
+stiffer. Since then only the channels bench was run again at
+fast_1p14V_85C (``signoff sim benches/crossings.toml channels``, 2026-12-23,
+extracted, before the iref capacitor, which does not move the steady state),
+where the swing is 253.9 mV against 250 mV, the thinnest margin of the design.
 
 Phase noise
 ~~~~~~~~~~~
 
 ngspice has no periodic noise analysis, so the phase noise is an estimate.
 It combines Leeson's equation, with the tank Q and power of the channels run
-and a noise factor from the tail current, with the FM noise of the varactor
-dividers and the vtune source (1 kOhm) from one .noise run, through the tuning
-gain at the 1090 MHz setting (371 MHz/V at typical). At typical the estimate
-is -113.96 dBc/Hz at 1 MHz from 1090 MHz, made of -122.69 dBc/Hz from
-Leeson's equation, -116.20 dBc/Hz from the dividers and -119.68 dBc/Hz from
-the vtune source. The divider noise is inside the IP. The vtune share is
-that of 1 kOhm of thermal noise, so a noisier loop filter raises it.
+and a noise factor that counts the pair and every current that the tail node
+carries (the mirror legs and the amplitude limiter), with the FM noise of the
+varactor dividers and the vtune source (1 kOhm) through the tuning gain, and
+of the tail noise at the offset through the measured pushing by tail current.
+At typical the estimate is -115.61 dBc/Hz at 1 MHz from 1090 MHz:
+
+.. list-table:: Phase-noise terms at 1 MHz from 1090 MHz, typical and fast_1p26V_m40C (CI run of commit a6fc1a4)
+   :header-rows: 1
+
+   * - Term
+     - typ_1p20V_27C
+     - fast_1p26V_m40C
+   * - Tank
+     - -134.70 dBc/Hz
+     - -134.93 dBc/Hz
+   * - Pair
+     - -132.34 dBc/Hz
+     - -132.20 dBc/Hz
+   * - Mirror legs near twice the carrier
+     - -124.55 dBc/Hz
+     - -123.66 dBc/Hz
+   * - Limiter near twice the carrier
+     - -130.95 dBc/Hz
+     - -128.22 dBc/Hz
+   * - Node X dividers
+     - -119.96 dBc/Hz
+     - -120.90 dBc/Hz
+   * - vtune source, 1 kOhm
+     - -119.24 dBc/Hz
+     - -119.78 dBc/Hz
+   * - Mirror legs through pushing
+     - -139.25 dBc/Hz
+     - -117.96 dBc/Hz
+   * - Limiter through pushing
+     - -140.10 dBc/Hz
+     - -117.18 dBc/Hz
+   * - Total
+     - -115.61 dBc/Hz
+     - -112.18 dBc/Hz
+
+The pushing is 0.35 MHz/mA at typical and 3.3 MHz/mA to 4.1 MHz/mA at the
+other corners, so the flicker noise of the reference device and of the
+limiter's mirror diode sets the estimate there. The vtune share is that of
+1 kOhm of thermal noise, so a noisier loop filter raises it.
 
 Device voltages
 ~~~~~~~~~~~~~~~
 
 Every sg13_lv device is held to 1.65 V on VGS, VGD and VDS, the limit that
 the kit's process specification gives for its low-voltage MOS (section on the
-low-voltage NMOS and PMOS). Over every channels run the largest is 1.595 V,
+low-voltage NMOS and PMOS). Over every channels run the largest is 1.567 V,
 node X (the varactor gate) against vss at fast_1p26V_m40C.
 
 One voltage is outside that limit by construction. The gates of the pair and
 of the followers sit on the tank nodes, and the tank's centre tap is on vdd,
 so their gate-to-bulk voltage reaches vdd plus half the tank amplitude, up to
-1.95 V at fast_1p26V_m40C. The gate oxide sees this against the substrate
+1.91 V at fast_1p26V_m40C. The gate oxide sees this against the substrate
 for the whole time that the IP is enabled. Treat it as a reliability limit:
 do not raise vdd above 1.26 V, and if your product needs a lifetime figure,
-qualify the gate oxide at 1.95 V on the kit's data, because this IP has not
+qualify the gate oxide at 1.91 V on the kit's data, because this IP has not
 been checked against a gate-to-bulk lifetime rule.
 
 Behavioural model
@@ -335,9 +368,11 @@ frequency against tuning voltage, supply and temperature, not for start-up
 or quadrature figures.
 
 The model bench starts both the extracted circuit and the model from the same
-initial tank step and fits both over 120 ns to 160 ns. At mid-tuning node X is
-still recovering there, and the model moves by up to 1.1 MHz more by 400 ns,
-which neither figure includes.
+initial tank step and fits both over 120 ns to 160 ns. By then node X has
+settled, and the model moves by about 20 kHz at the most between that window
+and 400 ns. The model's amplitude reads about 4 % to 5 % low, because its
+limiter fit already holds the loss of the node X dividers that its varactor
+branches add again, so do not use it for amplitude.
 
 Curves
 ------
@@ -403,7 +438,7 @@ given for this IP are those of the specification.
      - The original 1.8 V is already above the 1.65 V that sg13_lv devices
        take. The drains of the pair swing above vdd by half the tank
        amplitude, so even at 1.2 V the tank must be held near 1 V peak
-       differential. The tank nodes still reach about 1.95 V against the
+       differential. The tank nodes still reach about 1.91 V against the
        substrate (see Device voltages).
    * - Frequency and tuning range
      - 980 MHz to 1100 MHz, a span of 120 MHz in one continuous range
@@ -433,7 +468,7 @@ given for this IP are those of the specification.
      - sg13_lv_nmos MOS diodes, 720 um x 0.5 um per side, with source and
        drain joined on vtune. Each gate (node X) is AC-coupled to its tank
        node through 10 pF of cap_cmim and biased by an rppd divider near
-       0.78 VDD with about 5 kOhm Thevenin resistance.
+       0.78 VDD with 1.7 kOhm Thevenin resistance.
      - The tank common mode sits at vdd, so a gate tied to the tank would
        put the capacitance step near vtune = VDD minus one threshold, close
        to the top of the window and moving with the supply. The coupling cap

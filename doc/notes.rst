@@ -661,8 +661,8 @@ detectors on 8 kOhm to ground, about 0.2 V up. It holds that case at 1.25 V
 with node X at 1.54 V, and fast_1p26V_m40C at 1.04 V with node X at 1.56 V.
 Roff was then raised to 94 um to give back some of the output swing.
 
-The loop has no loop-gain run yet (signoff/pending). So far only the
-transients of the benches above bear on its stability.
+At that point the loop had no loop-gain run, and only the
+transients of the benches above bore on its stability (see Loop stability).
 
 Drawn circuit
 -------------
@@ -1123,7 +1123,7 @@ current less the pair's, found by bisection on the operating point). It
 reads the noise at the tail node near twice the carrier and at the 1 MHz
 offset, divides it by the tail node's impedance (an AC run with 1 A into the
 node), and groups the devices' shares into the limiter (any device on a
-lim_ net) and the mirror legs (drain or source on a leg, nbias or iref).
+``lim_`` net) and the mirror legs (drain or source on a leg, nbias or iref).
 
 * Near twice the carrier each group's current noise S gives a noise factor
   term (4/9) R S / (4 k T), which for a tail device of 4 k T gamma gm is Rael

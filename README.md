@@ -4,7 +4,7 @@ PassiveQuadOsc is an L-band quadrature LC VCO on IHP SG13G2 for the transmit pat
 
 An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a lumped model (two 4 nH halves, Q of 10) outside the drawn circuit. A 2-bit switched cap_cmim bank tunes coarsely. NMOS MOS-diode varactors tune finely, AC-coupled to the tank through cap_cmim and biased from an rppd divider near 0.78 VDD, so their bias swings from inversion to depletion across vtune = 0.15 V to 1.05 V. The tail has a 3.4 mA leg and a 1.0 mA leg switched by the static pin boost, set by channel. An amplitude limiter in the bias cell takes current from the pair once the tank passes about 1 V peak differential, so the tank stays near 1 V at every band end and corner. Source followers drive a two-stage RC polyphase hybrid with staggered poles, which loads the mixer directly.
 
-The whole circuit except the inductor is drawn by layout/pqo_top.py from the kit's parameterized cells, and every bench simulates its extracted netlist. model/pqo_vco.va is a Verilog-A model of the whole oscillator, whose parameters come from block runs of that netlist at each corner. doc/datasheet.rst is the user guide: ports, operating conditions, channel settings, results at every corner, the model, curves and the changes from the 0.18 um CMOS original.
+The whole circuit except the inductor is drawn from the kit's parameterized cells by one KLayout script a block, placed and wired by layout/pqo_top.py, and every bench simulates its extracted netlist. model/pqo_vco.va is a Verilog-A model of the whole oscillator, whose parameters come from block runs of that netlist at each corner. doc/datasheet.rst is the user guide: ports, operating conditions, channel settings, results at every corner, the model, curves and the changes from the 0.18 um CMOS original.
 
 ```
             vdd (centre tap)
@@ -36,45 +36,52 @@ The whole circuit except the inductor is drawn by layout/pqo_top.py from the kit
 
 ## Results
 
-Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (layout/pqo_top.py, extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the CI run of commit c854681 on 2026-12-23 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C). The circuit and layout have not changed since. The model rows come from the model bench, run one corner at a time on 2026-12-23 (`signoff sim signoff/pqo.toml model --corner CORNER`) on the same extraction. The value is the worst over the corners that the row covers.
+Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit a6fc1a4 on 2026-12-23 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone). Later commits change only documents. The value is the worst over the corners that the row covers.
 
 | Row | Limit | Value | Worst corner | From | Bench |
 |---|---|---|---|---|---|
-| Oscillates from rest, typical (tank, peak differential) | at least 200 mV | 921.9 mV | typ_1p20V_27C | extracted | startup |
-| Oscillates from rest, every corner | at least 200 mV | 896.6 mV | fast_1p26V_m40C | extracted | startup |
-| Tuning range (margin of both channels inside a band word) | at least 0 MHz | 60.1 MHz | slow_1p14V_85C | extracted | channels |
-| Start-up to 90 % of final amplitude | at most 100 ns | 13.8 ns | slow_1p14V_85C | extracted | startup |
+| Oscillates from rest, typical (tank, peak differential) | at least 200 mV | 903.5 mV | typ_1p20V_27C | extracted | startup |
+| Oscillates from rest, every corner | at least 200 mV | 880.5 mV | fast_1p26V_m40C | extracted | startup |
+| Tuning range (margin of both channels inside a band word) | at least 0 MHz | 60.3 MHz | slow_1p14V_85C | extracted | channels |
+| Start-up to 90 % of final amplitude | at most 100 ns | 10.9 ns | slow_1p14V_85C | extracted | startup |
 | Quadrature error, both channels | at most 3 deg | 1.00 deg | typ_1p20V_27C | extracted | channels |
-| Quadrature error, worst of 30 mismatch samples | at most 3 deg | 1.29 deg | typ_1p20V_27C | extracted | quadrature_mc |
+| Quadrature error, worst of 30 mismatch samples | at most 3 deg | 1.28 deg | typ_1p20V_27C | extracted | quadrature_mc |
 | I/Q amplitude imbalance | at most 0.8 dB | 0.006 dB | fast_1p26V_m40C | extracted | channels |
-| Output swing, I and Q each into 0.5 pF | at least 250 mV | 271.0 mV | fast_1p26V_m40C | extracted | channels |
-| Supply power, typical | at most 18 mW | 16.49 mW | typ_1p20V_27C | extracted | startup |
-| Phase noise at 1 MHz from 1090 MHz (stretch) | at most -112 dBc/Hz | -113.96 dBc/Hz | typ_1p20V_27C | estimate from .noise and Leeson's equation, on the extracted netlist | channels |
-| Peak device voltage over every channels run (project row) | at most 1.65 V | 1.595 V (node X against vss) | fast_1p26V_m40C | extracted | channels |
+| Output swing, I and Q each into 0.5 pF | at least 250 mV | 263.6 mV | fast_1p26V_m40C | extracted | channels |
+| Supply power, typical | at most 18 mW | 16.68 mW | typ_1p20V_27C | extracted | startup |
+| Phase noise at 1 MHz from 1090 MHz (stretch) | at most -112 dBc/Hz | -112.18 dBc/Hz | fast_1p26V_m40C | estimate from .noise and Leeson's equation, on the extracted netlist | channels |
+| Loop stability, least phase margin of both bias loops | at least 45 deg | 69.96 deg | fast_1p26V_m40C | extracted | loops |
+| Peak device voltage over every channels run (project row) | at most 1.65 V | 1.567 V (node X against vss) | fast_1p26V_m40C | extracted | channels |
+| Frequency drift still to go after the channels fit window (project row) | at most 100 kHz | 64.2 kHz | slow_1p14V_m40C | extracted | channels |
 | Disabled supply current (project row, signoff/pqo_top.toml) | at most 1 mA | 0.633 mA | | extracted | idle |
-| Model against the circuit, frequency over tuning voltage, worst of 12 points | at most 1 % | 0.569 % | slow_1p14V_m40C | model and extracted | model |
-| Model tuning margin, typical (project row, held for the model fault) | at least 0 MHz | 65.7 MHz | typ_1p20V_27C | model | model |
+| Model against the circuit, frequency over tuning voltage, worst of 12 points | at most 1 % | 0.645 % | slow_1p14V_m40C | model and extracted | model |
+| Drift after the model bench's window, circuit and model (project row) | at most 100 kHz | 34.1 kHz | slow_1p14V_85C | model and extracted | model |
+| Model tuning margin, typical (project row, held for the model fault) | at least 0 MHz | 65.8 MHz | typ_1p20V_27C | model | model_margin |
 
-`signoff run signoff/pqo_top.toml` in the same CI run gives zero DRC errors, an LVS match and pqo_top.wiring_fF = 7226.5 fF. That CI run (`.ci/run` on a clean clone with an empty HOME) took 13.7 minutes on 8 cores, before the model bench was added. signoff prints the stretch phase-noise row as "met on the schematic"; its .noise run uses the same extracted netlist as the rest of the channels bench. The gate-to-bulk voltage of the pair and the followers (the tank node against the substrate) reaches 1.95 V and is not held by the device-voltage row; signoff/pending says why.
+`signoff run signoff/pqo_top.toml` in the same CI run ends in SIGNOFF PASS: zero DRC errors, an LVS match, the disabled-current row and the layout fault caught. `signoff run signoff/pqo.toml` ends in SIGNOFF OPEN: 15 of 22 items pass, both planted circuit faults are caught, and the seven items left open are the rows of the synthesizer mode, which is not built yet. signoff prints the command benches' rows (channels, loops, model) as "met on the schematic", but those benches read pqo_top from $SIGNOFF_NETLIST, which holds the extracted netlist. The gate-to-bulk voltage of the pair and the followers (the tank node against the substrate) reaches 1.91 V and is not held by the device-voltage row; signoff/pending says why.
 
-Four items stay in signoff/pending, each with its reason:
+signoff/pending lists, each with its reason:
 
-- The channel search misses a tuning step 0.15 V wide, a listed miss of its unit tests.
-- The channels bench reads its frequencies before node X has fully settled where its time constant is long, with up to 0.52 MHz of drift left.
-- The helper follower and limiter loops of pqo_bias have no loop-gain run, only transients.
-- The gate-to-bulk voltage of the pair and followers reaches 1.95 V. The centre-tapped tank sets it by construction, and the datasheet states it as a reliability limit.
+- the channel search's miss of a tuning step 0.15 V wide, a listed miss of its unit tests
+- the gate-to-bulk voltage of the pair and followers, set by the centre-tapped tank and stated in the datasheet as a reliability limit
+- the rows and parts of the synthesizer mode (divider, band-select logic, its bench, reset test, flow and fault), not built yet
 
-The channel settings found at typical are band word 2, boost high, vtune = 0.5709 V for 978 MHz, and band word 0, boost low, vtune = 0.5545 V for 1090 MHz. At fast_1p26V_m40C 1090 MHz moves to band word 1. The other corners are in doc/notes.rst.
+The channel settings found at typical are band word 2, boost high, vtune = 0.5699 V for 978 MHz, and band word 0, boost low, vtune = 0.5538 V for 1090 MHz. At fast_1p26V_m40C 1090 MHz moves to band word 1 and 978 MHz to band word 3. The datasheet lists every corner.
 
-| Bench | What it runs | Run time at typical, extracted |
-|---|---|---|
-| startup | Whole circuit enabled from rest with a 250 uA, 0.2 ns kick, 300 ns | 67 s (2.0 min on the netlist before reduction) |
-| quadrature_mc | Drawn buffers and hybrid with the tank driven, AC at both channels, 30 mismatch samples | 31 s for all samples on one thread |
-| channels | 16 band ends, two channel searches of three runs each, one .noise run | 17.7 min (11.0 min to 11.6 min a corner in the CI run) |
-| idle | Whole circuit with en low, 50 ns | 22 s |
-| model | Block runs of the extracted circuit (varactor gates, pair, tank per band word, limiter drive, hybrid parts), 16 model runs for the band ends, then 12 circuit runs from .ic against 12 model runs | 8.4 min (7.6 min to 10.7 min a corner at the other corners) |
+### Run time
 
-Run times are wall-clock times of one ngspice thread a run, including signoff's own start-up, measured on 2026-12-23 with other runs sharing the machine.
+The clean-clone CI run of commit a6fc1a4 (`time bash .ci/run` with an empty HOME and the lock beside the clone, 8 cores, 2026-12-23) took 16.4 minutes of wall time and 73.4 CPU-minutes of user time. The table gives each bench's time a corner in that run, taken from the first and last file times of each run folder. One ngspice run is one thread, so a run's wall time is close to its CPU time.
+
+| Bench | What it runs | typ_1p20V_27C | slow_1p14V_m40C | slow_1p14V_85C | fast_1p26V_m40C |
+|---|---|---|---|---|---|
+| startup | Whole circuit enabled from rest with a 250 uA, 0.2 ns kick, 300 ns | 0.63 min | 0.64 min | 0.63 min | 0.64 min |
+| quadrature_mc | Drawn buffers and hybrid with the tank driven, AC at both channels, 30 mismatch samples | 0.12 min | 0.12 min | 0.12 min | 0.12 min |
+| channels | 16 band ends, two channel searches of three runs each, one run for the pushing, two noise decks | 8.9 min | 9.1 min | 8.6 min | 9.2 min |
+| loops | Helper loop by AC double injection, limiter loop by tone injection at three settings | 2.8 min | 4.9 min | 4.2 min | 1.2 min |
+| model | Block runs, then 12 circuit runs from .ic against 12 model runs | 7.6 min | 7.4 min | 7.2 min | 7.5 min |
+| model_margin | Block runs and the model's band ends at both tail steps | 2.0 min | | | |
+
+The planted faults rerun a bench at typical after rebuilding the extraction: pair_self_gated the startup bench, varactor_short_gate the model_margin bench (134 s of wall time for both). signoff/pqo_top.toml (DRC, LVS, extraction, the idle row and the layout fault) took about a minute.
 
 ## Use
 
@@ -82,7 +89,8 @@ You need ngspice, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 - `make model` compiles model/pqo_vco.va with OpenVAF into build/model/pqo_vco.osdi, which the model bench loads.
 - `make gds` draws the layout into build/gds/pqo_top.gds. `make extracted` extracts it with `signoff extract` and reduces the netlist into build/merged/pqo_top.spice, which every bench simulates.
-- `make` extracts the layout and runs the channels bench at typical (about 15 minutes): it measures both tuning ends of every band word at both boost levels, finds the band word, boost level and tuning voltage for each channel, and prints the two settings. `make channels CORNER=slow_1p14V_m40C` does the same at another corner.
+- `make` extracts the layout and runs the channels bench at typical (about 9 minutes): it measures both tuning ends of every band word at both boost levels, finds the band word, boost level and tuning voltage for each channel, and prints the two settings. `make channels CORNER=slow_1p14V_m40C` does the same at another corner.
+- `signoff sim signoff/pqo.toml loops --corner CORNER` runs the loop-gain bench of both bias loops at one corner.
 - `make test` runs the unit tests of the measurement package and then `signoff run` on signoff/pqo_top.toml and signoff/pqo.toml. This is what CI runs (.ci/run).
 - `make startup` runs the start-up bench at one corner.
 - `make crossings` runs the start-up, quadrature and channels benches at the seven crossings of the specification's ranges that CI does not run (doc/notes.rst has the results). They judge nothing.
