@@ -1260,3 +1260,24 @@ stepping or transient note, the 30 samples took 16 s on two cores, and the
 startup, model and channels benches at typical gave the same figures as
 before (startup 921.94 mV, 12.406 ns, 16.494 mW; model 0.485 %), all on the
 circuit before the divider and filter mends (signoff sim, 2026-12-23).
+
+CI run after the loop-stability work
+------------------------------------
+
+The clean-clone CI run of commit a6fc1a4 on 2026-12-23 (``time bash .ci/run``
+with an empty HOME and the lock beside the clone, 8 cores) took 16.4 min of
+wall time and 73.4 CPU-minutes of user time, against 41 min and 195
+CPU-minutes before. The channels bench now takes 8.6 min to 9.2 min a corner
+(shorter runs after the settling mends), the 30 mismatch samples of a corner
+about 7 s together (direct operating points), and the model fault reruns only
+the 2.0 min margin bench. The loops bench adds 1.2 min to 4.9 min a corner.
+The README lists every bench at every corner. The table of the section
+"Extracted circuit over the corners" above holds the figures of the circuit
+before these changes; the datasheet holds those of this run.
+
+After the dividers were made stiffer, the channels bench was run again at the
+crossing fast_1p14V_85C alone (``signoff sim benches/crossings.toml channels
+--corner fast_1p14V_85C``, 2026-12-23, extracted, before the iref capacitor
+was drawn). Its swing is 253.9 mV against 250 mV (261.7 mV before), its
+tuning margin 72.2 MHz and its peak device voltage 1.476 V. The other
+crossings and benches were not run again.
