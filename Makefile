@@ -10,7 +10,7 @@ LAYOUT = layout/primitives.py layout/pqo_core.py layout/pqo_bias.py layout/pqo_b
 	layout/pqo_top.py
 MERGED = build/merged/pqo_top.spice
 
-.PHONY: all model channels startup test unit signoff records gds extracted layout-png crossings curves
+.PHONY: all model channels startup bandsel test unit signoff records gds extracted layout-png crossings curves
 
 all: model extracted channels
 
@@ -46,6 +46,14 @@ channels: extracted
 	signoff sim signoff/pqo.toml channels --corner $(CORNER)
 	@echo "Channel settings found at $(CORNER):"
 	@grep -E '^ch(978|1090)_(band|boost|vtune_v) = ' $(CHANNELS_LOG)
+
+# Band-select search on the whole circuit at one corner, both channels
+BANDSEL_LOG = build/signoff/pqo.sim.bandsel/spec/bandsel/$(CORNER)/command.log
+
+bandsel: extracted
+	signoff sim signoff/pqo.toml bandsel --corner $(CORNER)
+	@echo "Band words chosen at $(CORNER):"
+	@grep -E '^ch(978|1090)_(band|boost|done|fault|reach_margin_mhz) = ' $(BANDSEL_LOG)
 
 startup: extracted
 	signoff sim signoff/pqo.toml startup --corner $(CORNER)
