@@ -82,7 +82,7 @@ module pqo_bandsel (
     logic [10:0] window_cycles;
     assign window_cycles = 11'd8 << window;
 
-    // Distance of the count from the target; a counter at its top is far from every target
+    // Distance from the target, with a counter at its top far from every target
     logic [15:0] distance;
     always_comb
         if (count == 16'hffff)
@@ -152,7 +152,7 @@ module pqo_bandsel (
                 DRAIN: begin
                     if (return_sync && !return_last)
                         returned <= 1'b1;
-                    if ((returned || (return_sync && !return_last)) && !return_sync) begin
+                    if (returned && !return_sync) begin
                         state <= DECIDE;
                         count <= counter;
                     end else if (cycles == RETURN_WAIT - 1) begin
