@@ -10,7 +10,7 @@ LAYOUT = layout/primitives.py layout/pqo_core.py layout/pqo_bias.py layout/pqo_b
 	layout/pqo_top.py
 MERGED = build/merged/pqo_top.spice
 
-.PHONY: all model channels startup test unit signoff records gds extracted layout-png crossings curves
+.PHONY: all model channels startup logic reset test unit signoff records gds extracted layout-png crossings curves
 
 all: model extracted channels
 
@@ -49,6 +49,13 @@ channels: extracted
 
 startup: extracted
 	signoff sim signoff/pqo.toml startup --corner $(CORNER)
+
+# Band-select logic in Icarus: the self-checking bench, and the reset test on the RTL and a netlist
+logic:
+	signoff sim signoff/pqo.toml logic
+
+reset:
+	signoff sim signoff/pqo.toml reset
 
 unit:
 	$(PYTHON) -m pytest -q tests
