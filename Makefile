@@ -10,7 +10,7 @@ LAYOUT = layout/primitives.py layout/pqo_core.py layout/pqo_bias.py layout/pqo_b
 	layout/pqo_top.py
 MERGED = build/merged/pqo_top.spice
 
-.PHONY: all model channels startup bandsel test unit signoff records gds extracted layout-png crossings curves
+.PHONY: all model channels startup bandsel logic reset test unit signoff records gds extracted layout-png crossings curves
 
 all: model extracted channels
 
@@ -57,6 +57,13 @@ bandsel: extracted
 
 startup: extracted
 	signoff sim signoff/pqo.toml startup --corner $(CORNER)
+
+# Band-select logic in Icarus: the self-checking bench, and the reset test on the RTL and a netlist
+logic:
+	signoff sim signoff/pqo.toml logic
+
+reset:
+	signoff sim signoff/pqo.toml reset
 
 unit:
 	$(PYTHON) -m pytest -q tests
