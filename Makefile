@@ -10,7 +10,7 @@ LAYOUT = layout/primitives.py layout/pqo_core.py layout/pqo_bias.py layout/pqo_b
 	layout/pqo_top.py
 MERGED = build/merged/pqo_top.spice
 
-.PHONY: all model channels startup test unit signoff records gds extracted layout-png crossings curves
+.PHONY: all model channels startup test unit signoff records gds extracted layout-png crossings curves flow bandsel-png
 
 all: model extracted channels
 
@@ -49,6 +49,18 @@ channels: extracted
 
 startup: extracted
 	signoff sim signoff/pqo.toml startup --corner $(CORNER)
+
+# Band-select logic through the stock OpenROAD flow, slack and violations read afresh
+FLOW_GDS = build/signoff/pqo.sim.flow/spec/flow/typ_1p20V_27C/results/ihp-sg13g2/pqo_bandsel/base/6_final.gds
+
+flow:
+	signoff sim signoff/pqo.toml flow
+
+$(FLOW_GDS):
+	signoff sim signoff/pqo.toml flow
+
+bandsel-png: $(FLOW_GDS)
+	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(FLOW_GDS) -rd png=doc/bandsel_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests
