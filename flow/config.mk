@@ -7,6 +7,7 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(DESIGN_DIR)/../rtl/pqo_bandsel.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
+# The flow unsets SDC_FILE before the clock tree, so post_cts.tcl reads the path under this name.
 export BANDSEL_SDC = $(DESIGN_DIR)/constraint.sdc
 
 # Liberty from the kit
@@ -33,6 +34,7 @@ export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 # The Liberty's fanout limit of 8 binds the clock nets too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# Timing is repaired in post_cts.tcl, after the constraints are read again on the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 
