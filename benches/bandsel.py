@@ -40,8 +40,9 @@ VTUNE_HIGH = 1.05
 # Channels in the order they are searched: (name, channel pin, frequency)
 CHANNELS = [("978", 0, 978e6), ("1090", 1, 1090e6)]
 
-# Logic input pin and wire on div_clk
-DIV_CLK_LOAD = "10f"
+# Logic input pin and wire on div_clk, as on the divider bench: pin A of sg13g2_buf_1 (2.26 fF in
+# the kit's typical Liberty) and 40 fF of wire
+DIV_CLK_LOAD = "42.26f"
 
 class BenchError(RuntimeError):
     """A simulation failed or a figure cannot be measured."""
@@ -225,17 +226,17 @@ def measure(run, output, searches, vdd):
             margin = -search.freq / 1e6
         margins[search.name] = margin
 
-        # Supply power of the mode over the search
+        # Supply power of pqo_top and the divider over the search
         span = ((search.start_ns + 50) * 1e-9, search.check_ns * 1e-9)
         total = mean_power(t, -vector(run, "i(vsupply)"), vdd, *span)
         divider = mean_power(t, vector(run, "i(vdivider_meter)"), vdd, *span)
         figure(f"{tag}_divider_power_mw", divider * 1e3)
-        figure(f"{tag}_mode_power_mw", total * 1e3)
+        figure(f"{tag}_analog_power_mw", total * 1e3)
         powers.append(total)
 
     worst = min(margins, key=margins.get)
     figure("count_error_max", float(np.max(np.abs(count_errors))), 2)
-    figure("mode_power_mw", max(powers) * 1e3)
+    figure("analog_power_mw", max(powers) * 1e3)
     figure("reach_margin_mhz", margins[worst])
     note(f"reach_margin_mhz is the {worst} MHz channel")
 

@@ -4,7 +4,6 @@ PassiveQuadOsc bandsel: the whole circuit choosing its band word for both channe
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/tank_inductor.spice
-.include @ROOT@/ip/pqo_divider.spice
 
 * supplies and controls
 Vsupply vdd_ext 0 {vdd}
@@ -28,7 +27,7 @@ Cl_qn q_n 0 0.5p
 * start-up kick, 50 fC in 0.2 ns at enable
 Ikick 0 tank_p pwl(0 0 5n 0 5.01n 250u 5.2n 250u 5.21n 0)
 
-* divider on its own supply meter, loaded by the logic's clock pin and its wire
+* divider (from the netlist) on its own supply meter, loaded by the logic's clock pin and its wire
 Vdivider_meter vdd divider_vdd 0
 Xdivider tank_p tank_n en div_clk divider_vdd 0 pqo_divider
 Cdiv_clk div_clk 0 @DIV_CLK_LOAD@

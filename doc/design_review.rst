@@ -190,7 +190,10 @@ has not been built yet, and its key stands in signoff/pending.
        table fails on part of the process spread
      - serious
      - Synthesizer mode with a divider and a band-select search in logic
-     - open (band_select_typical, band_select; pqo_divider, pqo_bandsel)
+     - band_select_typical and band_select (bandsel bench: extracted
+       pqo_top, the divider's transistors and the RTL through d_cosim, both
+       channels); divider rows (divider bench); closed at typical, band_select
+       at the other corners as CI prints it
    * - R24
      - A loop-gain reader that senses the diode leg reads T (1 + jwC/gm_d),
        about 45 degrees and 3 dB high at 50 MHz
@@ -209,10 +212,14 @@ has not been built yet, and its key stands in signoff/pending.
      - serious
      - Bounded wait for the enable's return, a window with no return counts
        zero, rst_n clears the div_clk side asynchronously
-     - open (logic_bench)
+     - logic_bench cases of a dead oscillator, div_clk stopping after the
+       first word and inside the second window, and reset during a search
+       with div_clk stopped; logic_reset with div_clk stopped low, stopped
+       high and running; closed
    * - R27
      - A 12-bit target cannot hold the longer windows
      - minor
      - Target, counter and distances 16 bits wide; a counter at its top
        marks only that word as far
-     - open (logic_bench)
+     - logic_bench at every window setting at 10 MHz and 40 MHz, and a
+       counter driven to its top from a 4 MHz reference; closed
