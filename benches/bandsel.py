@@ -18,7 +18,7 @@ from pqo import deck  # noqa: E402
 from pqo.bandsel import (BandselError, level_at, mean_power, reach_margin, target_count,  # noqa: E402
                          windows)
 from pqo.raw import RawFileError, read_raw, vector  # noqa: E402
-from pqo.sinefit import NoOscillation, fit_sine  # noqa: E402
+from pqo.sinefit import fit_sine  # noqa: E402
 
 # Reference clock and window (8 cycles at 40 MHz)
 REF_HZ = 40e6
@@ -102,7 +102,7 @@ def step_points(initial, changes, edge=0.1):
 
 
 def deck_fields(searches, vdd_expr="{vdd}"):
-    stop = searches[-1].back_ns
+    stop = searches[-1].back_ns + 1.0
     vtune = [(0.0, VTUNE_MID)]
     start_changes = []
     channel_changes = []
@@ -150,7 +150,7 @@ def frequency(t, diff, start_ns, stop_ns, guess):
     try:
         fit = fit_sine(t, diff, freq_guess=guess, floor=0.05, min_cycles=20,
                        t_start=start_ns * 1e-9, t_stop=stop_ns * 1e-9)
-    except NoOscillation as error:
+    except ValueError as error:
         raise BenchError(f"no tone from {start_ns:.1f} ns to {stop_ns:.1f} ns ({error})") from None
     return fit.freq
 
