@@ -28,8 +28,8 @@ WINDOW_CYCLES = 8 << WINDOW
 # Schedule in reference cycles, all changes on the falling edge of clk_ref
 FIRST_START = 4
 SEARCH = 60
-DWELL = 6
-RETURN = 4
+DWELL = 5
+RETURN = 3
 FIT_NS = 50.0
 RESET_NS = 37.5
 

@@ -54,12 +54,13 @@ Rfault fault 0 1meg
 Rdone done 0 1meg
 Rbusy busy 0 1meg
 
-* Relax reltol to 1e-3 to save a third of the run time; on 500 ns of this deck at typical the
-* tank frequency moved by 0.2 MHz against reltol=1e-4, well inside the count quantum of 20 MHz
+* Relax reltol to 1e-3 and the largest step to 10 ps, which halves the run time. On 500 ns of
+* this deck at typical the tank frequency read 1.1 MHz (0.1 %) lower than with reltol=1e-4 and
+* 5 ps, a twentieth of the count quantum of 20 MHz.
 .options method=gear reltol=1e-3
 .save v(tank_p) v(tank_n) v(div_clk) v(vtune) v(vdd) i(Vsupply) i(Vdivider_meter)
 .save v(b1) v(b0) v(boost) v(busy) v(done) v(fault) v(clk_ref) v(channel)
-.tran 5p @STOP@
+.tran 10p @STOP@
 .control
 run
 write bandsel.raw

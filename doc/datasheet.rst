@@ -166,6 +166,124 @@ A PLL tracks both, but 10 mV of supply ripple moves the carrier by 2 MHz to
 ripple. These are model figures, which read up to 0.57 percent high at
 mid-tuning.
 
+Synthesizer mode
+----------------
+
+The band word that serves a channel moves with the corner (see Setting a
+channel), so a radio cannot use a fixed table. In the synthesizer mode two
+more blocks sit beside pqo_top. pqo_divider turns the tank swing into a CMOS
+clock at a quarter of the tank frequency, for the loop's own divider and for
+the band search. pqo_bandsel is standard-cell logic that picks the band word
+at power-up while the loop filter holds vtune at 0.6 V. The phase detector,
+charge pump, loop filter and programmable divider are yours.
+
+::
+
+   tank_p, tank_n --> pqo_divider --> div_clk (f/4) --> your loop's divider
+                                        |
+   clk_ref, rst_n, start, channel,      v
+   window, target -------------> pqo_bandsel --> band[1:0] to b1 b0, boost,
+                                                 busy, done, fault
+
+Each tank node drives a self-biased CMOS inverter through 54 fF of cap_cmim.
+The tank_p side is squared and divided by two true-single-phase-clock stages,
+and the tank_n side is a matched dummy, so both nodes carry the same load.
+The divider is not drawn yet. Its figures below are from its schematic.
+
+.. list-table:: pqo_divider ports
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - tank_p, tank_n
+     - input
+     - Tank nodes, AC-coupled inside the cell
+   * - en_div
+     - input
+     - Enable, active high. With en_div low div_clk rests low and the cell
+       draws leakage only.
+   * - div_clk
+     - output
+     - CMOS clock at f/4
+   * - vdd, vss
+     - supply
+     - Shared with pqo_top
+
+.. list-table:: pqo_bandsel ports
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - clk_ref
+     - input
+     - Reference clock, 10 MHz to 40 MHz
+   * - rst_n
+     - input
+     - Reset, active low. It clears every register at once, including the
+       div_clk side, and is released on clk_ref inside.
+   * - start
+     - input
+     - A rising edge, synchronous to clk_ref, starts a search. It is ignored
+       while busy, and a start that is already high when reset is released
+       does not count.
+   * - channel
+     - input
+     - 0 for 978 MHz, 1 for 1090 MHz, static during a search
+   * - window[2:0]
+     - input
+     - Count window of 2^(window+3) reference cycles, 8 to 1024
+   * - target[15:0]
+     - input
+     - Expected count over the window at the channel
+   * - div_clk
+     - input
+     - From pqo_divider, asynchronous to clk_ref
+   * - band[1:0]
+     - output
+     - Band word, to b1 and b0
+   * - boost
+     - output
+     - Inverse of channel at all times, to boost
+   * - busy, done, fault
+     - output
+     - Search running, ended with a band word, ended with no valid count.
+       done and fault stay until the next start.
+
+Set target to round(f_channel x 2^(window+3) / (4 f_ref)), with halves
+rounded up. At 40 MHz and an 8-cycle window that is 49 for 978 MHz and 55
+for 1090 MHz. One count is 4 f_ref / 2^(window+3) of tank frequency, 20 MHz
+with 8 cycles. A 64-cycle window (2.5 MHz, targets 391 and 436 at 40 MHz) is
+recommended.
+
+To run a search, connect band to b1 and b0 and boost to boost, hold vtune at
+0.6 V, raise en and en_div, release rst_n, and give start a rising edge once
+the tank runs. The logic steps the band word from 0 to 3. At each word it
+waits two reference cycles, counts div_clk edges over the window, and keeps
+the word whose count lies nearest target. Each word takes the window plus
+about six reference cycles, so at 40 MHz with 8 cycles the search ends about
+1.41 us after the start edge, with done high and the chosen word on band.
+Then close the loop on vtune.
+
+A window with fewer than half the target's counts ends the search with fault
+high, done low and band at word 0. A window whose count enable does not come
+back from the div_clk domain within 16 reference cycles counts as zero, so a
+stopped oscillator or divider ends the search with fault rather than hanging
+it or handing over an old count.
+
+.. list-table:: Synthesizer mode results (@RUN@)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+@RESULTS@
+
 Results
 -------
 

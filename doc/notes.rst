@@ -1281,3 +1281,46 @@ crossing fast_1p14V_85C alone (``signoff sim benches/crossings.toml channels
 was drawn). Its swing is 253.9 mV against 250 mV (261.7 mV before), its
 tuning margin 72.2 MHz and its peak device voltage 1.476 V. The other
 crossings and benches were not run again.
+
+Divider duty at the slow hot corner
+-----------------------------------
+
+The first divider had a plain two-inverter output buffer. At slow_1p14V_85C
+its duty was 46.8 % (divider bench, schematic, 2026-12-23), because the
+second divide-by-2 stage's output rises one gate later than it falls. The
+buffer is now skewed to cancel that delay, and the divider bench gives
+49.69 % to 49.96 % at the four CI corners.
+
+Band-select bench run time
+--------------------------
+
+The first whole-circuit band-select run (extracted pqo_top, the divider's
+schematic and the logic through d_cosim, 4.16 us) took 30 CPU-minutes at
+typ_1p20V_27C (signoff sim signoff/pqo.toml bandsel, 2026-12-23), twice the
+plan. On 500 ns of the same deck (direct, runs side by side) the oscillator
+alone took 120 s, with the divider's transistors 243 s and with the logic in
+d_cosim as well 339 s. Every run took exactly one point for each 5 ps step,
+so the step limit and not the truncation error set the pace. With
+reltol = 1e-3 and a 10 ps limit the same 500 ns took 189 s, and the tank
+frequency read 1.1 MHz (0.1 %) lower than at reltol = 1e-4 and 5 ps, a
+twentieth of the 20 MHz count quantum. reltol = 1e-3 at 5 ps moved it by
+0.2 MHz but saved only a fifth. The schedule was cut to what the search
+needs: 60 reference cycles for a search of 56.5, and tuning ends of 125 ns
+with the frequency fitted over the last 50 ns, within 0.3 MHz of settled.
+
+The first CI run with the bench (commit 6202cfe, reltol = 1e-3 at 5 ps,
+3.81 us) took 21.8 to 22.5 minutes a corner for bandsel and 201.9
+CPU-minutes and 37.8 minutes in all, over the budget of 200 and about 30.
+The 10 ps limit and the shorter tuning ends (3.69 us) came after it.
+
+Band-select logic size
+----------------------
+
+The logic came out larger than planned. Yosys maps pqo_bandsel to 653 cells
+of the kit's library (84 flip-flops), and the routed block has 979 cells
+with its clock tree, buffers and tie cells (flow bench, 2026-12-23), against
+about 200 to 400 in the plan. The 16-bit counter, count and best distance
+hold 48 of the flip-flops, and the distance, its comparison and the
+half-target test are 16-bit and 17-bit arithmetic. The block meets timing at
+both corners and takes about 1.07 mW at typical with the flow's default
+activity, so it was left as it is.

@@ -34,6 +34,40 @@ The whole circuit except the inductor is drawn from the kit's parameterized cell
 | tank_p, tank_n | inout | Tank nodes, to the inductor ends; the centre tap goes to vdd |
 | i_p, i_n, q_p, q_n | output | Quadrature outputs. I (i_p - i_n) leads Q (q_p - q_n) by 90 degrees at both channels |
 
+## Synthesizer mode
+
+The band word that serves a channel moves with process, supply and temperature, so a radio cannot set the oscillator from a fixed table. The synthesizer mode adds what a phase-locked loop needs around pqo_top: pqo_divider, which turns the tank swing into a CMOS clock at a quarter of the tank frequency, and pqo_bandsel, a band-select search in standard cells that picks the band word at power-up with vtune held at mid-window. The phase detector, charge pump, loop filter and programmable divider stay outside the IP.
+
+pqo_divider (ip/pqo_divider.spice) AC-couples each tank node through 54 fF of cap_cmim into a CMOS inverter held at its trip point by a 50 kOhm rppd. The tank_p side is squared by a second inverter and divided by two true-single-phase-clock stages. The tank_n side is a matched dummy, so both tank nodes carry the same load. en_div opens the inverters' foot devices, and with en_div low div_clk rests low. The divider is not drawn yet, so every bench simulates its schematic.
+
+| Port | Direction | Description |
+|---|---|---|
+| tank_p, tank_n | input | Tank nodes, AC-coupled inside the cell |
+| en_div | input | Enable, active high |
+| div_clk | output | CMOS clock at f/4 |
+| vdd, vss | supply | Shared with pqo_top |
+
+pqo_bandsel (rtl/pqo_bandsel.sv) steps the band word through 0 to 3 after a rising edge of start. At each word it waits two reference cycles for the tank to settle, counts div_clk edges over the window and keeps the word whose count lies nearest target. It then drives that word on band and asserts done. A window with fewer than half the target's counts ends the search with fault asserted and band at word 0. boost is the inverse of channel at all times.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_ref | input | Reference clock, 10 MHz to 40 MHz |
+| rst_n | input | Reset, active low, asserted asynchronously and released on clk_ref inside |
+| start | input | A rising edge, synchronous to clk_ref, starts a search; ignored while busy, and a start already high when reset is released does not count |
+| channel | input | 0 for 978 MHz, 1 for 1090 MHz; static during a search |
+| window[2:0] | input | Window of 2^(window+3) reference cycles, 8 to 1024 |
+| target[15:0] | input | Expected count over the window at the channel |
+| div_clk | input | f/4 from pqo_divider, asynchronous to clk_ref |
+| band[1:0] | output | Band word, to b1 and b0 |
+| boost | output | Tail step, to boost |
+| busy, done, fault | output | Search running; ended with a band word; ended with no valid count. done and fault stay until the next start |
+
+Set target to round(f_channel x 2^(window+3) / (4 f_ref)), rounding halves up. At 40 MHz with an 8-cycle window this gives 49 for 978 MHz and 55 for 1090 MHz, and with the recommended 64-cycle window 391 and 436. One count is 4 f_ref / 2^(window+3) of tank frequency, 20 MHz with 8 cycles and 2.5 MHz with 64.
+
+A word takes the window plus about six reference cycles: two to settle, about three for the count enable to come back from the div_clk domain, and one to compare. At 40 MHz with an 8-cycle window a search of four words ends about 1.41 us after the start edge (bandsel bench). A window whose enable never comes back within 16 reference cycles counts as zero, so a stopped div_clk ends the search with fault instead of hanging it.
+
+Connect band to b1 and b0, boost to boost, and tank_p and tank_n to the divider. Hold vtune at 0.6 V through the loop filter, raise en and en_div, release rst_n, and give start a rising edge once the tank has started (about 11 ns after en at the slowest corner). After done, close the loop on vtune.
+
 ## Results
 
 Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit a6fc1a4 on 2026-12-23 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone). Later commits change only documents. The value is the worst over the corners that the row covers.
