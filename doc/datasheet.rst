@@ -274,7 +274,7 @@ back from the div_clk domain within 16 reference cycles counts as zero, so a
 stopped oscillator or divider ends the search with fault rather than hanging
 it or handing over an old count.
 
-.. list-table:: Synthesizer mode results (@RUN@)
+.. list-table:: Synthesizer mode results (clean-clone CI run of commit f4f35b7, 2026-12-23; divider schematic, extracted pqo_top)
    :header-rows: 1
    :widths: 46 18 18 18
 
@@ -282,7 +282,94 @@ it or handing over an old count.
      - Limit
      - Value
      - Corner
-@RESULTS@
+   * - Band select from rest, reach margin of the chosen word, worse channel, typical
+     - at least 0 MHz
+     - 69.2 MHz
+     - typ_1p20V_27C
+   * - Band select from rest, every corner
+     - at least 0 MHz
+     - 48.4 MHz
+     - fast_1p26V_m40C
+   * - Window count against the tank frequency fitted over its window
+     -
+     - 0.92 counts
+     - typ_1p20V_27C
+   * - Supply power of pqo_top and pqo_divider during a search
+     -
+     - 17.77 mW
+     - fast_1p26V_m40C
+   * - Power of the logic (flow estimate, typical Liberty, default activity)
+     -
+     - 1.34 mW
+     - typical
+   * - Divider: frequencies from 0.8 GHz to 1.35 GHz not divided by exactly 4
+     - 0
+     - 0
+     - every corner
+   * - Divider: highest frequency divided by 4 (search stops at 4.15 GHz)
+     - at least 1.35 GHz
+     - 2.80 GHz
+     - slow_1p14V_m40C
+   * - Divider: input load on each tank node
+     - at most 25 fF
+     - 9.87 fF
+     - fast_1p26V_m40C
+   * - Divider: duty of div_clk
+     - 45 % to 55 %
+     - 49.69 % to 49.96 %
+     - every corner
+   * - Divider: supply power at 1.25 GHz, typical
+     - at most 0.6 mW
+     - 0.143 mW
+     - typ_1p20V_27C
+   * - Logic bench failures
+     - 0
+     - 0
+     -
+   * - Outputs unknown two reference cycles after reset, RTL and netlist
+     - 0
+     - 0
+     -
+   * - Setup slack of the routed logic, 5 % derate
+     - at least 0 ns
+     - 0.145 ns
+     - slow Liberty
+   * - Hold slack of the routed logic, 5 % derate
+     - at least 0 ns
+     - 0.108 ns
+     - fast Liberty
+   * - Routing and antenna violations
+     - 0
+     - 0
+     -
+
+.. list-table:: Band words chosen by the search, 40 MHz reference, 8-cycle window, vtune 0.6 V (same run)
+   :header-rows: 1
+
+   * - Corner
+     - 978 MHz: word, reach margin
+     - 1090 MHz: word, reach margin
+   * - typ_1p20V_27C
+     - 2, 69.2 MHz
+     - 0, 89.9 MHz
+   * - slow_1p14V_m40C
+     - 2, 59.7 MHz
+     - 0, 104.9 MHz
+   * - slow_1p14V_85C
+     - 2, 58.7 MHz
+     - 0, 103.0 MHz
+   * - fast_1p26V_m40C
+     - 2, 48.4 MHz
+     - 0, 73.8 MHz
+
+The reach margin is the smaller of the channel minus the frequency at
+vtune = 0.15 V and the frequency at vtune = 1.05 V minus the channel, in the
+chosen word. The logic's power is the flow's estimate at the typical Liberty
+with its default switching activity, and it takes the mode to 18.17 mW at
+typical, above the 18 mW the mode aims at. With en_div low while the
+oscillator runs, the divider's amplifier inputs rest at vdd with the tank
+swing on top (about 1.7 V gate to bulk at fast_1p26V_m40C, an estimate), so
+keep en_div high whenever en is high.
 
 Results
 -------

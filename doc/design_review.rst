@@ -192,8 +192,8 @@ has not been built yet, and its key stands in signoff/pending.
      - Synthesizer mode with a divider and a band-select search in logic
      - band_select_typical and band_select (bandsel bench: extracted
        pqo_top, the divider's transistors and the RTL through d_cosim, both
-       channels); divider rows (divider bench); closed at typical, band_select
-       at the other corners as CI prints it
+       channels), met at all four CI corners; divider rows (divider bench);
+       closed
    * - R24
      - A loop-gain reader that senses the diode leg reads T (1 + jwC/gm_d),
        about 45 degrees and 3 dB high at 50 MHz

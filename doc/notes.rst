@@ -1311,7 +1311,11 @@ with the frequency fitted over the last 50 ns, within 0.3 MHz of settled.
 The first CI run with the bench (commit 6202cfe, reltol = 1e-3 at 5 ps,
 3.81 us) took 21.8 to 22.5 minutes a corner for bandsel and 201.9
 CPU-minutes and 37.8 minutes in all, over the budget of 200 and about 30.
-The 10 ps limit and the shorter tuning ends (3.69 us) came after it.
+The 10 ps limit and the shorter tuning ends (3.69 us) came after it. In the
+clean-clone CI run of commit f4f35b7 the bench took 10.2 to 12.1 minutes a
+corner, and CI 137.2 CPU-minutes and 24.6 minutes in all. The reach margins
+of that run are within 1.2 MHz of those of the run at 5 ps at every corner
+(48.4 MHz against 47.7 MHz at fast_1p26V_m40C, the worst).
 
 Band-select logic size
 ----------------------

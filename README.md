@@ -64,13 +64,13 @@ pqo_bandsel (rtl/pqo_bandsel.sv) steps the band word through 0 to 3 after a risi
 
 Set target to round(f_channel x 2^(window+3) / (4 f_ref)), rounding halves up. At 40 MHz with an 8-cycle window this gives 49 for 978 MHz and 55 for 1090 MHz, and with the recommended 64-cycle window 391 and 436. One count is 4 f_ref / 2^(window+3) of tank frequency, 20 MHz with 8 cycles and 2.5 MHz with 64.
 
-A word takes the window plus about six reference cycles: two to settle, about three for the count enable to come back from the div_clk domain, and one to compare. At 40 MHz with an 8-cycle window a search of four words ends about 1.41 us after the start edge (bandsel bench). A window whose enable never comes back within 16 reference cycles counts as zero, so a stopped div_clk ends the search with fault instead of hanging it.
+A word takes the window plus about six reference cycles: two to settle, about three for the count enable to come back from the div_clk domain, and one to compare. At 40 MHz with an 8-cycle window a search of four words ends about 1.41 us after the start edge (bandsel bench at typ_1p20V_27C, 2026-12-23). A window whose enable never comes back within 16 reference cycles counts as zero, so a stopped div_clk ends the search with fault instead of hanging it.
 
 Connect band to b1 and b0, boost to boost, and tank_p and tank_n to the divider. Hold vtune at 0.6 V through the loop filter, raise en and en_div, release rst_n, and give start a rising edge once the tank has started (about 11 ns after en at the slowest corner). After done, close the loop on vtune.
 
 ## Results
 
-Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit a6fc1a4 on 2026-12-23 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone). Later commits change only documents. The value is the worst over the corners that the row covers.
+Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit f4f35b7 on 2026-12-23 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone). The oscillator's figures are the same as in the CI run of commit a6fc1a4, because its circuit has not changed since. Later commits change only documents. The value is the worst over the corners that the row covers. The divider is not drawn yet, so the rows that simulate it take its schematic.
 
 | Row | Limit | Value | Worst corner | From | Bench |
 |---|---|---|---|---|---|
@@ -91,31 +91,51 @@ Every figure below marked extracted was simulated on the extracted netlist of th
 | Model against the circuit, frequency over tuning voltage, worst of 12 points | at most 1 % | 0.645 % | slow_1p14V_m40C | model and extracted | model |
 | Drift after the model bench's window, circuit and model (project row) | at most 100 kHz | 34.1 kHz | slow_1p14V_85C | model and extracted | model |
 | Model tuning margin, typical (project row, held for the model fault) | at least 0 MHz | 65.8 MHz | typ_1p20V_27C | model | model_margin |
+| Band select from rest, typical (reach margin of the chosen word, worse channel) | at least 0 MHz | 69.2 MHz | typ_1p20V_27C | extracted pqo_top, divider schematic, RTL in d_cosim | bandsel |
+| Band select from rest, every corner | at least 0 MHz | 48.4 MHz | fast_1p26V_m40C | extracted pqo_top, divider schematic, RTL in d_cosim | bandsel |
+| Logic bench failures | at most 0 | 0 | | RTL in Icarus | logic |
+| Logic outputs unknown two reference cycles after reset | at most 0 | 0 | | RTL and Yosys netlist in Icarus | reset |
+| Setup slack of the routed logic, 5 % derate | at least 0 ns | 0.145 ns | slow Liberty | routed block | flow |
+| Hold slack of the routed logic, 5 % derate | at least 0 ns | 0.108 ns | fast Liberty | routed block | flow |
+| Routing and antenna violations of the routed logic | at most 0 | 0 | | routed block | flow |
+| Divider: band frequencies from 0.8 GHz to 1.35 GHz not divided by exactly 4 (project row) | at most 0 | 0 | | schematic | divider |
+| Divider: highest frequency divided by 4 (project row) | at least 1.35 GHz | 2.80 GHz | slow_1p14V_m40C | schematic | divider |
+| Divider: input load on each tank node (project row) | at most 25 fF | 9.87 fF | fast_1p26V_m40C | schematic | divider |
+| Divider: duty of div_clk (project rows) | 45 % to 55 % | 49.69 % to 49.96 % | slow_1p14V_m40C, fast_1p26V_m40C | schematic | divider |
+| Divider: supply power at 1.25 GHz, typical (project row) | at most 0.6 mW | 0.143 mW | typ_1p20V_27C | schematic | divider |
 
-`signoff run signoff/pqo_top.toml` in the same CI run ends in SIGNOFF PASS: zero DRC errors, an LVS match, the disabled-current row and the layout fault caught. `signoff run signoff/pqo.toml` ends in SIGNOFF OPEN: 15 of 22 items pass, both planted circuit faults are caught, and the seven items left open are the rows of the synthesizer mode, which is not built yet. signoff prints the command benches' rows (channels, loops, model) as "met on the schematic", but those benches read pqo_top from $SIGNOFF_NETLIST, which holds the extracted netlist. The gate-to-bulk voltage of the pair and the followers (the tank node against the substrate) reaches 1.91 V and is not held by the device-voltage row; signoff/pending says why.
+`signoff run signoff/pqo_top.toml` in the same CI run ends in SIGNOFF PASS: zero DRC errors, an LVS match, the disabled-current row and the layout fault caught. `signoff run signoff/pqo.toml` ends in SIGNOFF PASS: all 28 rows are met, the lock check passes, and the three planted faults (two in the circuit, one in the logic) are caught. signoff prints the command benches' rows (channels, loops, model, bandsel) as "met on the schematic", but those benches read pqo_top from $SIGNOFF_NETLIST, which holds the extracted netlist. The gate-to-bulk voltage of the pair and the followers (the tank node against the substrate) reaches 1.91 V and is not held by the device-voltage row.
 
 signoff/pending lists, each with its reason:
 
 - the channel search's miss of a tuning step 0.15 V wide, a listed miss of its unit tests
 - the gate-to-bulk voltage of the pair and followers, set by the centre-tapped tank and stated in the datasheet as a reliability limit
-- the rows and parts of the synthesizer mode (divider, band-select logic, its bench, reset test, flow and fault), not built yet
+- the divider's layout, not drawn yet
+- the divider's gate-to-bulk voltage while it is disabled and the oscillator runs, about 1.7 V by estimate and not simulated
 
 The channel settings found at typical are band word 2, boost high, vtune = 0.5699 V for 978 MHz, and band word 0, boost low, vtune = 0.5538 V for 1090 MHz. At fast_1p26V_m40C 1090 MHz moves to band word 1 and 978 MHz to band word 3. The datasheet lists every corner.
 
+In the synthesizer mode the band search chose word 2 for 978 MHz and word 0 for 1090 MHz at all four corners. At fast_1p26V_m40C these differ from the words that the channels bench found there (3 and 1), and they still reach the channels by 48.4 MHz and 73.8 MHz. During a search pqo_top and the divider draw at most 16.83 mW at typical and 17.78 mW at fast_1p26V_m40C, of which the divider is 0.10 mW to 0.15 mW. The flow's estimate for the logic is 1.34 mW at the typical Liberty, with its default activity and div_clk at the 333 MHz of the timing constraint, which takes the mode to 18.17 mW at typical, above the 18 mW that the project aims at for the mode. The logic counts only during the windows of a search, so the estimate is high, but no measured figure is at hand.
+
 ### Run time
 
-The clean-clone CI run of commit a6fc1a4 (`time bash .ci/run` with an empty HOME and the lock beside the clone, 8 cores, 2026-12-23) took 16.4 minutes of wall time and 73.4 CPU-minutes of user time. The table gives each bench's time a corner in that run, taken from the first and last file times of each run folder. One ngspice run is one thread, so a run's wall time is close to its CPU time.
+The clean-clone CI run of commit f4f35b7 (`time bash .ci/run` with an empty HOME and the lock beside the clone, 8 cores, 2026-12-23) took 24.6 minutes of wall time and 137.2 CPU-minutes of user time. The table gives each bench's time a corner in that run, taken from the first and last file times of each run folder. One ngspice run is one thread, so a run's wall time is close to its CPU time.
 
 | Bench | What it runs | typ_1p20V_27C | slow_1p14V_m40C | slow_1p14V_85C | fast_1p26V_m40C |
 |---|---|---|---|---|---|
-| startup | Whole circuit enabled from rest with a 250 uA, 0.2 ns kick, 300 ns | 0.63 min | 0.64 min | 0.63 min | 0.64 min |
-| quadrature_mc | Drawn buffers and hybrid with the tank driven, AC at both channels, 30 mismatch samples | 0.12 min | 0.12 min | 0.12 min | 0.12 min |
-| channels | 16 band ends, two channel searches of three runs each, one run for the pushing, two noise decks | 8.9 min | 9.1 min | 8.6 min | 9.2 min |
-| loops | Helper loop by AC double injection, limiter loop by tone injection at three settings | 2.8 min | 4.9 min | 4.2 min | 1.2 min |
-| model | Block runs, then 12 circuit runs from .ic against 12 model runs | 7.6 min | 7.4 min | 7.2 min | 7.5 min |
-| model_margin | Block runs and the model's band ends at both tail steps | 2.0 min | | | |
+| bandsel | Whole circuit with the divider and the logic in d_cosim, both channels searched and their tuning ends fitted in one transient of 3.69 us | 10.9 min | 12.1 min | 10.2 min | 12.0 min |
+| startup | Whole circuit enabled from rest with a 250 uA, 0.2 ns kick, 300 ns | 0.89 min | 0.87 min | 0.90 min | 0.88 min |
+| quadrature_mc | Drawn buffers and hybrid with the tank driven, AC at both channels, 30 mismatch samples | 0.16 min | 0.16 min | 0.19 min | 0.13 min |
+| channels | 16 band ends, two channel searches of three runs each, one run for the pushing, two noise decks | 8.4 min | 8.4 min | 8.2 min | 8.3 min |
+| loops | Helper loop by AC double injection, limiter loop by tone injection at three settings | 3.0 min | 5.5 min | 4.8 min | 1.3 min |
+| model | Block runs, then 12 circuit runs from .ic against 12 model runs | 6.7 min | 6.8 min | 6.8 min | 6.7 min |
+| model_margin | Block runs and the model's band ends at both tail steps | 2.2 min | | | |
+| divider | Divider schematic at eight band frequencies, the search above 1.35 GHz and the disabled cell | 0.98 min | 0.89 min | 1.00 min | 1.00 min |
+| logic | Self-checking testbench in Icarus, 2,003 checks | 0.43 min | | | |
+| reset | Reset test on the RTL and on a Yosys netlist | 0.03 min | | | |
+| flow | Stock OpenROAD flow on one core, then timing at the slow, fast and typical Liberty | 2.8 min | | | |
 
-The planted faults rerun a bench at typical after rebuilding the extraction: pair_self_gated the startup bench, varactor_short_gate the model_margin bench (134 s of wall time for both). signoff/pqo_top.toml (DRC, LVS, extraction, the idle row and the layout fault) took about a minute.
+The planted faults rerun a bench at typical after rebuilding: pair_self_gated the startup bench, varactor_short_gate the model_margin bench, window_one_short the logic bench (170 s of wall time for the three). signoff/pqo_top.toml (DRC, LVS, extraction, the idle row and the layout fault) took about a minute. The first CI run with the bandsel bench, at commit 6202cfe with a 5 ps step, took 37.8 minutes and 201.9 CPU-minutes; doc/notes.rst gives the change that followed.
 
 ## Use
 
@@ -127,6 +147,9 @@ You need ngspice, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 - `signoff sim signoff/pqo.toml loops --corner CORNER` runs the loop-gain bench of both bias loops at one corner.
 - `make test` runs the unit tests of the measurement package and then `signoff run` on signoff/pqo_top.toml and signoff/pqo.toml. This is what CI runs (.ci/run).
 - `make startup` runs the start-up bench at one corner.
+- `make bandsel` runs the whole circuit with the divider and the logic at typical (about 12 minutes), searches both channels and prints the chosen band word, boost, done, fault and reach margin of each. `make bandsel CORNER=fast_1p26V_m40C` does the same at another corner.
+- `signoff sim signoff/pqo.toml divider --corner CORNER` runs the divider bench: the divider's schematic driven through the tank's resistance at 0.75 V peak differential, at eight frequencies from 0.8 GHz to 1.35 GHz and upward to find its top, about 1.5 minutes.
+- `make logic` runs the band-select logic's self-checking testbench in Icarus, and `make reset` the reset test on the RTL and on a Yosys netlist of the kit's cells.
 - `make crossings` runs the start-up, quadrature and channels benches at the seven crossings of the specification's ranges that CI does not run (doc/notes.rst has the results). They judge nothing.
 - `make records` repeats the recorded runs of doc/notes.rst (drift, iref with en, varactor C(V), band bank, band word 0 stress) on the schematics, about 12 minutes. They are outside CI and judge nothing.
 - `make layout-png` redraws doc/layout.png from the GDS.
@@ -140,9 +163,10 @@ You need ngspice, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | ip/ | One SPICE subcircuit a file, with the reason for each size beside the device |
 | layout/ | pqo_core.py, pqo_bias.py, pqo_buffer.py and pqo_hybrid.py, one KLayout script a drawn block, each of which writes that block alone when run by itself; pqo_top.py, which places and wires them into the whole circuit except the inductor; primitives.py, the layer table and drawing helpers that they share; reduce_extraction.py, which merges parallel fingers of the extracted netlist and moves sub-femtofarad coupling caps to ground; extract.toml, the configuration used to extract |
 | model/ | pqo_vco.va, the Verilog-A model |
+| rtl/ | pqo_bandsel.sv, the band-select logic; pqo_osc_model.sv, the behavioural oscillator and divider; pqo_bandsel_tb.sv, the self-checking testbench; pqo_bandsel_reset_tb.sv, the reset test |
 | flow/ | config.mk, constraint.sdc and the small Tcl files that run the stock OpenROAD flow on the band-select logic, and run.sh, which runs it in a folder given as its argument |
-| benches/ | ngspice decks and their scripts; records.toml runs the recorded benches, curves.toml the long records on the model |
-| pqo/ | Measurement package: raw reader, sine fit, envelope, settling, quadrature, channel search, tank resonance, noise summary, Leeson estimate, deck runner, model parameter fits, flow report readers |
-| signoff/ | pqo.toml (every row of the specification, the device-voltage row and the model tuning-margin row), pqo_top.toml (DRC, LVS and the disabled current of the drawn circuit), the copied limits, pending |
+| benches/ | ngspice decks and their scripts (bandsel_cosim.sv wraps the logic for d_cosim); records.toml runs the recorded benches, curves.toml the long records on the model |
+| pqo/ | Measurement package: raw reader, sine fit, envelope, settling, quadrature, channel search, tank resonance, noise summary, Leeson estimate, deck runner, model parameter fits, divider edges and load, band-select readings, logic and flow report readers |
+| signoff/ | pqo.toml (every row of the specification, the device-voltage, settling, model tuning-margin and divider rows), pqo_top.toml (DRC, LVS and the disabled current of the drawn circuit), the copied limits, pending |
 | tests/ | Unit tests, inputs in tests/cases, planted faults in tests/faults |
 | doc/ | Datasheet, design review table, design notes, layout.png (made by `make layout-png`), bandsel_layout.png (made by `make bandsel-png`), and tuning.png, iq.png and startup.png (made by `make curves`) |
