@@ -184,7 +184,9 @@ has not been built yet, and its key stands in signoff/pending.
      - Shorter channels runs after the settling mend, a short model margin
        bench for the model fault, direct operating points in the mismatch
        samples
-     - CI's CPU-minutes and the README's table of each bench and corner
+     - CI's CPU-minutes and the README's table of each bench and corner;
+       24.6 minutes and 137.2 CPU-minutes with the loops and bandsel benches
+       (CI run of commit f4f35b7); closed
    * - R23
      - The band word that serves a channel moves with the corner, so a fixed
        table fails on part of the process spread
