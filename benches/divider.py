@@ -1,7 +1,6 @@
 """Divider bench: division range, top frequency, input load, duty and power"""
 
 import os
-import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -227,19 +226,14 @@ def report(points, fmax, off):
 def main():
     started = time.monotonic()
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"divider: {missing} is not set; run this bench through signoff "
-              "(signoff sim signoff/pqo.toml divider)")
+        signoff = deck.signoff_run()
+    except deck.DeckError as error:
+        print(f"divider: {error}; run this bench through signoff (signoff sim signoff/pqo.toml divider)")
         return 2
     try:
-        bench = Bench(folder, header, netlist, vdd,
+        bench = Bench(signoff.folder, signoff.header, signoff.netlist, signoff.vdd,
                       keep_raw=os.environ.get("DIVIDER_KEEP_RAW", "") not in ("", "0"))
-        note(f"corner {corner}, vdd {vdd:.3f} V, working in {folder}")
+        note(f"corner {signoff.corner}, vdd {signoff.vdd:.3f} V, working in {signoff.folder}")
 
         # Run the sweep, the search and the disabled cell
         points = sweep(bench)
@@ -251,9 +245,8 @@ def main():
         return 1
 
     # Report the run time
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = children.ru_utime + children.ru_stime + time.process_time()
-    figure("run_seconds", time.monotonic() - started, 1)
+    wall, cpu = deck.run_time(started)
+    figure("run_seconds", wall, 1)
     figure("cpu_seconds", cpu, 1)
     return 0
 

@@ -1,7 +1,6 @@
 """Loops bench: phase margin of the helper follower and the amplitude limiter"""
 
 import os
-import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -303,18 +302,15 @@ def below_unity(tag, standard, low, move):
 def main():
     started = time.monotonic()
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        print(f"loops: {missing} is not set; run this bench through signoff "
-              "(signoff sim signoff/pqo.toml loops)")
+        signoff = deck.signoff_run()
+    except deck.DeckError as error:
+        print(f"loops: {error}; run this bench through signoff (signoff sim signoff/pqo.toml loops)")
         return 2
+    folder, corner = signoff.folder, signoff.corner
     try:
         if corner not in CHANNEL_SETTINGS:
             raise BenchError(f"no channel settings are listed for corner {corner}")
-        bench = Bench(folder, header, netlist, corner,
+        bench = Bench(folder, signoff.header, signoff.netlist, corner,
                       keep_raw=os.environ.get("LOOPS_KEEP_RAW", "") not in ("", "0"))
         note(f"corner {corner}, {'extracted (flat)' if bench.flat else 'schematic'} pqo_top, "
              f"working in {folder}")
@@ -341,9 +337,8 @@ def main():
         return 1
 
     # Report the run time
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = children.ru_utime + children.ru_stime + time.process_time()
-    figure("run_seconds", time.monotonic() - started, 1)
+    wall, cpu = deck.run_time(started)
+    figure("run_seconds", wall, 1)
     figure("cpu_seconds", cpu, 1)
     return 0
 

@@ -1,7 +1,11 @@
 """ngspice decks written from templates and run in batch mode"""
 
+import os
 import re
+import resource
 import subprocess
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 # Lines that void a run, as signoff reads them
@@ -12,6 +16,36 @@ FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) a
 
 class DeckError(RuntimeError):
     """A deck could not be written or its simulation failed."""
+
+
+@dataclass(frozen=True)
+class SignoffRun:
+    """What signoff hands a command bench: its run folder, model header, netlist and corner."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    vdd: float
+
+
+def signoff_run(environ=None):
+    """The run that signoff set up for this command bench, read from its environment."""
+    environ = os.environ if environ is None else environ
+    try:
+        return SignoffRun(Path(environ["SIGNOFF_DIR"]), Path(environ["SIGNOFF_HEADER"]),
+                          Path(environ["SIGNOFF_NETLIST"]), environ["SIGNOFF_CORNER"],
+                          float(environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise DeckError(f"{missing} is not set") from None
+    except ValueError:
+        raise DeckError(f"SIGNOFF_VDD is '{environ['SIGNOFF_VDD']}', not a number") from None
+
+
+def run_time(started):
+    """Wall and CPU seconds since `started` (time.monotonic), this process and its children."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.monotonic() - started, children.ru_utime + children.ru_stime + time.process_time()
 
 
 def fill(text, fields):
