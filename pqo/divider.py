@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .samples import checked_samples
+
 
 class ClockError(ValueError):
     """Raised when a waveform or a window cannot be measured."""
@@ -33,19 +35,7 @@ class InputLoad:
 
 
 def _checked(t, waveforms, t_start=None, t_stop=None):
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or t.size < 2:
-        raise ClockError("time vector is empty or not one-dimensional")
-    arrays = []
-    for y in waveforms:
-        y = np.asarray(y, dtype=float)
-        if y.shape != t.shape:
-            raise ClockError(f"waveform has shape {y.shape}, time has {t.shape}")
-        arrays.append(y)
-    if not np.all(np.isfinite(t)) or not all(np.all(np.isfinite(y)) for y in arrays):
-        raise ClockError("input holds non-finite values")
-    if np.any(np.diff(t) < 0):
-        raise ClockError("time vector is not sorted")
+    t, arrays = checked_samples(t, waveforms, ClockError, least=2)
     if t_start is not None and not (t[0] <= t_start < t_stop <= t[-1]):
         raise ClockError(f"window {t_start:.6g} s to {t_stop:.6g} s is not inside the data "
                          f"({t[0]:.6g} s to {t[-1]:.6g} s)")

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from .samples import checked_samples
+
 
 class NoStartup(ValueError):
     """Raised when the envelope never reaches the requested level."""
@@ -76,16 +78,7 @@ def startup_time(t, v, final_amplitude, start, fraction=0.9):
 
 
 def _checked(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.size < 3:
-        raise ValueError("time vector is not one-dimensional with at least 3 points")
-    if v.shape != t.shape:
-        raise ValueError(f"waveform has shape {v.shape}, time has {t.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("input holds non-finite values")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("time vector is not sorted")
+    t, (v,) = checked_samples(t, [v], least=3)
     return t, v
 
 

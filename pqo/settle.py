@@ -5,6 +5,7 @@ import math
 import numpy as np
 from scipy.optimize import curve_fit
 
+from .samples import checked_samples
 from .sinefit import fit_sine
 
 
@@ -146,14 +147,7 @@ def drift_left(t, y, early, late, tau, floor=0.05):
 
 
 def _checked(t, y):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
-        raise ValueError("t and y must be one-dimensional, of equal length, with 2 points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise ValueError("input holds non-finite values")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("time vector is not sorted")
+    t, (y,) = checked_samples(t, [y], least=2)
     return t, y
 
 

@@ -6,6 +6,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 
+from .samples import checked_samples
+
 
 class NoOscillation(ValueError):
     """Raised when a waveform holds no usable tone."""
@@ -146,20 +148,8 @@ def _fit(t, waveforms, freq_guess, floor, min_cycles, t_start, t_stop, t_ref, ha
 
 
 def _checked_input(t, waveforms):
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or t.size == 0:
-        raise NoOscillation("time vector is empty or not one-dimensional")
-    arrays = []
-    for y in waveforms:
-        y = np.asarray(y, dtype=float)
-        if y.shape != t.shape:
-            raise NoOscillation(f"waveform has shape {y.shape}, time has {t.shape}")
-        arrays.append(y)
-    if not np.all(np.isfinite(t)) or not all(np.all(np.isfinite(y)) for y in arrays):
-        raise NoOscillation("input holds non-finite values")
+    t, arrays = checked_samples(t, waveforms, NoOscillation)
     steps = np.diff(t)
-    if np.any(steps < 0):
-        raise NoOscillation("time vector is not sorted")
 
     # Drop repeated time points
     # Keep the later sample of a repeated time point,
