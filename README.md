@@ -70,7 +70,7 @@ Connect band to b1 and b0, boost to boost, and tank_p and tank_n to the divider.
 
 ## Results
 
-Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit f4f35b7 on 2026-12-23 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone). The oscillator's figures are the same as in the CI run of commit a6fc1a4, because its circuit has not changed since. Later commits change only documents. The value is the worst over the corners that the row covers. The divider is not drawn yet, so the rows that simulate it take its schematic.
+Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit f4f35b7 on 2026-12-23 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone). The oscillator's figures are the same as in the CI run of commit a6fc1a4, because its circuit has not changed since. The clean-clone CI run of commit e64f831 (shared measurement code, 2026-12-23) printed every figure of the table again unchanged, exited 0 and took 25.0 minutes and 136.3 CPU-minutes; the bench times below are those of f4f35b7, within 0.6 minutes of it. Later commits change only documents. The value is the worst over the corners that the row covers. The divider is not drawn yet, so the rows that simulate it take its schematic.
 
 | Row | Limit | Value | Worst corner | From | Bench |
 |---|---|---|---|---|---|
