@@ -10,7 +10,8 @@ LAYOUT = layout/primitives.py layout/pqo_core.py layout/pqo_bias.py layout/pqo_b
 	layout/pqo_top.py
 MERGED = build/merged/pqo_top.spice
 
-.PHONY: all model channels startup bandsel logic reset flow bandsel-png test unit signoff records gds extracted layout-png crossings curves
+.PHONY: all model channels startup bandsel logic reset flow bandsel-png test unit signoff records gds extracted layout-png crossings curves \
+	resistors
 
 all: model extracted channels
 
@@ -37,6 +38,10 @@ $(MERGED): $(GDS) layout/reduce_extraction.py ip/*.spice
 	mkdir -p build/merged
 	signoff extract layout/extract.toml pqo_top
 	$(PYTHON) layout/reduce_extraction.py build/extracted/pqo_top.spice $(MERGED)
+
+# Drawn rppd chains against the schematic devices at typical
+resistors: extracted
+	$(PYTHON) layout/resistor_values.py ip $(MERGED)
 
 layout-png: $(GDS)
 	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(GDS) -rd png=doc/layout.png

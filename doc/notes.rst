@@ -996,6 +996,96 @@ from the single script of commit 80fbf30 by KLayout's LayoutDiff (KLayout
 names and the same 261.46 x 578.56 um bounding box. The same comparison with
 each of the three fault patches, original against rebased, was identical too.
 
+Drawn resistor values
+---------------------
+
+The kit's rppd model gives R = Rsh l / (w + 0.012 um) + 2 x 35 ohm um / w, where
+the 0.012 um is the width that the subcircuit and the r3_cmc model each add and
+the second term is the contact resistance of the two heads. At typical, Rsh is
+260 ohm/sq. The formula is in layout/rppd.py and matches an ngspice operating
+point on the kit's model to 0.1 ohm (0.5 x 94 um gives 47874.4 ohm).
+
+A resistor that is folded into several PCell columns gets a pair of heads for
+every column, so eight columns of l / 8 come out about 2 percent high. Every
+folded resistor is now drawn with column_length() of layout/primitives.py, which
+shortens the columns until their series sum equals the schematic device. The
+Metal1 joints between columns are about 0.5 ohm each and the extraction holds no
+wire resistance, so they are not counted. Only pqo_bias folds resistors. The
+core, buffer and hybrid draw every rppd as one column at its schematic size.
+
+Note that LVS compares the summed length of a chain with the schematic within 1
+percent, and that each extra column costs 0.28 um of length at 0.5 um width.
+Eight columns for Xlim_roff would need 2.0 percent less length, which LVS
+refused (L 92.08 um against 94 um). Xlim_roff, Xlim_rb_p and Xlim_rb_n are
+therefore drawn as four columns (0.87 percent short), and Xlim_rtop and
+Xlim_source as one column with a Metal1 return beside it. The limiter strip is
+11.5 um taller, and pqo_top grows from 261.5 x 578.6 um to 261.5 x 590.3 um.
+column_length() refuses a count that LVS would refuse.
+
+``make resistors`` (layout/resistor_values.py) reads the schematic in ip/ and
+the reduced extraction, follows each chain of columns from one schematic net to
+the next, and compares both through the same formula. It fails beyond 0.5
+percent. The run of 2026-12-23 at typical passed for all 27 rppd, worst
+Xlim_roff at +0.008 percent.
+
+.. list-table:: rppd values at typ_1p20V_27C (make resistors, 2026-12-23)
+   :header-rows: 1
+
+   * - Device
+     - Columns
+     - Schematic
+     - Drawn
+     - Error
+     - Before (eight or two columns)
+   * - Xdt_p, Xdt_n
+     - 1
+     - 2125.3 ohm
+     - 2125.3 ohm
+     - 0.000 %
+     - 0.000 %
+   * - Xdb_p, Xdb_n
+     - 1
+     - 7546.3 ohm
+     - 7546.3 ohm
+     - 0.000 %
+     - 0.000 %
+   * - Xlim_roff
+     - 4
+     - 47874.4 ohm
+     - 47878.0 ohm
+     - +0.008 %
+     - +2.047 %
+   * - Xlim_rtop
+     - 1
+     - 8772.8 ohm
+     - 8772.8 ohm
+     - 0.000 %
+     - +1.596 %
+   * - Xlim_rb_p, Xlim_rb_n
+     - 4
+     - 48890.0 ohm
+     - 48893.6 ohm
+     - +0.007 %
+     - +2.004 %
+   * - Xlim_source
+     - 1
+     - 7960.3 ohm
+     - 7960.3 ohm
+     - 0.000 %
+     - +1.759 %
+   * - XR1A (hybrid)
+     - 1
+     - 399.4 ohm
+     - 399.4 ohm
+     - 0.000 %
+     - 0.000 %
+
+The heads do not track the sheet, so the compensation holds only at typical. At
+the res_bcs and res_wcs sheets (234 and 286 ohm/sq) the four-column chains come
+out +0.10 and -0.07 percent. ``signoff run signoff/pqo_top.toml --only
+drc,lvs`` gave zero DRC errors and an LVS match on the new drawing,
+2026-12-23. No bench was run on it.
+
 Settled readings
 ----------------
 

@@ -6,7 +6,8 @@ import pya
 
 # Put this folder on sys.path, because klayout -r does not add it.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from primitives import box, g5, li, ly, mos, ntap, overlap, pcell, place, ptap, res, stack, via_array  # noqa: E402
+from primitives import (box, column_length, g5, li, ly, mos, ntap, overlap, pcell, place, ptap, res, stack,  # noqa: E402
+                        via_array)
 
 FINGER, LENGTH, PITCH = 5.0, 0.5, 0.88
 ROWS, PAIR, GAP = 12, 13.0, 0.5
@@ -16,7 +17,7 @@ EAST, NORTH = 82.56, 108.3
 AXIS = 57.6
 SWITCH_Y = 79.6
 LIMITER_Y = 95.6
-RES_PITCH = 1.35
+RES_PITCH, RES_WIDTH = 1.35, 0.5
 
 device_cells = {}
 
@@ -62,10 +63,20 @@ def island(c, tab, top):
     stack(c, tab[0] + 0.5, tab[1], tab[2] - 0.5, tab[3], "M2", "M5")
 
 
-def chain(c, xs, h):
-    """Series rppd columns joined alternately at the top and the bottom; returns the first and last bottom heads."""
-    heads = [res(c, x, LIMITER_Y, 0.5, h) for x in xs]
-    for i in range(len(xs) - 1):
+def chain(c, xs, length, y=LIMITER_Y):
+    """Series rppd columns joined alternately at the top and the bottom; returns the first and last bottom heads.
+
+    length is the schematic device's. Each column is cut short for its extra pair of heads. An odd
+    chain gets a Metal1 return in the next slot, so both ends are at the bottom.
+    """
+    h = column_length(RES_WIDTH, length, len(xs))
+    heads = [res(c, x, y, RES_WIDTH, h) for x in xs]
+    if len(xs) % 2:
+        x = xs[-1] + RES_PITCH
+        bottom, top = ((x + 0.02, b[1], x + RES_WIDTH - 0.02, b[3]) for b in heads[-1])
+        box(c, "M1", bottom[0], bottom[1], top[2], top[3])
+        heads.append((bottom, top))
+    for i in range(len(heads) - 1):
         a, b = heads[i][i % 2 == 0], heads[i + 1][i % 2 == 0]
         box(c, "M1", min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
     return heads[0][0], heads[-1][0]
@@ -257,8 +268,10 @@ def draw_pqo_bias(ly):
     box(cell, "M2", 32.2, 94.3, 32.8, 96.0)
 
     # Draw the threshold divider and replica
-    roff = chain(cell, [0.5 + RES_PITCH*i for i in range(8)], 11.75)
-    rtop = chain(cell, [12.6 + RES_PITCH*i for i in range(2)], 8.5)
+    # Four columns at most for Xlim_roff and Xlim_rb, and one for the short resistors: each extra
+    # pair of heads is paid back in length, and LVS allows the summed length only 1 percent.
+    roff = chain(cell, [0.5 + RES_PITCH*i for i in range(4, 8)], 94.0)
+    rtop = chain(cell, [12.6], 17.0)
     h = roff[0]
     box(cell, "M1", h[0], 94.3, h[2], h[3])
     via_array(cell, "V1", h[0], 94.3, h[2], 94.7)
@@ -275,15 +288,13 @@ def draw_pqo_bias(ly):
     s = replica["s"]
     box(cell, "M2", s[0], s[1], s[2], 99.9)
 
-    # Draw the lim_src resistor, two columns, with its substrate tie
-    upper = res(cell, 15.3, 96.6, 0.5, 7.7)
-    lower = res(cell, 15.3 + RES_PITCH, 96.6, 0.5, 7.7)
-    box(cell, "M1", upper[1][0], upper[1][1], lower[1][2], upper[1][3])
-    h = upper[0]
+    # Draw the lim_src resistor with its substrate tie
+    source_end, tie_end = chain(cell, [15.3], 15.4, y=96.6)
+    h = source_end
     via_array(cell, "V1", h[0], h[1], h[2], h[3])
     box(cell, "M2", h[0], h[1], h[2], 99.9)
     ptap(cell, 18.2, 96.0, 1, 10)
-    h = lower[0]
+    h = tie_end
     box(cell, "M1", h[0], h[1], 18.4, h[3])
     stack(cell, 18.2, 102.0, 19.2, 106.0, "M1", "M5")
     box(cell, "M5", 18.2, 94.2, 19.2, 106.0)
@@ -302,8 +313,8 @@ def draw_pqo_bias(ly):
         box(cell, "TM1", *tank)
         ports["tank_" + side] = [("TM1", tank)]
 
-        xs = [flip_x((44.7 + RES_PITCH*i, 0, 45.2 + RES_PITCH*i, 0))[0] for i in range(8)]
-        bias_end, gate_end = chain(cell, xs, 12.0)
+        xs = [flip_x((44.7 + RES_PITCH*i, 0, 45.2 + RES_PITCH*i, 0))[0] for i in range(4, 8)]
+        bias_end, gate_end = chain(cell, xs, 96.0)
         box(cell, "M1", bias_end[0], 94.3, bias_end[2], bias_end[3])
         via_array(cell, "V1", bias_end[0], 94.3, bias_end[2], 94.7)
         line = flip_x((43.3, 95.1, 54.65, 95.5))

@@ -1,6 +1,8 @@
 # Layout primitives
 import pya
 
+from rppd import ohms
+
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
      "M1": (8, 0), "M1pin": (8, 2), "M1txt": (8, 25), "V1": (19, 0), "M2": (10, 0), "M2pin": (10, 2), "M2txt": (10, 25),
      "V2": (29, 0), "M3": (30, 0), "M3pin": (30, 2), "M3txt": (30, 25), "V3": (49, 0), "M4": (50, 0), "M4pin": (50, 2),
@@ -83,6 +85,22 @@ def res(c, x, y, w, l):
     p = pcell("rppd", w=f"{w}u", l=f"{l}u", b="0")
     place(c, p, x, y)
     return (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13), (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
+LVS_LENGTH = 0.01
+def column_length(w, l, columns, joint=0.0):
+    """Length of each of a number of series rppd columns w wide that add up to one w x l device.
+
+    Every column brings its own pair of heads, so each is shorter than l / columns. joint is the
+    resistance of each wire between two columns, in ohms. LVS compares the summed length with
+    l within LVS_LENGTH, which bounds the number of columns.
+    """
+    target = ohms(w, l) - (columns - 1) * joint
+    per_um = ohms(w, 2.0) - ohms(w, 1.0)
+    head = ohms(w, 1.0) - per_um
+    length = round(g5((target / columns - head) / per_um), 3)
+    if columns * length < l * (1 - LVS_LENGTH):
+        raise ValueError(f"{columns} columns of {length} um fall more than {LVS_LENGTH:.0%} short of the "
+                         f"{l} um rppd, which LVS refuses; draw fewer, longer columns")
+    return length
 def ptap(c, x, y, w, l):
     """ptap1 w x l at (x, y). Returns its M1 box."""
     p = pcell("ptap1", w=f"{w}u", l=f"{l}u")

@@ -152,6 +152,7 @@ You need ngspice, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 - `make logic` runs the band-select logic's self-checking testbench in Icarus, and `make reset` the reset test on the RTL and on a Yosys netlist of the kit's cells.
 - `make crossings` runs the start-up, quadrature and channels benches at the seven crossings of the specification's ranges that CI does not run (doc/notes.rst has the results). They judge nothing.
 - `make records` repeats the recorded runs of doc/notes.rst (drift, iref with en, varactor C(V), band bank, band word 0 stress) on the schematics, about 12 minutes. They are outside CI and judge nothing.
+- `make resistors` compares every rppd of the extracted pqo_top, as the series sum of its drawn columns, with its schematic device through the kit's model at typical, and fails beyond 0.5 percent.
 - `make layout-png` redraws doc/layout.png from the GDS.
 - `make flow` runs the flow bench: flow/run.sh takes the band-select logic (rtl/pqo_bandsel.sv) through the stock OpenROAD flow for ihp-sg13g2 in the bench's folder, and benches/flow.py then reads the routed block at the kit's slow and fast Liberty, one corner a session, and prints the worst setup and hold slack, the routing and antenna violations, the cell count, the cell area and the power at typical. `flow/run.sh DIR synth` stops after synthesis and leaves the netlist in DIR/results/ihp-sg13g2/pqo_bandsel/base/1_2_yosys.v. `make bandsel-png` redraws doc/bandsel_layout.png from the flow's GDS.
 - `make curves` runs the model's block runs and then the model over the whole tuning window at the four corners and at typical process over 1.14 V to 1.26 V and -40 C to 85 C, and the start-up bench at typical, and draws doc/tuning.png, doc/iq.png and doc/startup.png (benches/plot_curves.py). It is outside CI and judges nothing.
@@ -161,7 +162,7 @@ You need ngspice, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | Folder | Contents |
 |---|---|
 | ip/ | One SPICE subcircuit a file, with the reason for each size beside the device |
-| layout/ | pqo_core.py, pqo_bias.py, pqo_buffer.py and pqo_hybrid.py, one KLayout script a drawn block, each of which writes that block alone when run by itself; pqo_top.py, which places and wires them into the whole circuit except the inductor; primitives.py, the layer table and drawing helpers that they share; reduce_extraction.py, which merges parallel fingers of the extracted netlist and moves sub-femtofarad coupling caps to ground; extract.toml, the configuration used to extract |
+| layout/ | pqo_core.py, pqo_bias.py, pqo_buffer.py and pqo_hybrid.py, one KLayout script a drawn block, each of which writes that block alone when run by itself; pqo_top.py, which places and wires them into the whole circuit except the inductor; primitives.py, the layer table and drawing helpers that they share; reduce_extraction.py, which merges parallel fingers of the extracted netlist and moves sub-femtofarad coupling caps to ground; rppd.py, the kit's rppd resistance; resistor_values.py, which compares the drawn rppd chains with the schematic; extract.toml, the configuration used to extract |
 | model/ | pqo_vco.va, the Verilog-A model |
 | rtl/ | pqo_bandsel.sv, the band-select logic; pqo_osc_model.sv, the behavioural oscillator and divider; pqo_bandsel_tb.sv, the self-checking testbench; pqo_bandsel_reset_tb.sv, the reset test |
 | flow/ | config.mk, constraint.sdc and the small Tcl files that run the stock OpenROAD flow on the band-select logic, and run.sh, which runs it in a folder given as its argument |
