@@ -128,8 +128,8 @@ def deck_fields(searches, vdd_expr="{vdd}"):
 
     # Vector order: the first net is the top bit
     nets = (["div_clk"] + [f"target{bit}" for bit in reversed(range(16))]
-            + ["logic_low"] * 3 + ["channel", "start", "rst_n", "clk_ref"])
-    digital_in = [f"logic_in{bit}" for bit in reversed(range(24))]
+            + ["logic_low"] * 3 + ["low_power", "channel", "start", "rst_n", "clk_ref"])
+    digital_in = [f"logic_in{bit}" for bit in reversed(range(25))]
     digital_out = [f"logic_out{bit}" for bit in reversed(range(6))]
     return {
         "VTUNE_PWL": pwl(vtune),

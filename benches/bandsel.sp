@@ -38,6 +38,8 @@ Vrst_n rst_n 0 pwl(0 0 @RESET_END@ 0 @RESET_RISE@ {vdd})
 Vstart start 0 pwl(@START_PWL@)
 Vchannel channel 0 pwl(@CHANNEL_PWL@)
 Vlow logic_low 0 0
+* low_power held low, so both channels search with boost high
+Vlow_power low_power 0 0
 @TARGET_SOURCES@
 
 * band-select logic: one input and one output vector, bridges with 100 ps edges

@@ -7,6 +7,7 @@ module pqo_bandsel (
     input  logic        rst_n,
     input  logic        start,
     input  logic        channel,
+    input  logic        low_power,
     input  logic [2:0]  window,
     input  logic [15:0] target,
     input  logic        div_clk,
@@ -92,7 +93,8 @@ module pqo_bandsel (
         else
             distance = target - count;
 
-    assign boost = ~channel;
+    // Tail step: high at both channels, low only for 1090 MHz in the low-power setting
+    assign boost = ~(channel & low_power);
 
     always_ff @(posedge clk_ref or negedge reset_sync_n)
         if (!reset_sync_n) begin

@@ -6,7 +6,8 @@ module pqo_bandsel_reset_tb;
 
     localparam real REF_PERIOD_NS = 25.0;
     localparam real DIV_PERIOD_NS = 3.587;
-    localparam int INSTANCES = 3;
+    localparam int CLOCKINGS = 3;
+    localparam int INSTANCES = 2 * CLOCKINGS;
     localparam int OUTPUTS = 5;
 
     logic        clk_ref = 1'b0;
@@ -17,8 +18,9 @@ module pqo_bandsel_reset_tb;
     logic [15:0] target = 16'd436;
     logic        div_running = 1'b0;
 
-    // div_clk stopped low, stopped high, and running from an arbitrary phase
-    logic [INSTANCES-1:0] div_clk;
+    // div_clk stopped low, stopped high, and running from an arbitrary phase, each with
+    // low_power low and high
+    logic [CLOCKINGS-1:0] div_clk;
     assign div_clk[0] = 1'b0;
     assign div_clk[1] = 1'b1;
 
@@ -29,6 +31,11 @@ module pqo_bandsel_reset_tb;
     end
 
     assign div_clk[2] = div_running;
+
+    logic [INSTANCES-1:0] instance_clock;
+    logic [INSTANCES-1:0] low_power;
+    assign instance_clock = {div_clk, div_clk};
+    assign low_power = {{CLOCKINGS{1'b1}}, {CLOCKINGS{1'b0}}};
 
     always #(REF_PERIOD_NS / 2.0) clk_ref = ~clk_ref;
 
@@ -44,9 +51,10 @@ module pqo_bandsel_reset_tb;
             .rst_n(rst_n),
             .start(start),
             .channel(channel),
+            .low_power(low_power[index]),
             .window(window),
             .target(target),
-            .div_clk(div_clk[index]),
+            .div_clk(instance_clock[index]),
             .band(band[index]),
             .boost(boost[index]),
             .busy(busy[index]),

@@ -13,25 +13,25 @@ module pqo_osc_model #(
     output logic       div_clk
 );
 
-    // Band ends of the extracted circuit at typ_1p20V_27C with boost 0, from the channels bench
+    // Band ends of the extracted circuit at typ_1p20V_27C with boost 1, from the channels bench
     localparam real VTUNE_LOW = 0.15;
     localparam real VTUNE_HIGH = 1.05;
 
     function automatic real band_low_hz(input logic [1:0] word);
         case (word)
-            2'd0: return 1001.5e6;
-            2'd1: return 952.2e6;
-            2'd2: return 910.1e6;
-            default: return 874.4e6;
+            2'd0: return 1002.7e6;
+            2'd1: return 953.1e6;
+            2'd2: return 909.9e6;
+            default: return 873.4e6;
         endcase
     endfunction
 
     function automatic real band_high_hz(input logic [1:0] word);
         case (word)
-            2'd0: return 1230.0e6;
-            2'd1: return 1145.3e6;
-            2'd2: return 1072.6e6;
-            default: return 1012.4e6;
+            2'd0: return 1223.9e6;
+            2'd1: return 1142.3e6;
+            2'd2: return 1072.2e6;
+            default: return 1012.8e6;
         endcase
     endfunction
 
