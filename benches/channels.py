@@ -3,7 +3,9 @@
 A command bench of signoff/pqo.toml. It runs, one after another in
 $SIGNOFF_DIR, the whole circuit from rest (benches/channels_run.sp) at the two
 tuning ends of every band word and tail step, then the search for each channel
-and one noise deck (benches/channels_noise.sp) at the 1090 MHz setting. It
+with boost high and for the low-power setting (1090 MHz with boost low), and
+the noise decks (benches/channels_noise.sp, benches/channels_limiter_noise.sp)
+at both 1090 MHz settings. It
 prints figures as 'name = number'; every other line it prints starts with
 'channels:'. It exits non-zero when a simulation fails or a figure cannot be
 measured.
@@ -26,7 +28,9 @@ from pqo.leeson import (combine_dbc, fm_noise_dbc_hz, leeson_share_dbc_hz,  # no
                         rael_abidi_noise_factor, tail_noise_term, tank_power_w)
 from pqo.noise import device_totals, group_totals, read_noise_print, remove_share  # noqa: E402
 from pqo.quadrature import measure_channel  # noqa: E402
-from pqo.netlist import MOS, NetlistError, flat_devices, is_flat, probe, subcircuit  # noqa: E402
+from pqo.netlist import (MOS, NetlistError, flat_devices, instance_line, is_flat, probe,  # noqa: E402
+                         squares, subcircuit)
+from pqo.oxide import OFF_PER_SQUARE_A, DeviceStateError, off_state_peak  # noqa: E402
 from pqo.raw import RawFileError, read_raw, vector  # noqa: E402
 from pqo.search import V_TUNE_HI, V_TUNE_LO, find_setting, tune_margin, tuning_gain  # noqa: E402
 from pqo.settle import (SETTLING_TAU, NotSettled, cycle_mean, drift_left, settling_time,  # noqa: E402
@@ -51,8 +55,13 @@ SETTLE_TOL = 0.01
 STEP = "5p"
 DRIFT_ALLOWED_HZ = 100e3
 
-# Settings
-BOOST_FOR = {978e6: 1, 1090e6: 0}
+# Settings: tag, channel and boost of every search
+# Both channels run with boost high. The low-power setting is 1090 MHz with boost low, and
+# its own margin is not part of tune_margin_mhz.
+SETTINGS = (("ch978", 978e6, 1), ("ch1090", 1090e6, 1), ("lp1090", 1090e6, 0))
+CHANNEL_TAGS = ("ch978", "ch1090")
+LOW_POWER_TAG = "lp1090"
+BOOSTS = (1, 0)
 BAND_WORDS = (0, 1, 2, 3)
 SEARCH_STEPS = 2
 TOL_HZ = 100e3
@@ -62,7 +71,7 @@ IQ_FLOOR_V = 0.01
 # Phase-noise estimate
 OFFSET_HZ = 1e6
 GAMMA = 1.0
-NOISE_CHANNEL = 1090e6
+NOISE_TAGS = {"ch1090": "pn", "lp1090": "lp1090_pn"}
 RPPD_CHECKED = "n.xdut.xvco.xcore.xdt_p.nr1_body thermal noise"
 
 # Devices that the noise decks probe, found in a flat extracted netlist by model,
@@ -74,6 +83,19 @@ DEVICES = {
     "xdut.xvco.xbias.xlim_mirror": ("sg13_lv_pmos", "xvco_xbias_lim_det", ("xvco_xbias_lim_det", "vdd")),
     "xdut.xvco.xcore.xdt_p": ("rppd", None, ("vdd", "xvco_xcore_x_p")),
 }
+
+# Devices whose gate sees the tank node: their gate-to-bulk voltage counts only while they are
+# off, and their drain currents are saved to tell when that is
+OFF_STATE = {
+    "xdut.xvco.xcore.xpair_p": ("sg13_lv_nmos", "tank_n", ("tank_p", "xvco_tail")),
+    "xdut.xvco.xcore.xpair_n": ("sg13_lv_nmos", "tank_p", ("tank_n", "xvco_tail")),
+    "xdut.xbuffer.xfollow_p": ("sg13_lv_nmos", "tank_p", ("vdd", "out_p")),
+    "xdut.xbuffer.xfollow_n": ("sg13_lv_nmos", "tank_n", ("vdd", "out_n")),
+}
+OFF_STATE_GATES = {"xdut.xvco.xcore.xpair_p": "v(tank_n)", "xdut.xvco.xcore.xpair_n": "v(tank_p)",
+                   "xdut.xbuffer.xfollow_p": "v(tank_p)", "xdut.xbuffer.xfollow_n": "v(tank_n)"}
+OFF_STATE_GROUPS = {"pair": ("xdut.xvco.xcore.xpair_p", "xdut.xvco.xcore.xpair_n"),
+                    "follower": ("xdut.xbuffer.xfollow_p", "xdut.xbuffer.xfollow_n")}
 
 # Nets of pqo_bias by which the tail noise is grouped: the limiter, and the mirror legs with
 # the reference that sets nbias (drain or source on one of these)
@@ -134,12 +156,34 @@ class Bench:
 
     def __post_init__(self):
         try:
-            self.devices = flat_devices(self.netlist, DEVICES)
+            self.devices = flat_devices(self.netlist, {**DEVICES, **OFF_STATE})
+            text = self.netlist.read_text(errors="replace")
+            self.squares = {path: squares(instance_line(
+                text, "pqo_top", self.devices.get(path, path).removeprefix("xdut.")))
+                for path in OFF_STATE}
         except NetlistError as error:
             raise BenchError(str(error)) from None
         if self.devices:
             print("channels: the netlist of pqo_top is flat (extracted); probes: "
                   + ", ".join(f"{a} is {b}" for a, b in self.devices.items()))
+        print(f"channels: off while the drain current is below {1e9 * OFF_PER_SQUARE_A:.0f} nA a "
+              "square: " + ", ".join(f"{path.split('.')[-1]} {OFF_PER_SQUARE_A * n * 1e6:.1f} uA"
+                                     for path, n in self.squares.items()))
+
+    def current_name(self, path):
+        """Raw-file name of a device's saved drain current."""
+        return f"i({self.probe(f'@n.{path}.nsg13_lv_nmos[ids]')})"
+
+    def currents(self, data, name):
+        """Saved drain currents of the off-state devices; a missing one stops the bench."""
+        found = {}
+        for path in OFF_STATE:
+            vector_name = self.current_name(path)
+            if vector_name not in data:
+                raise BenchError(f"simulation {name} saved no {vector_name}, so the state of "
+                                 f"{path} cannot be read")
+            found[path] = data[vector_name]
+        return found
 
     def probe(self, text):
         """Rewrite schematic probes of a deck or a noise name for a flat netlist."""
@@ -166,7 +210,8 @@ class Bench:
         start = time.monotonic()
         self.simulate(name, "channels_run.sp", {
             "VTUNE": f"{vtune:.9g}", "BAND1": (word >> 1) & 1, "BAND0": word & 1,
-            "BOOST": boost, "STOP": f"{WINDOW_STOP * 1e9:g}n", "RAW": raw.name})
+            "BOOST": boost, "STOP": f"{WINDOW_STOP * 1e9:g}n", "RAW": raw.name,
+            "CURRENTS": " ".join(f"@n.{path}.nsg13_lv_nmos[ids]" for path in OFF_STATE)})
         seconds = time.monotonic() - start
         try:
             data = Vectors(read_raw(raw))
@@ -174,7 +219,8 @@ class Bench:
             raise BenchError(f"simulation {name} left no usable raw file ({error})") from None
         if data["time"][-1] < WINDOW_STOP * (1 - 1e-9):
             raise BenchError(f"simulation {name} stopped at {data['time'][-1] * 1e9:.3f} ns")
-        run = measure_run(data, word, boost, float(vtune), seconds, raw)
+        stress = device_stress(data, self.currents(data, name), self.squares)
+        run = measure_run(data, word, boost, float(vtune), seconds, raw, stress)
         self.runs[key] = run
         if not self.keep_raw:
             raw.unlink()
@@ -235,7 +281,7 @@ def noise_groups(netlist):
     return groups
 
 
-def measure_run(data, word, boost, vtune, seconds, raw):
+def measure_run(data, word, boost, vtune, seconds, raw, stress):
     """Frequency, amplitude, settling, node X drift, currents and device voltages of a run."""
     t = data["time"]
     tank = data[TANK_P] - data[TANK_N]
@@ -247,7 +293,7 @@ def measure_run(data, word, boost, vtune, seconds, raw):
     except NoOscillation as reason:
         print(f"channels: band {word} boost {boost} vtune {vtune:.4f} V: no oscillation ({reason})")
         return Run(word, boost, vtune, math.nan, 0.0, math.nan, math.nan, math.nan, math.nan,
-                   math.nan, math.nan, device_stress(data), None, seconds, raw)
+                   math.nan, math.nan, stress, None, seconds, raw)
 
     # Settling of the amplitude and of node X
     try:
@@ -283,11 +329,16 @@ def measure_run(data, word, boost, vtune, seconds, raw):
     out_min = float(min(np.min(data[OUT_P][late]), np.min(data[OUT_N][late])))
     sink_min = float(min(np.min(data[SINK_P][late]), np.min(data[SINK_N][late])))
     return Run(word, boost, vtune, fit.freq, fit.amplitude, settle, tau_x, residual_hz, tail_a,
-               out_min, sink_min, device_stress(data), iq, seconds, raw)
+               out_min, sink_min, stress, iq, seconds, raw)
 
 
-def device_stress(data):
-    """Peak magnitudes of the device voltages over the whole run, from rest."""
+def device_stress(data, currents, sizes):
+    """Peak magnitudes of the device voltages over the whole run, from rest.
+
+    The gate-to-bulk voltage of the pair and the followers is also taken over the time points at
+    which the device is off alone, because while it conducts its oxide sees the channel, which
+    VGS and VGD bound.
+    """
     def peak(*differences):
         return float(max(np.max(np.abs(value)) for value in differences))
 
@@ -302,12 +353,19 @@ def device_stress(data):
         switch_vgd.append(peak(g - a, g - b))
         switch_vds.append(peak(a - b))
         switch_vgb.append(peak(g))
+    off = {}
+    for path, gate in OFF_STATE_GATES.items():
+        try:
+            off[path] = off_state_peak(data[gate], currents[path], sizes[path])[0]
+        except DeviceStateError as error:
+            raise BenchError(f"the state of {path} cannot be read: {error}") from None
     return {
         # Xpair_p: drain tank_p, gate tank_n, source tail, bulk vss (and the mirror image)
         "pair_vgs_max_v": peak(tank_n - tail, tank_p - tail),
         "pair_vgd_max_v": peak(tank_n - tank_p),
         "pair_vds_max_v": peak(tank_p - tail, tank_n - tail),
         "pair_vgb_max_v": peak(tank_p, tank_n),
+        "pair_vgb_off_max_v": max(off[path] for path in OFF_STATE_GROUPS["pair"]),
         # Xvar_p: gate x_p, source and drain on vtune, bulk vss
         "var_vgs_max_v": peak(x_p - vtune, x_n - vtune),
         "var_vgb_max_v": peak(x_p, x_n),
@@ -321,6 +379,7 @@ def device_stress(data):
         "follower_vgd_max_v": peak(tank_p - vdd, tank_n - vdd),
         "follower_vds_max_v": peak(vdd - out_p, vdd - out_n),
         "follower_vgb_max_v": peak(tank_p, tank_n),
+        "follower_vgb_off_max_v": max(off[path] for path in OFF_STATE_GROUPS["follower"]),
     }
 
 
@@ -336,7 +395,7 @@ def figure(name, value, digits=4):
 
 def band_ends(bench):
     """Frequencies at both tuning ends of every band word, at both tail steps."""
-    ends = {boost: {} for boost in sorted(set(BOOST_FOR.values()))}
+    ends = {boost: {} for boost in BOOSTS}
     for boost in ends:
         for word in BAND_WORDS:
             low = bench.transient(word, boost, V_TUNE_LO)
@@ -348,33 +407,39 @@ def band_ends(bench):
             else:
                 print(f"channels: band {word} at boost {boost} is left out: it does not oscillate "
                       "at both tuning ends")
+
+    # Limited amplitude at the top of band word 0
+    for boost in ends:
+        top = bench.transient(0, boost, V_TUNE_HI)
+        if not math.isfinite(top.freq):
+            raise BenchError(f"no oscillation at the top of band word 0 with boost {boost}")
+        figure(f"band0_top_boost{boost}_tank_mv", 1e3 * top.amplitude, 1)
     return ends
 
 
 def search(bench, ends):
     """Band word with the larger margin, then the interpolated run and secant steps."""
     settings = {}
-    for target, boost in BOOST_FOR.items():
+    for tag, target, boost in SETTINGS:
         if not ends[boost]:
             raise BenchError(f"no band word oscillates at both tuning ends with boost {boost}")
         word, margin = tune_margin(ends[boost], target)
         f_lo, f_hi = ends[boost][word]
-        print(f"channels: {target / 1e6:.0f} MHz: band {word} at boost {boost}, "
+        print(f"channels: {tag}, {target / 1e6:.0f} MHz: band {word} at boost {boost}, "
               f"margin {margin / 1e6:.3f} MHz")
         setting = find_setting(lambda w, v, boost=boost: bench.frequency(w, boost, v), word, target,
                                V_TUNE_LO, V_TUNE_HI, f_lo, f_hi, steps=SEARCH_STEPS, tol_hz=TOL_HZ)
-        settings[target] = (setting, boost, margin)
+        settings[tag] = (setting, boost, margin)
     return settings
 
 
 def report_channels(bench, ends, settings):
-    """Row figures and per-channel figures at each channel's final setting."""
+    """Row figures and per-setting figures at each setting's final run."""
     rows = {}
-    for target, (setting, boost, margin) in settings.items():
+    for tag, (setting, boost, margin) in settings.items():
         run = bench.transient(setting.band_word, boost, setting.vtune)
         if run.iq is None:
-            raise BenchError(f"no output at the {target / 1e6:.0f} MHz setting")
-        tag = f"ch{target / 1e6:.0f}"
+            raise BenchError(f"no output at the {tag} setting")
         figure(f"{tag}_band", setting.band_word)
         figure(f"{tag}_boost", boost)
         figure(f"{tag}_vtune_v", setting.vtune)
@@ -394,21 +459,28 @@ def report_channels(bench, ends, settings):
               f"signed quadrature error {run.iq.quad_error_deg:+.3f} deg, "
               f"signed imbalance {run.iq.imbalance_db:+.4f} dB, search points "
               + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in setting.history))
-        rows[target] = (setting, boost, margin, run)
+        rows[tag] = (setting, boost, margin, run)
 
-    # Rows of the specification: the worse channel
-    figure("tune_margin_mhz", min(margin for _, _, margin, _ in rows.values()) / 1e6, 3)
-    figure("quad_error_deg", max(run.iq.quad_error_mag_deg for *_, run in rows.values()), 3)
-    figure("imbalance_db", max(abs(run.iq.imbalance_db) for *_, run in rows.values()), 3)
-    figure("swing_mv", 1e3 * min(min(run.iq.i_amp, run.iq.q_amp) for *_, run in rows.values()), 1)
+    # Rows of the specification: the worse channel with boost high
+    channels = [rows[tag] for tag in CHANNEL_TAGS]
+    figure("tune_margin_mhz", min(margin for _, _, margin, _ in channels) / 1e6, 3)
+    figure("quad_error_deg", max(run.iq.quad_error_mag_deg for *_, run in channels), 3)
+    figure("imbalance_db", max(abs(run.iq.imbalance_db) for *_, run in channels), 3)
+    figure("swing_mv", 1e3 * min(min(run.iq.i_amp, run.iq.q_amp) for *_, run in channels), 1)
+
+    # Low-power setting
+    low_power = rows[LOW_POWER_TAG][3]
+    figure("lowpower_swing_mv", 1e3 * min(low_power.iq.i_amp, low_power.iq.q_amp), 1)
     return rows
 
 
 # Held at 1.65 V. The gate-to-bulk voltage of the pair and the followers is the tank node
-# against the substrate, VDD plus half the tank amplitude by construction, and is printed only.
-HELD = ("pair_vgs_max_v", "pair_vgd_max_v", "pair_vds_max_v", "var_vgs_max_v", "var_vgb_max_v",
-        "bandsw_vgs_max_v", "bandsw_vgd_max_v", "bandsw_vds_max_v", "bandsw_vgb_max_v",
-        "follower_vgs_max_v", "follower_vgd_max_v", "follower_vds_max_v")
+# against the substrate, VDD plus half the tank amplitude, and is held only at the time points
+# where the device is off; while it conducts, its VGS and VGD bound the oxide.
+HELD = ("pair_vgs_max_v", "pair_vgd_max_v", "pair_vds_max_v", "pair_vgb_off_max_v",
+        "var_vgs_max_v", "var_vgb_max_v", "bandsw_vgs_max_v", "bandsw_vgd_max_v",
+        "bandsw_vds_max_v", "bandsw_vgb_max_v", "follower_vgs_max_v", "follower_vgd_max_v",
+        "follower_vds_max_v", "follower_vgb_off_max_v")
 
 
 def report_stress(bench):
@@ -418,6 +490,13 @@ def report_stress(bench):
         worst = max(bench.runs.values(), key=lambda run: run.stress[name])
         figure(name, worst.stress[name])
         print(f"channels: {name} from band {worst.word} boost {worst.boost} vtune {worst.vtune:.4f} V")
+    for boost in BOOSTS:
+        mine = [run for run in bench.runs.values() if run.boost == boost and math.isfinite(run.sink_min)]
+        if not mine:
+            raise BenchError(f"no run with boost {boost} has a sink drain reading")
+        least = min(mine, key=lambda run: run.sink_min)
+        figure(f"sink_vds_min_boost{boost}_v", least.sink_min)
+        print(f"channels: sink_vds_min_boost{boost}_v from band {least.word} vtune {least.vtune:.4f} V")
     held = max(HELD, key=lambda name: max(run.stress[name] for run in bench.runs.values()))
     figure("device_v_max_v", max(run.stress[held] for run in bench.runs.values()))
     print(f"channels: device_v_max_v is {held}")
@@ -466,20 +545,21 @@ def report_timing(bench):
               "constants after its amplitude settled (window_slack_ns_min below 0)")
 
 
-def phase_noise(bench, ends, rows):
+def phase_noise(bench, ends, rows, tag, prefix):
     """Leeson's equation with every tail current counted, plus FM of the bias and tail noise.
 
     The noise factor is Rael and Abidi's 1 + pair + tail, where the tail term takes the
     noise that the mirror legs and the limiter put into the tail node near twice the
     carrier. Near the offset the same currents move the frequency through the tank's
-    pushing by tail current, measured as the tuning gain is.
+    pushing by tail current, measured as the tuning gain is. Figures are printed with the
+    given prefix (pn for the 1090 MHz channel).
     """
-    setting, boost, _, run = rows[NOISE_CHANNEL]
+    setting, boost, _, run = rows[tag]
     word, vtune = setting.band_word, setting.vtune
     controls = {"VTUNE": f"{vtune:.9g}", "BAND1": (word >> 1) & 1, "BAND0": word & 1, "BOOST": boost}
-    log = bench.simulate("noise_1090", "channels_noise.sp", {
+    log = bench.simulate(f"noise_{tag}", "channels_noise.sp", {
         **controls, "VDD": f"{bench.vdd:g}", "BOOST_V": f"{boost * bench.vdd:g}",
-        "AC_RAW": "noise_1090_ac.raw"})
+        "AC_RAW": f"noise_{tag}_ac.raw"})
 
     # Tail currents with the oscillator enabled, and the boost leg switched on
     values = {match[1]: float(match[2]) for match in
@@ -492,20 +572,20 @@ def phase_noise(bench, ends, rows):
     step_a = abs(values["boost_leg_on_a"])
 
     # Loaded tank, oscillator held off
-    ac = read_raw(bench.folder / "noise_1090_ac.raw")
+    ac = read_raw(bench.folder / f"noise_{tag}_ac.raw")
     tank = resonance(ac["frequency"], ac["v(tank_p,tank_n)"])
 
     # Limiter at its mean oscillating current: what the sinks carry and the pair does not
     inject_a = sink_a - run.tail_a
     if not inject_a > 0:
-        raise BenchError(f"the 1090 MHz run takes {1e3 * run.tail_a:.4f} mA through the pair "
+        raise BenchError(f"the {tag} run takes {1e3 * run.tail_a:.4f} mA through the pair "
                          f"against {1e3 * sink_a:.4f} mA in the sinks, so the limiter carries nothing")
-    tail = tail_noise(bench, controls, 2 * run.freq, inject_a)
+    tail = tail_noise(bench, tag, controls, 2 * run.freq, inject_a)
 
     # Pushing: the same setting at the other tail step
     other = bench.transient(word, 1 - boost, vtune)
     if not math.isfinite(other.freq):
-        raise BenchError("no oscillation at the 1090 MHz setting with the other tail step")
+        raise BenchError(f"no oscillation at the {tag} setting with the other tail step")
     push = abs(other.freq - run.freq) / step_a
 
     # Noise factor and Leeson terms
@@ -528,7 +608,7 @@ def phase_noise(bench, ends, rows):
     own = remove_share(total, common)
     rppd = noise.get(f"onoise_{bench.probe(RPPD_CHECKED)}", math.nan)
 
-    # Tuning gain at the 1090 MHz setting from the search points and band ends
+    # Tuning gain at the setting from the search points and band ends
     f_lo, f_hi = ends[boost][word]
     points = [(V_TUNE_LO, f_lo), (V_TUNE_HI, f_hi), *setting.history]
     kv = abs(tuning_gain(points, vtune))
@@ -539,60 +619,61 @@ def phase_noise(bench, ends, rows):
     total_dbc = combine_dbc(*leeson.values(), *fm.values())
 
     # Print
-    print("channels: phase noise at 1 MHz from 1090 MHz below is an ESTIMATE, not a simulated "
+    print(f"channels: {prefix}_es_dbc_hz, phase noise at 1 MHz from 1090 MHz at the {tag} setting "
+          f"(boost {boost}), is an ESTIMATE, not a simulated "
           "figure: Leeson's equation with Rael and Abidi's noise factor F = 1 + 4 gamma I R / "
           "(pi V0) + (4/9) R S_tail(2 f0) / (4 k T), gamma 1, R and Q from the tank impedance with "
-          "the oscillator held off, I and V0 from the 1090 MHz run, S_tail the noise current of the "
+          "the oscillator held off, I and V0 from the run at the setting, S_tail the noise current of the "
           "mirror legs and of the limiter into the tail node from .noise with the detectors held "
           "at their mean oscillating current; plus FM of the varactor bias noise (each side's own "
           "noise at Kv/2 a side, the vtune source common at Kv) and of the tail noise at the "
           "offset through the measured pushing")
-    figure("pn_es_dbc_hz", total_dbc, 2)
+    figure(f"{prefix}_es_dbc_hz", total_dbc, 2)
     for name, level in leeson.items():
-        figure(f"pn_{name}_dbc_hz", level, 2)
+        figure(f"{prefix}_{name}_dbc_hz", level, 2)
     for name, level in fm.items():
-        figure(f"pn_{name}_dbc_hz", level, 2)
-    figure("pn_leeson_dbc_hz", combine_dbc(*leeson.values()), 2)
-    figure("pn_noise_factor", sum(shares.values()), 3)
+        figure(f"{prefix}_{name}_dbc_hz", level, 2)
+    figure(f"{prefix}_leeson_dbc_hz", combine_dbc(*leeson.values()), 2)
+    figure(f"{prefix}_noise_factor", sum(shares.values()), 3)
     for name, share in shares.items():
-        figure(f"pn_factor_{name}", share, 3)
-    figure("pn_loaded_q", tank.q, 3)
-    figure("pn_tank_r_ohm", tank.r_peak, 1)
-    figure("pn_tank_power_mw", 1e3 * power, 4)
-    figure("pn_tail_ma", 1e3 * run.tail_a)
-    figure("pn_sink_ma", 1e3 * sink_a)
+        figure(f"{prefix}_factor_{name}", share, 3)
+    figure(f"{prefix}_loaded_q", tank.q, 3)
+    figure(f"{prefix}_tank_r_ohm", tank.r_peak, 1)
+    figure(f"{prefix}_tank_power_mw", 1e3 * power, 4)
+    figure(f"{prefix}_tail_ma", 1e3 * run.tail_a)
+    figure(f"{prefix}_sink_ma", 1e3 * sink_a)
     gm_legs = values["tail_main_gm_s"] + values["tail_boost_gm_s"]
-    figure("pn_legs_gm_ms", 1e3 * gm_legs, 3)
-    figure("pn_factor_legs_from_gm", GAMMA * 4 / 9 * gm_legs * tank.r_peak, 3)
-    figure("pn_limiter_inject_ma", 1e3 * inject_a)
-    figure("pn_limiter_hold_v", tail["hold_v"])
+    figure(f"{prefix}_legs_gm_ms", 1e3 * gm_legs, 3)
+    figure(f"{prefix}_factor_legs_from_gm", GAMMA * 4 / 9 * gm_legs * tank.r_peak, 3)
+    figure(f"{prefix}_limiter_inject_ma", 1e3 * inject_a)
+    figure(f"{prefix}_limiter_hold_v", tail["hold_v"])
     for where in ("2f0", "offset"):
         for group in ("legs", "limiter"):
-            figure(f"pn_{group}_in_{where}_pa_rthz", 1e12 * tail[where][group], 3)
-    figure("pn_push_mhz_per_ma", push / 1e9, 4)
-    figure("pn_kv_mhz_per_v", kv / 1e6, 3)
-    figure("pn_vn_total_nv_rthz", 1e9 * total, 4)
-    figure("pn_vn_side_nv_rthz", 1e9 * own, 4)
-    figure("pn_vn_vtune_nv_rthz", 1e9 * common, 4)
-    figure("pn_rppd_thermal_nv_rthz", 1e9 * rppd, 4)
-    print(f"channels: tank held off resonates at {tank.freq / 1e6:.2f} MHz; the current-limited "
+            figure(f"{prefix}_{group}_in_{where}_pa_rthz", 1e12 * tail[where][group], 3)
+    figure(f"{prefix}_push_mhz_per_ma", push / 1e9, 4)
+    figure(f"{prefix}_kv_mhz_per_v", kv / 1e6, 3)
+    figure(f"{prefix}_vn_total_nv_rthz", 1e9 * total, 4)
+    figure(f"{prefix}_vn_side_nv_rthz", 1e9 * own, 4)
+    figure(f"{prefix}_vn_vtune_nv_rthz", 1e9 * common, 4)
+    figure(f"{prefix}_rppd_thermal_nv_rthz", 1e9 * rppd, 4)
+    print(f"channels: {tag}: tank held off resonates at {tank.freq / 1e6:.2f} MHz; the current-limited "
           f"estimate pi V0 / (4 I) gives R = {math.pi * run.amplitude / (4 * run.tail_a):.1f} ohm "
           f"against {tank.r_peak:.1f} ohm from the impedance")
-    print(f"channels: pushing from the other tail step, {(other.freq - run.freq) / 1e6:+.4f} MHz "
+    print(f"channels: {tag}: pushing from the other tail step, {(other.freq - run.freq) / 1e6:+.4f} MHz "
           f"for {1e3 * step_a:.4f} mA of boost leg")
     if not rppd > 0:
         print("channels: warning: the rppd divider resistor shows no thermal noise in .noise")
     ranked = sorted(totals.items(), key=lambda item: -item[1])
     print("channels: largest shares of the x_p - vtune noise at 1 MHz (nV/rtHz): "
           + ", ".join(f"{name} {1e9 * value:.3f}" for name, value in ranked[:8]))
-    with open(bench.folder / "noise_1090_devices.txt", "w") as handle:
+    with open(bench.folder / f"noise_{tag}_devices.txt", "w") as handle:
         for name, value in ranked:
             handle.write(f"{name}\t{value:.6e}\n")
 
 
-def tail_noise(bench, controls, f2, inject_a):
+def tail_noise(bench, tag, controls, f2, inject_a):
     """Noise current of the legs and the limiter into the tail node, at 2 f0 and the offset."""
-    log = bench.simulate("tail_noise_1090", "channels_limiter_noise.sp", {
+    log = bench.simulate(f"tail_noise_{tag}", "channels_limiter_noise.sp", {
         **controls, "VDD": f"{bench.vdd:g}", "INJECT_A": f"{inject_a:.9g}", "F2": f"{f2:.9g}",
         "OFFSET": f"{OFFSET_HZ:g}"})
     values = {match[1]: float(match[2]) for match in
@@ -638,14 +719,16 @@ def main():
         ends = band_ends(bench)
         settings = search(bench, ends)
         rows = report_channels(bench, ends, settings)
-        phase_noise(bench, ends, rows)
+        for tag, prefix in NOISE_TAGS.items():
+            phase_noise(bench, ends, rows, tag, prefix)
         report_stress(bench)
         report_timing(bench)
-    except (BenchError, RawFileError, NoOscillation, ValueError) as error:
+    except (BenchError, RawFileError, NoOscillation, NetlistError, ValueError) as error:
         print(f"channels: failed: {error}")
         return 1
     minutes = (time.monotonic() - bench.started) / 60
-    print(f"channels: {len(bench.runs)} transient runs and 2 noise runs took {minutes:.1f} min")
+    print(f"channels: {len(bench.runs)} transient runs and {2 * len(NOISE_TAGS)} noise runs took "
+          f"{minutes:.1f} min")
     return 0
 
 

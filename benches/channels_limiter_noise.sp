@@ -1,5 +1,5 @@
 PassiveQuadOsc channels: limiter and tail noise at the oscillating operating point
-* benches/channels.py fills in the fields written between at signs and runs this deck once, at the 1090 MHz setting.
+* benches/channels.py fills in the fields written between at signs and runs this deck at each 1090 MHz setting.
 * Sources and loads are those of benches/channels_noise.sp with en high.
 .include @HEADER@
 .include @NETLIST@

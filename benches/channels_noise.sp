@@ -1,5 +1,5 @@
 PassiveQuadOsc channels: tail operating point, tank Q and varactor bias noise at one setting
-* benches/channels.py fills in the fields written between at signs and runs this deck once, at the 1090 MHz setting.
+* benches/channels.py fills in the fields written between at signs and runs this deck at each 1090 MHz setting.
 * Sources and loads are those of benches/channels_run.sp, with Itest added across the tank.
 .include @HEADER@
 .include @NETLIST@

@@ -35,14 +35,15 @@ Cl_qn q_n 0 0.5p
 Ikick 0 tank_p pwl(0 0 5n 0 5.01n 250u 5.2n 250u 5.21n 0)
 
 * Save what the figures need: the tank and tail (fit, pair), node X and vtune (varactors),
-* the bank switch nodes, follower outputs and sink drains, inductor currents (tail current)
-* and the four outputs.
+* the bank switch nodes, follower outputs and sink drains, inductor currents (tail current),
+* the four outputs, and the drain currents of the pair and the followers (off state).
 .save v(tank_p) v(tank_n) v(xdut.xvco.tail) v(vdd) v(vtune) v(b1) v(b0)
 .save v(xdut.xvco.xcore.x_p) v(xdut.xvco.xcore.x_n)
 .save v(xdut.xvco.xcore.s0_p) v(xdut.xvco.xcore.s0_n) v(xdut.xvco.xcore.s1_p) v(xdut.xvco.xcore.s1_n)
 .save v(xdut.out_p) v(xdut.out_n) v(xdut.xbuffer.sink_drain_p) v(xdut.xbuffer.sink_drain_n)
 .save i(l.xinductor.l1) i(l.xinductor.l2)
 .save v(i_p) v(i_n) v(q_p) v(q_n)
+.save @CURRENTS@
 .tran 5p @STOP@
 .control
 run

@@ -134,3 +134,47 @@ def move_terminal(text, subckt, model, nets, position, net):
         fields[position] = net
         lines[hits[0]] = " ".join(fields) + "\n"
     return "".join(lines)
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix (4n, 2.6, 17.7u, 60.0000u)."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.lower())
+    if not match:
+        raise NetlistError(f"'{text}' is not a SPICE number")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15, None: 1.0}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def instance_line(text, top, path):
+    """Fields of the instance at a dotted path below a subcircuit (xvco.xcore.xpair_p in pqo_top).
+
+    Each step but the last must be a subcircuit instance, whose cell is its last field that is
+    not a parameter.
+    """
+    cell = top.lower()
+    names = path.lower().split(".")
+    for depth, name in enumerate(names):
+        hits = [fields for fields in subcircuit(text, cell) if fields[0].lower() == name]
+        if len(hits) != 1:
+            raise NetlistError(f"{cell} holds {len(hits)} instances named {name}, not one")
+        fields = hits[0]
+        if depth < len(names) - 1:
+            cell = [field for field in fields[1:] if "=" not in field][-1].lower()
+    return fields
+
+
+def squares(fields):
+    """W/L of a MOS instance line (the kit's w is the width of all fingers together)."""
+    values = {}
+    for field in fields[1:]:
+        key, separator, value = field.partition("=")
+        if separator:
+            values[key.lower()] = value
+    if "w" not in values or "l" not in values:
+        raise NetlistError(f"{fields[0]} gives no w and l")
+    width, length = spice_number(values["w"]), spice_number(values["l"])
+    if not (width > 0 and length > 0):
+        raise NetlistError(f"{fields[0]} has w {values['w']} and l {values['l']}")
+    return width / length

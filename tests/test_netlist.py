@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from pqo.netlist import NetlistError, flat_devices, is_flat, move_terminal, probe, subcircuit
+from pqo.netlist import (NetlistError, flat_devices, instance_line, is_flat, move_terminal, probe,
+                         spice_number, squares, subcircuit)
 
 CASES = Path(__file__).parent / "cases"
 FLAT = CASES / "pqo_top_flat_small.spice"
@@ -102,3 +103,28 @@ def test_move_terminal_changes_every_definition():
                           "helper_source")
     assert moved.count("Xhelper vdd iref helper_source vss") == 2
     assert "Xhelper vdd iref nbias" not in moved
+
+
+def test_instance_size_flat_and_hierarchical():
+    flat = instance_line(FLAT.read_text(), "pqo_top", "xm5")
+    nested = instance_line(HIERARCHY.read_text(), "pqo_top", "xvco.xbias.xtail_main")
+    assert squares(flat) == pytest.approx(3480 / 0.5)
+    assert squares(nested) == pytest.approx(3480 / 0.5)
+    assert squares(instance_line(FLAT.read_text(), "pqo_top", "xm17")) == pytest.approx(20 / 0.3)
+
+
+def test_instance_missing_or_unsized_fails():
+    with pytest.raises(NetlistError, match="0 instances"):
+        instance_line(HIERARCHY.read_text(), "pqo_top", "xvco.xbias.xpair_p")
+    with pytest.raises(NetlistError, match="no w and l"):
+        squares(["xm1", "d", "g", "s", "b", "sg13_lv_nmos", "w=1u"])
+    with pytest.raises(NetlistError, match="not a SPICE number"):
+        squares(["xm1", "d", "g", "s", "b", "sg13_lv_nmos", "w=1u", "l=abc"])
+
+
+def test_spice_numbers():
+    assert spice_number("60.0000u") == pytest.approx(60e-6)
+    assert spice_number("0.13u") == pytest.approx(0.13e-6)
+    assert spice_number("2meg") == pytest.approx(2e6)
+    assert spice_number("4") == 4.0
+    assert spice_number("1.5e-3") == pytest.approx(1.5e-3)
