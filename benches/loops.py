@@ -23,16 +23,16 @@ AC_START, AC_STOP = 1e4, 1e10
 HELPER_BOOSTS = (0, 1)
 
 # Limiter settings: band word, boost, vtune
-# The top of band word 0 with boost high is where the limiter takes the most current. The
-# channel settings are those that the channels bench found on the extracted circuit with the
-# stiffer node X dividers and the 0.25 pF limiter filter (signoff sim, one corner a run,
-# 2026-12-23). A corner missing here stops the bench.
+# The top of band word 0 with boost high is where the limiter takes the most current. Both
+# channels run with boost high. The channel settings are those that the channels bench of
+# commit 39231ec found on the extracted circuit (signoff sim signoff/pqo.toml channels, one
+# corner a run, 2026-12-23). A corner missing here stops the bench.
 BAND0_TOP = (0, 1, 1.05)
 CHANNEL_SETTINGS = {
-    "typ_1p20V_27C": {978: (2, 1, 0.5700), 1090: (0, 0, 0.5539)},
-    "slow_1p14V_m40C": {978: (2, 1, 0.5777), 1090: (0, 0, 0.5123)},
-    "fast_1p26V_m40C": {978: (3, 1, 0.6831), 1090: (1, 0, 0.7014)},
-    "slow_1p14V_85C": {978: (2, 1, 0.6294), 1090: (0, 0, 0.5647)},
+    "typ_1p20V_27C": {978: (2, 1, 0.5699), 1090: (0, 1, 0.5547)},
+    "slow_1p14V_m40C": {978: (2, 1, 0.5777), 1090: (0, 1, 0.5223)},
+    "fast_1p26V_m40C": {978: (3, 1, 0.6831), 1090: (1, 1, 0.7120)},
+    "slow_1p14V_85C": {978: (2, 1, 0.6293), 1090: (0, 1, 0.5745)},
 }
 
 

@@ -34,7 +34,8 @@ LIMITER_STOP, LIMITER_FROM = 50e-9, 35e-9
 # The tank starts from a step held by .ic, and the circuit and the model are fitted over the
 # same window of 35 cycles or more, well after node X has settled; the drift still to go is
 # estimated from an earlier window.
-BOOST_OF = {0: 0, 1: 0, 2: 1, 3: 1}
+# Every band word is compared with boost high, the tail step of both channels
+BOOST_OF = {0: 1, 1: 1, 2: 1, 3: 1}
 COMPARE_VTUNES = (V_TUNE_LO, 0.6, V_TUNE_HI)
 STEP_V = 0.04
 WINDOW = (120e-9, 160e-9)
@@ -43,12 +44,12 @@ MODEL_STOP = 400e-9
 MODEL_LATE = (360e-9, 400e-9)
 FLOOR_V = 0.05
 DRIFT_ALLOWED_HZ = 100e3
-CHANNELS = {978e6: 1, 1090e6: 0}
+CHANNELS = {978e6: 1, 1090e6: 1}
 
 # Long records (make curves)
 CURVE_VTUNES = tuple(round(V_TUNE_LO + 0.05 * k, 2) for k in range(19))
 # Channel settings that the channels bench found at typ_1p20V_27C on the extracted circuit
-TYPICAL_SETTINGS = {978e6: (2, 1, 0.5709), 1090e6: (0, 0, 0.5545)}
+TYPICAL_SETTINGS = {978e6: (2, 1, 0.5699), 1090e6: (0, 1, 0.5547)}
 
 
 class BenchError(RuntimeError):
