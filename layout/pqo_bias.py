@@ -13,13 +13,37 @@ FINGER, LENGTH, PITCH = 5.0, 0.5, 0.88
 ROWS, PAIR, GAP = 12, 13.0, 0.5
 ARRAY_TOP = PAIR*ROWS/2 - 0.2
 STRAP, STRAP_PITCH = 1.0, 2.2
-EAST, NORTH = 82.56, 108.3
+ARRAY_EAST, NORTH = 82.56, 108.3
 AXIS = 57.6
+EAST = 2*AXIS
 SWITCH_Y = 79.6
 LIMITER_Y = 95.6
 RES_PITCH, RES_WIDTH = 1.35, 0.5
 
+# Schematic sizes of the tail filter, the bypass timer and the limiter threshold
+TAIL_FILTER, BYPASS_DELAY, DELAY_CAP = 960.0, 960.0, 44.7
+LIM_RTOP, LIM_ROFF, LIM_RBOTTOM, LIM_SOURCE = 78.5, 66.9, 85.4, 7.7
+LIM_FILTER = 17.0
+LIM_MIRROR = (4.0, 0.52)
+TAIL_BYPASS = (5.0, 0.13, 20)
+TAIL_BYPASS_LATE = (2.0, 0.13)
+BYPASS_RESET = (1.0, 0.13)
+INVERTERS = {"en": ((1.0, 0.13), (0.5, 0.13)), "bypass": ((0.5, 1.0), (0.5, 1.0)),
+             "late": ((2.0, 0.5), (0.5, 4.0))}
+BANK_X, BANK_Y, BANK_COLUMNS = 86.0, 17.0, 10
+TIMER_X = 100.0
+
+TAIL_WEST = (9.25, 9.85)
+NBIAS_X = (84.0, 85.0)
+NBIAS_PORT = 89.5
+EN_X = (99.0, 99.7)
+
 device_cells = {}
+
+
+def gate_stop(span):
+    """East end of the gate bar of one row segment."""
+    return span[2] + 0.11 + PITCH*span[1]
 
 
 def device(parent, x, y, wf, l, ng, kind="nmos", flip=False):
@@ -33,6 +57,39 @@ def device(parent, x, y, wf, l, ng, kind="nmos", flip=False):
     if flip:
         return {k: (x + b[0], y + wf - b[3], x + b[2], y + wf - b[1]) for k, b in bars.items()}
     return {k: (x + b[0], y + b[1], x + b[2], y + b[3]) for k, b in bars.items()}
+
+
+def small(parent, x, y, w, l, kind="nmos", flip=False):
+    """One finger with its own gate head; flip puts the head below. Returns the source column, the drain pad
+    (Metal1 and Metal2) and the gate head."""
+    place(parent, pcell(kind, w=f"{w}u", l=f"{l}u", ng="1"), x, y + w if flip else y, mirror=flip)
+    pitch, x0 = l + 0.38, x + 0.34
+    drain = (x + pitch + 0.005, y, x + pitch + 0.295, y + w)
+    box(parent, "M1", *drain)
+    via_array(parent, "V1", *drain)
+    box(parent, "M2", *drain)
+    if flip:
+        bar = (y - 0.54, y - 0.18)
+        box(parent, "GatPoly", x0, bar[0], x0 + l, y)
+    else:
+        bar = (y + w + 0.18, y + w + 0.54)
+        box(parent, "GatPoly", x0, y + w, x0 + l, bar[1])
+    box(parent, "GatPoly", x0 - 0.15, bar[0], x0 + l + 0.15, bar[1])
+    box(parent, "Cont", x0 + l/2 - 0.08, bar[0] + 0.1, x0 + l/2 + 0.08, bar[0] + 0.26)
+    gate = (x0 - 0.15, bar[0] + 0.05, x0 + l + 0.15, bar[1] - 0.05)
+    box(parent, "M1", *gate)
+    return {"s": (x + 0.07, y, x + 0.23, y + w), "d": drain, "g": gate}
+
+
+def most_columns(length, most=4):
+    """The most series columns, up to most, that LVS still takes for one rppd."""
+    for n in range(most, 1, -1):
+        try:
+            column_length(RES_WIDTH, length, n)
+            return n
+        except ValueError:
+            pass
+    return 1
 
 
 def vias(c, layer, a, b):
@@ -93,8 +150,6 @@ def draw_pqo_bias(ly):
         spans.append((net, ng, x, round(x + 0.3 + PITCH*ng, 3)))
         x = round(x + 0.3 + PITCH*ng + GAP, 3)
     right = spans[-1][3]
-    slot = spans[3]
-    mid = (slot[2] + slot[3]) / 2
 
     # Draw the mirror rows
     # Rows come in pairs 13 um tall: a flipped row, a shared substrate tap, an upright row.
@@ -109,13 +164,24 @@ def draw_pqo_bias(ly):
                 continue
             bars = device(cell, x1, y, FINGER, LENGTH, ng, flip=flip)
             m2.append((net, bars["d"]))
-        if r in (4, 7):
-            d = device(cell, g5(mid - 0.59), y, FINGER, LENGTH, 1, flip=flip)["d"]
-            box(cell, "M2", 51.4, d[1], d[2], d[3])
-            m2.append(("lim_bias", (51.4, d[1], d[2], d[3])))
         gy = PAIR*pair + (0.18 if flip else 12.6)
-        box(cell, "M1", 0.19, gy - 0.13, EAST, gy + 0.13)
+        box(cell, "M1", 0.19, gy - 0.13, gate_stop(spans[0]), gy + 0.13)
+        if r in (5, 6):
+            box(cell, "M1", TAIL_WEST[0], gy - 0.13, gate_stop(spans[2]), gy + 0.13)
+            box(cell, "M1", spans[4][2] + 0.19, gy - 0.13, ARRAY_EAST, gy + 0.13)
+        else:
+            box(cell, "M1", TAIL_WEST[0], gy - 0.13, ARRAY_EAST, gy + 0.13)
         gates.append(gy)
+
+    # Join the reference gates of the middle rows and feed them nbias on Metal4
+    # Every leg keeps its share of each row on tail_gate, and the reference and the helper load
+    # stay on nbias, so the gate lines are cut between the helper load and the boost leg and round
+    # the reference slot.
+    join = (gates[5] - 0.13, gates[6] + 0.13)
+    box(cell, "M1", spans[3][2] - 0.38, join[0], gate_stop(spans[3]), join[1])
+    stack(cell, spans[3][2] - 0.38, join[0], spans[3][2] + 0.27, join[1], "M1", "M4")
+    nbias_run = (7.35, join[0], NBIAS_X[1], join[1])
+    box(cell, "M4", *nbias_run)
 
     # Tie sources and substrate per row pair
     for pair in range(ROWS // 2):
@@ -133,14 +199,14 @@ def draw_pqo_bias(ly):
     boost_en = device(cell, 25.3, sy, 10.0, 0.13, 24)
     main_en = device(cell, 61.5, sy, 10.0, 0.13, 40)
     inject = device(cell, AXIS - 2.7, sy, 10.0, 0.13, 10, "pmos")
-    mirror = device(cell, AXIS - 6.0, sy + 9.0, 1.0, 0.13, 1, "pmos")
+    mirror = device(cell, AXIS - 6.0, sy + 10.0 - LIM_MIRROR[0], *LIM_MIRROR, 1, "pmos")
     m2 += [("main_drain", main_en["s"]), ("boost_drain", boost_sel["s"]), ("nbias", helper["s"])]
-    taps = [(0.03, AXIS - 6.9), (AXIS + 3.4, EAST - 0.03)]
+    taps = [(0.03, AXIS - 6.9), (AXIS + 3.4, ARRAY_EAST - 0.03)]
     for x1, x2 in taps:
         ptap(cell, x1, sy - 1.3, round(x2 - x1, 3), 0.8)
 
     # Strap the array on Metal3
-    straps = [("reference_drain", 52.3, 53.3), ("lim_bias", 51.4, 52.0)]
+    straps = [("reference_drain", 52.3, 53.3), ("tail_gate", *TAIL_WEST)]
     for net, ng, x1, x2 in spans:
         if net == "reference_drain":
             continue
@@ -148,7 +214,7 @@ def draw_pqo_bias(ly):
         x0 = g5(x1 + (x2 - x1 - (n - 1)*STRAP_PITCH - STRAP) / 2)
         for i in range(n):
             straps.append(("vss" if i % 2 == 0 else net, x0 + i*STRAP_PITCH, x0 + i*STRAP_PITCH + STRAP))
-    straps.append(("nbias", EAST - 2.0, EAST))
+    straps.append(("tail_gate", ARRAY_EAST - 2.0, ARRAY_EAST))
     for net, x1, x2 in straps:
         y1, y2 = 0.0, ARRAY_TOP
         if net == "vss" and any(a <= x1 and x2 <= b for a, b in taps):
@@ -158,15 +224,15 @@ def draw_pqo_bias(ly):
             y2 = sy + 1.1
         if net == "reference_drain":
             y1, y2 = min(b[1] for other, b in m2 if other == net), sy + 1.1
-        if net == "lim_bias":
-            y1, y2 = min(b[1] for other, b in m2 if other == net), 94.7
         box(cell, "M3", x1, y1, x2, y2)
         for other, b in m2:
             if other == net:
                 vias(cell, "V2", (x1, y1, x2, y2), b)
-        if net == "nbias":
+        if net in ("nbias", "tail_gate"):
             for gy in gates:
                 stack(cell, x1, gy - 0.17, x2, gy + 0.17, "M1", "M3")
+        if net == "nbias":
+            vias(cell, "V3", nbias_run, (x1, y1, x2, y2))
 
     # Collect the main leg drains on Metal4
     collector = (spans[2][2], 74.0, right, 76.0)
@@ -184,7 +250,7 @@ def draw_pqo_bias(ly):
     spine = (0.0, 0.0, 3.0, 94.2)
     box(cell, "M5", *spine)
     vias(cell, "V4", spine, vss_plate)
-    box(cell, "M5", 0.0, 93.2, EAST, 94.2)
+    box(cell, "M5", 0.0, 93.2, ARRAY_EAST, 94.2)
 
     # Join the boost switches
     box(cell, "M2", boost_sel["d"][2], boost_sel["d"][1], 25.05, boost_sel["d"][3])
@@ -219,6 +285,9 @@ def draw_pqo_bias(ly):
             box(cell, "M1", g[0], g[1], g[0] + 0.5, y + 0.5)
             via_array(cell, "V1", g[0], y, g[0] + 0.5, y + 0.5)
             ends.append(g[0] + 0.5)
+        if net == "en":
+            ends.append(EN_X[1])
+            via_array(cell, "V2", EN_X[0], y, EN_X[1], y + 0.5)
         box(cell, "M2", 0.0, y, max(ends), y + 0.5)
         port = (0.0, y, 0.8, y + 0.5)
         if net == "iref":
@@ -256,53 +325,79 @@ def draw_pqo_bias(ly):
     gm, gi = mirror["g"], inject["g"]
     box(cell, "M1", gm[0], gm[1], gi[2], gm[3])
     # Short the mirror drain finger to its gate
-    box(cell, "M1", mirror["d"][0] + 0.55, mirror["d"][3], mirror["d"][0] + 0.76, gm[3])
+    column = mirror["d"][0] + 0.145 + LIM_MIRROR[1] + 0.38
+    box(cell, "M1", column - 0.105, mirror["d"][3], column + 0.105, gm[3])
     stack(cell, AXIS - 0.4, gm[1] - 0.03, AXIS + 0.4, gm[3] + 0.05, "M1", "M3")
 
     # Place the source and filter caps over the array corner, bottom plates up to the vss bar
     source_top = mim(cell, 3.2, 67.6, 25.8)
-    filter_top = mim(cell, 30.9, 80.5, 12.9)
+    filter_top = mim(cell, 30.9, 93.2 - LIM_FILTER, LIM_FILTER)
     island(cell, (19.5, 96.0, 22.5, 98.0), source_top[3] - 1.0)
     box(cell, "M2", 20.0, 96.0, 22.0, 99.9)
     island(cell, (31.0, 96.0, 34.0, 98.0), filter_top[3] - 1.0)
     box(cell, "M2", 32.2, 94.3, 32.8, 96.0)
 
-    # Draw the threshold divider and replica
-    # Four columns at most for Xlim_roff and Xlim_rb, and one for the short resistors: each extra
-    # pair of heads is paid back in length, and LVS allows the summed length only 1 percent.
-    roff = chain(cell, [0.5 + RES_PITCH*i for i in range(4, 8)], 94.0)
-    rtop = chain(cell, [12.6], 17.0)
-    h = roff[0]
-    box(cell, "M1", h[0], 94.3, h[2], h[3])
-    via_array(cell, "V1", h[0], 94.3, h[2], 94.7)
+    # Draw the threshold string
+    # rbottom, roff and rtop run west to east in slots of RES_PITCH, each with as many columns as
+    # LVS allows up to four. The replica sits in the slot between roff and rtop.
+    slots = iter(range(40))
+
+    def string(length):
+        n = most_columns(length)
+        xs = [0.5 + RES_PITCH*next(slots) for _ in range(n)]
+        if n % 2:
+            next(slots)
+        return chain(cell, xs, length)
+
+    rbottom = string(LIM_RBOTTOM)
+    roff = string(LIM_ROFF)
+    replica_x = 0.5 + RES_PITCH*next(slots)
+    rtop = string(LIM_RTOP)
+
+    # Tie rbottom to the vss bar
+    h = rbottom[0]
+    stack(cell, h[0], 94.85, h[2], h[3], "M1", "M5")
+    box(cell, "M5", h[0], 93.2, h[2], h[3])
+
+    # Join rbottom and roff on lim_bias
+    a, b = rbottom[1], roff[0]
+    box(cell, "M1", a[0], a[1], b[2], a[3])
+    box(cell, "M1", b[0], 94.3, b[2], b[3])
+    via_array(cell, "V1", b[0], 94.3, b[2], 94.7)
+
+    # Take rtop to the vdd bus
     h = rtop[1]
     stack(cell, h[0], h[1] - 0.07, h[2], h[3] + 0.03, "M1", "M3")
     box(cell, "M3", h[0], 93.9, h[2], h[3])
     via_array(cell, "V3", h[0], 93.9, h[2], 94.5)
-    replica = device(cell, 11.1, 96.0, 2.0, 0.13, 1, flip=True)
+
+    # Draw the replica follower on lim_ref
+    replica = device(cell, replica_x, 96.0, 2.0, 0.13, 1, flip=True)
     g = replica["g"]
-    box(cell, "M1", roff[1][0], roff[1][1], rtop[0][2], roff[1][3])
-    box(cell, "M1", g[0], roff[1][1], g[0] + 0.575, g[3])
-    # Short the replica drain finger to its gate
-    box(cell, "M1", g[0] + 0.365, g[3], g[0] + 0.575, 96.3)
+    a, b = roff[1], rtop[0]
+    box(cell, "M1", a[0], a[1], b[2], a[3])
+    box(cell, "M1", g[0], a[1], g[2], g[3])
+    d = replica["d"]
+    box(cell, "M3", d[0], 93.9, d[2], d[3])
+    via_array(cell, "V2", *d)
+    via_array(cell, "V3", d[0], 93.9, d[2], 94.5)
     s = replica["s"]
     box(cell, "M2", s[0], s[1], s[2], 99.9)
 
     # Draw the lim_src resistor with its substrate tie
-    source_end, tie_end = chain(cell, [15.3], 15.4, y=96.6)
+    source_end, tie_end = chain(cell, [0.5 + RES_PITCH*next(slots)], LIM_SOURCE, y=96.6)
     h = source_end
     via_array(cell, "V1", h[0], h[1], h[2], h[3])
     box(cell, "M2", h[0], h[1], h[2], 99.9)
-    ptap(cell, 18.2, 96.0, 1, 10)
+    ptap(cell, 23.0, 96.0, 1, 10)
     h = tie_end
-    box(cell, "M1", h[0], h[1], 18.4, h[3])
-    stack(cell, 18.2, 102.0, 19.2, 106.0, "M1", "M5")
-    box(cell, "M5", 18.2, 94.2, 19.2, 106.0)
+    box(cell, "M1", h[0], h[1], 23.2, h[3])
+    stack(cell, 23.0, 101.0, 24.0, 106.0, "M1", "M5")
+    box(cell, "M5", 23.0, 93.2, 24.0, 106.0)
 
     # Run lim_bias and lim_src across the limiter on Metal2
-    box(cell, "M2", 0.5, 94.3, 2*AXIS - 36.0, 94.7)
-    via_array(cell, "V2", 51.4, 94.3, 52.0, 94.7)
-    box(cell, "M2", 11.1, 98.9, 2*AXIS - 36.0, 99.9)
+    box(cell, "M2", roff[0][0], 94.3, 2*AXIS - 36.0, 94.7)
+    box(cell, "M2", replica_x, 98.9, 2*AXIS - 36.0, 99.9)
 
     # Draw the two detector halves as mirror images
     for side, flip_x in (("p", lambda b: b), ("n", mirror_x)):
@@ -334,9 +429,140 @@ def draw_pqo_bias(ly):
     stack(cell, AXIS - 0.5, 97.4, AXIS + 0.5, 98.6, "M1", "M5")
     box(cell, "M5", AXIS - 0.5, 94.2, AXIS + 0.5, 98.6)
 
+    # Place the delay cap over the array, bottom plate tied to the vss spine
+    delay_x = ARRAY_EAST - 1.26 - DELAY_CAP
+    delay_top = mim(cell, delay_x, 3.0, DELAY_CAP)
+    box(cell, "M5", 0.0, 10.0, delay_x, 13.0)
+
+    # Draw the tail filter and the delay resistor east of the array
+    xs = [BANK_X + RES_PITCH*i for i in range(2*BANK_COLUMNS)]
+    filter_nbias, filter_gate = chain(cell, xs[:BANK_COLUMNS], TAIL_FILTER, y=BANK_Y)
+    delay_en, delay_end = chain(cell, xs[BANK_COLUMNS:], BYPASS_DELAY, y=BANK_Y)
+
+    # Place the bypass switches below the tail filter
+    w, l, ng = TAIL_BYPASS
+    bypass = device(cell, BANK_X, 2.0, w, l, ng)
+    late = device(cell, round(BANK_X + 0.3 + (l + 0.38)*ng + 0.5, 3), 2.0, *TAIL_BYPASS_LATE, 1)
+
+    # Bring tail_gate from the east strap to the switch sources and the filter
+    line = (ARRAY_EAST - 1.86, 2.1, filter_gate[2], late["s"][3])
+    box(cell, "M2", *line)
+    via_array(cell, "V2", line[0], line[1], ARRAY_EAST, line[3])
+    box(cell, "M1", filter_gate[0], line[1], filter_gate[2], filter_gate[3])
+    via_array(cell, "V1", filter_gate[0], line[1], filter_gate[2], line[3])
+
+    # Bring nbias down on Metal4 to the switch drains and the filter
+    x1, x2 = NBIAS_X
+    top = bypass["d"]
+    box(cell, "M4", x1, top[1], x2, nbias_run[3])
+    box(cell, "M2", x1, top[1], top[0], top[3])
+    stack(cell, x1, top[1], x2, top[3], "M2", "M4")
+    # Leave the nbias port clear of the buffer's tank_n riser below the cell
+    port = (NBIAS_PORT, 0.0, NBIAS_PORT + 1.0, top[3])
+    box(cell, "M3", *port)
+    via_array(cell, "V2", port[0], top[1], port[2], top[3])
+    box(cell, "M1", x1, filter_nbias[1], filter_nbias[2], filter_nbias[3])
+    stack(cell, x1, filter_nbias[1], x2, filter_nbias[3], "M1", "M4")
+    d = late["d"]
+    box(cell, "M2", d[0], d[1], d[2], top[3])
+    box(cell, "M2", top[2] - 0.5, top[1], d[2], top[3])
+
+    # Draw the bypass timer: en inverter, reset, and the two bypass inverters
+    # Each inverter has its NMOS on the lower row and its PMOS flipped above, gates joined on a
+    # Metal1 link between the two heads, inputs on a pad west of the link.
+    ny, py = 2.0, 5.5
+    tie = ptap(cell, TIMER_X - 0.2, 0.2, 12.4, 0.8)
+    well_tap = ntap(cell, TIMER_X - 0.2, 8.6, EAST - 0.7 - TIMER_X, 1.0)
+    box(cell, "NWell", TIMER_X - 0.5, 4.5, EAST - 0.2, well_tap[3] + 0.6)
+    x = TIMER_X
+    cells = {}
+    for name in ("en", "reset", "bypass", "late"):
+        if name == "reset":
+            n = small(cell, x, ny, *BYPASS_RESET)
+            p = None
+            width = BYPASS_RESET[1] + 0.68
+        else:
+            (pw, pl), (nw, nl) = INVERTERS[name]
+            n = small(cell, x, ny, nw, nl)
+            p = small(cell, x, py, pw, pl, "pmos", flip=True)
+            width = max(pl, nl) + 0.68
+            box(cell, "M1", x + 0.19, n["g"][1], x + 0.49, p["g"][3])
+            pad = (x - 0.45, 3.55, x - 0.05, 4.15)
+            box(cell, "M1", pad[0], pad[1], x + 0.49, pad[3])
+            via_array(cell, "V1", *pad)
+            box(cell, "M2", *pad)
+            s = p["s"]
+            box(cell, "M1", s[0], s[3], s[2], well_tap[1] + 0.1)
+        s = n["s"]
+        box(cell, "M1", s[0], tie[3] - 0.1, s[2], s[1])
+        cells[name] = (x, n, p)
+        x = round(x + width + 1.2, 3)
+
+    # Tie the timer to the supplies
+    stack(cell, TIMER_X + 11.0, tie[1], TIMER_X + 12.0, tie[3], "M1", "M5")
+    box(cell, "M5", delay_x + DELAY_CAP, 0.2, TIMER_X + 12.0, 2.9)
+    vdd_x = (EAST - 1.7, EAST - 0.7)
+    stack(cell, vdd_x[0], well_tap[1], vdd_x[1], well_tap[3], "M1", "M3")
+    box(cell, "M3", vdd_x[0], well_tap[1], vdd_x[1], vdd[3])
+    via_array(cell, "V3", vdd_x[0], vdd[1], vdd_x[1], vdd[3])
+
+    # Bring en down to the en inverter and the delay resistor
+    x, n, p = cells["en"]
+    box(cell, "M3", EN_X[0], 3.55, EN_X[1], lines["en"] + 0.5)
+    box(cell, "M2", EN_X[0], 3.55, x - 0.05, 4.15)
+    via_array(cell, "V2", EN_X[0], 3.55, EN_X[1], 4.15)
+    h = delay_en
+    stack(cell, EN_X[0] + 0.3, h[1], h[2], h[3], "M1", "M3")
+
+    # Join the en inverter output to the reset gate
+    box(cell, "M2", n["d"][0], n["d"][1], n["d"][2], p["d"][3])
+    x, reset, _ = cells["reset"]
+    g = reset["g"]
+    box(cell, "M1", x - 0.55, g[1] - 0.015, g[2], g[3] + 0.015)
+    via_array(cell, "V1", x - 0.55, g[1] - 0.015, x - 0.25, g[3] + 0.015)
+    box(cell, "M2", n["d"][0], g[1] - 0.015, x - 0.25, g[3] + 0.015)
+
+    # Join bypass_delay: reset drain, both bypass inverter inputs, the delay end and the cap
+    d = reset["d"]
+    box(cell, "M2", d[0], d[1], d[2], 4.15)
+    via_array(cell, "V2", d[0], 3.55, d[2], 4.15)
+    for name in ("bypass", "late"):
+        x = cells[name][0]
+        via_array(cell, "V2", x - 0.45, 3.55, x - 0.05, 4.15)
+    riser = (delay_end[2] - 0.13, delay_end[2] + 0.37)
+    box(cell, "M3", d[0], 3.55, riser[1], 4.15)
+    box(cell, "M3", riser[0], 3.55, riser[1], 15.0)
+    tab = (riser[0] - 1.0, 12.0, riser[1] + 0.5, 15.0)
+    box(cell, "TM1", delay_top[2] - 1.0, tab[1], tab[2], tab[3])
+    box(cell, "M5", *tab)
+    via_array(cell, "TV1", *tab, size=0.42, space=0.42, enc=0.42)
+    stack(cell, tab[0] + 0.5, tab[1], tab[2] - 0.5, tab[3], "M2", "M5")
+    h = delay_end
+    box(cell, "M1", h[0], 14.0, h[2], h[3])
+    via_array(cell, "V1", h[0], 14.0, h[2], 14.6)
+
+    # Take bypass and bypass_late to the switch gates on Metal4
+    for name, switch, y in (("bypass", bypass, 10.0), ("late", late, 11.0)):
+        _, n, p = cells[name]
+        if name == "bypass":
+            box(cell, "M2", n["d"][0], n["d"][1], n["d"][2], y + 0.6)
+            end = n["d"]
+        else:
+            box(cell, "M2", n["d"][0], n["d"][1], n["d"][2], 4.9)
+            box(cell, "M2", p["d"][0], 4.4, n["d"][2], 4.9)
+            box(cell, "M2", p["d"][0], 4.4, p["d"][2], y + 0.6)
+            end = p["d"]
+        stack(cell, end[0] - 0.1, y, end[2] + 0.1, y + 0.6, "M2", "M4")
+        g = switch["g"]
+        x1 = g[0] + 3.8 if name == "bypass" else g[0]
+        x2 = min(x1 + 0.5, g[2])
+        box(cell, "M1", x1, g[1], x2, y + 0.6)
+        stack(cell, x1, y, x2, y + 0.6, "M1", "M4")
+        box(cell, "M4", x1, y, end[2] + 0.1, y + 0.6)
+
     ports.update({
         "tail": [("M4", (EAST - 3.0, tail[1], EAST, tail[3]))],
-        "nbias": [("M3", (EAST - 2.0, 0.0, EAST, ARRAY_TOP))],
+        "nbias": [("M3", port)],
         "vdd": [("M4", (0.0, vdd[1], 3.0, vdd[3]))],
         "vss": [("M4", vss_plate)],
     })
