@@ -1086,6 +1086,71 @@ out +0.10 and -0.07 percent. ``signoff run signoff/pqo_top.toml --only
 drc,lvs`` gave zero DRC errors and an LVS match on the new drawing,
 2026-12-23. No bench was run on it.
 
+Bias cell redrawn
+-----------------
+
+pqo_bias now holds the tail-gate filter, the bypass timer and the resistor-string
+limiter threshold of its schematic. The gates of Xtail_main and Xtail_boost are on
+tail_gate, and the reference and the helper load stay on nbias. The mirror array
+keeps its twelve rows, each with the same share of every leg, so the Metal1 gate
+line of each row is cut between the helper load and the boost leg, and in the two
+middle rows also round the reference. A Metal3 strap at each end of the tail legs
+carries tail_gate, and nbias reaches the reference slot on a Metal4 run from the
+helper load. Xtail_filter and Xbypass_delay are folded into ten columns each east
+of the array, with the bypass switches and the timer's inverters and reset in a row
+of their own below them. The 3 pF delay cap lies over the array, its bottom plate
+on the vss spine. The string, the replica and Xlim_source take the west end of the
+limiter strip, and the new sizes are set at the head of layout/pqo_bias.py.
+
+The cell grows from 82.6 x 120.0 um to 115.2 x 123.0 um, so the limiter's own axis
+now lies on the tank's axis, and pqo_top grows to 261.5 x 593.2 um. layout/pqo_top.py
+is unchanged because it centres the cell. The nbias port moves to the south edge
+at x 89.5 um of the cell. On the first drawing the port was at x 84 um, right over
+the buffer's tank_n riser, and the extraction shorted nbias to tank_n.
+
+.. list-table:: New rppd values at typ_1p20V_27C (make resistors, 2026-12-23)
+   :header-rows: 1
+
+   * - Device
+     - Columns
+     - Schematic
+     - Drawn
+     - Error
+   * - Xtail_filter, Xbypass_delay
+     - 10
+     - 487640.0 ohm
+     - 487630.5 ohm
+     - -0.002 %
+   * - Xlim_rtop
+     - 4
+     - 44675.2 ohm
+     - 44678.8 ohm
+     - +0.008 %
+   * - Xlim_roff
+     - 3
+     - 31776.7 ohm
+     - 31780.0 ohm
+     - +0.010 %
+   * - Xlim_rbottom
+     - 3
+     - 41171.2 ohm
+     - 41172.0 ohm
+     - +0.002 %
+   * - Xlim_source
+     - 1
+     - 4050.2 ohm
+     - 4050.2 ohm
+     - 0.000 %
+
+Xlim_rb_p and Xlim_rb_n are unchanged (+0.007 %). ``make gds extracted``, ``make
+resistors`` (PASS for all 30 rppd, worst Xlim_roff) and ``signoff run
+signoff/pqo_top.toml`` (SIGNOFF PASS: zero DRC errors, an LVS match, the
+disabled-current row and the layout fault) were run on 2026-12-23 against the bias
+schematic with md5 9effaf6f7e8732f7d90859f9b9f040f6. The disabled current is
+0.841 mA at fast_1p26V_m40C, 0.797 mA at typ_1p20V_27C and 0.772 mA at
+slow_1p14V_85C, against the 0.633 mA of the last CI run. No bench of
+signoff/pqo.toml was run on the new drawing.
+
 Settled readings
 ----------------
 

@@ -22,11 +22,11 @@ RES_PITCH, RES_WIDTH = 1.35, 0.5
 
 # Schematic sizes of the tail filter, the bypass timer and the limiter threshold
 TAIL_FILTER, BYPASS_DELAY, DELAY_CAP = 960.0, 960.0, 44.7
-LIM_RTOP, LIM_ROFF, LIM_RBOTTOM, LIM_SOURCE = 78.5, 66.9, 85.4, 7.7
+LIM_RTOP, LIM_ROFF, LIM_RBOTTOM, LIM_SOURCE = 87.7, 62.3, 80.8, 7.7
 LIM_FILTER = 17.0
 LIM_MIRROR = (4.0, 0.52)
 TAIL_BYPASS = (5.0, 0.13, 20)
-TAIL_BYPASS_LATE = (2.0, 0.13)
+TAIL_BYPASS_LATE = (6.0, 0.13)
 BYPASS_RESET = (1.0, 0.13)
 INVERTERS = {"en": ((1.0, 0.13), (0.5, 0.13)), "bypass": ((0.5, 1.0), (0.5, 1.0)),
              "late": ((2.0, 0.5), (0.5, 4.0))}
@@ -154,7 +154,7 @@ def draw_pqo_bias(ly):
     # Draw the mirror rows
     # Rows come in pairs 13 um tall: a flipped row, a shared substrate tap, an upright row.
     # Every row holds the same share of each leg. The reference fills the slot of the two
-    # middle rows and the limiter offset finger the slot of the rows just outside them.
+    # middle rows, and the slot stays empty in the others.
     gates = []
     for r in range(ROWS):
         pair, flip = r // 2, r % 2 == 0
@@ -174,9 +174,9 @@ def draw_pqo_bias(ly):
         gates.append(gy)
 
     # Join the reference gates of the middle rows and feed them nbias on Metal4
-    # Every leg keeps its share of each row on tail_gate, and the reference and the helper load
-    # stay on nbias, so the gate lines are cut between the helper load and the boost leg and round
-    # the reference slot.
+    # The gate lines are cut between the helper load and the boost leg and round the reference
+    # slot, so each leg keeps its share of every row on tail_gate while the reference and the
+    # helper load stay on nbias.
     join = (gates[5] - 0.13, gates[6] + 0.13)
     box(cell, "M1", spans[3][2] - 0.38, join[0], gate_stop(spans[3]), join[1])
     stack(cell, spans[3][2] - 0.38, join[0], spans[3][2] + 0.27, join[1], "M1", "M4")
@@ -464,7 +464,7 @@ def draw_pqo_bias(ly):
     box(cell, "M1", x1, filter_nbias[1], filter_nbias[2], filter_nbias[3])
     stack(cell, x1, filter_nbias[1], x2, filter_nbias[3], "M1", "M4")
     d = late["d"]
-    box(cell, "M2", d[0], d[1], d[2], top[3])
+    box(cell, "M2", d[0], min(d[1], top[1]), d[2], max(d[3], top[3]))
     box(cell, "M2", top[2] - 0.5, top[1], d[2], top[3])
 
     # Draw the bypass timer: en inverter, reset, and the two bypass inverters
