@@ -1100,15 +1100,26 @@ helper load. Xtail_filter and Xbypass_delay are folded into ten columns each eas
 of the array, with the bypass switches and the timer's inverters and reset in a row
 of their own below them. The 3 pF delay cap lies over the array, its bottom plate
 on the vss spine. The string, the replica and Xlim_source take the west end of the
-limiter strip, and the new sizes are set at the head of layout/pqo_bias.py.
+limiter strip, and the schematic sizes are set at the head of layout/pqo_bias.py.
 
-The cell grows from 82.6 x 120.0 um to 115.2 x 123.0 um, so the limiter's own axis
-now lies on the tank's axis, and pqo_top grows to 261.5 x 593.2 um. layout/pqo_top.py
-is unchanged because it centres the cell. The nbias port moves to the south edge
-at x 89.5 um of the cell. On the first drawing the port was at x 84 um, right over
-the buffer's tank_n riser, and the extraction shorted nbias to tank_n.
+The limiter mirror diode is a series stack of four 5 um x 0.13 um PMOS
+(Xlim_mirror_top, Xlim_mirror_upper, Xlim_mirror_lower and Xlim_mirror). The four
+share one active of four fingers west of the well tap, in the well of Xlim_inject,
+with the same vertical fingers, pitch and top edge as Xlim_inject. vdd enters at
+the east diffusion, the three inner diffusions are lim_mirror_a, lim_mirror_b and
+lim_mirror_c, and the west diffusion is tied to the gate bar, which runs straight
+on into the gate bar of Xlim_inject. The extraction gives 10.6 fF of wiring on
+lim_det, against 10.0 fF with the former single diode.
 
-.. list-table:: New rppd values at typ_1p20V_27C (make resistors, 2026-12-23)
+Xlim_roff and Xlim_rbottom are the same 71.5 um strip and are drawn alike as three
+columns. The tallest string column is now shorter, so the cell shrinks from
+115.2 x 123.0 um to 115.2 x 120.0 um and pqo_top from 261.5 x 593.2 um to
+261.5 x 590.3 um. layout/pqo_top.py is unchanged because it centres and stacks the
+cell. The nbias port is at the south edge at x 89.5 um of the cell. On the first
+drawing the port was at x 84 um, right over the buffer's tank_n riser, and the
+extraction shorted nbias to tank_n.
+
+.. list-table:: Bias rppd values at typ_1p20V_27C (make resistors, 2026-12-23)
    :header-rows: 1
 
    * - Device
@@ -1126,30 +1137,44 @@ the buffer's tank_n riser, and the extraction shorted nbias to tank_n.
      - 44675.2 ohm
      - 44678.8 ohm
      - +0.008 %
-   * - Xlim_roff
+   * - Xlim_roff, Xlim_rbottom
      - 3
-     - 31776.7 ohm
-     - 31780.0 ohm
-     - +0.010 %
-   * - Xlim_rbottom
-     - 3
-     - 41171.2 ohm
-     - 41172.0 ohm
+     - 36448.6 ohm
+     - 36449.3 ohm
      - +0.002 %
+   * - Xlim_rb_p, Xlim_rb_n
+     - 4
+     - 48890.0 ohm
+     - 48893.6 ohm
+     - +0.007 %
    * - Xlim_source
      - 1
      - 4050.2 ohm
      - 4050.2 ohm
      - 0.000 %
 
-Xlim_rb_p and Xlim_rb_n are unchanged (+0.007 %). ``make gds extracted``, ``make
-resistors`` (PASS for all 30 rppd, worst Xlim_roff) and ``signoff run
-signoff/pqo_top.toml`` (SIGNOFF PASS: zero DRC errors, an LVS match, the
-disabled-current row and the layout fault) were run on 2026-12-23 against the bias
-schematic with md5 9effaf6f7e8732f7d90859f9b9f040f6. The disabled current is
-0.841 mA at fast_1p26V_m40C, 0.797 mA at typ_1p20V_27C and 0.772 mA at
-slow_1p14V_85C, against the 0.633 mA of the last CI run. No bench of
-signoff/pqo.toml was run on the new drawing.
+``make gds extracted``, ``make resistors`` (PASS for all 30 rppd, worst Xlim_rtop)
+and ``signoff run signoff/pqo_top.toml`` were run on 2026-12-23 against the bias
+schematic with md5 da9c34c4e53358a70a5bcf1c1b9887dd. The sign-off gave SIGNOFF
+PASS with zero DRC errors, an LVS match (100 devices and 14 ports), the
+disabled-current row and the layout fault. The disabled current is below.
+No bench of signoff/pqo.toml was run on this drawing.
+
+.. list-table:: Disabled current of pqo_top (signoff run signoff/pqo_top.toml, 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - Current
+     - Limit
+   * - fast_1p26V_m40C
+     - 0.841 mA
+     - 1 mA
+   * - typ_1p20V_27C
+     - 0.797 mA
+     - 1 mA
+   * - slow_1p14V_85C
+     - 0.772 mA
+     - 1 mA
 
 Settled readings
 ----------------

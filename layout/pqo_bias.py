@@ -20,11 +20,11 @@ SWITCH_Y = 79.6
 LIMITER_Y = 95.6
 RES_PITCH, RES_WIDTH = 1.35, 0.5
 
-# Schematic sizes of the tail filter, the bypass timer and the limiter threshold
+# Schematic sizes of the tail filter, the bypass timer, the limiter threshold and its mirror stack
 TAIL_FILTER, BYPASS_DELAY, DELAY_CAP = 960.0, 960.0, 44.7
-LIM_RTOP, LIM_ROFF, LIM_RBOTTOM, LIM_SOURCE = 87.7, 62.3, 80.8, 7.7
+LIM_RTOP, LIM_ROFF, LIM_RBOTTOM, LIM_SOURCE = 87.7, 71.5, 71.5, 7.7
 LIM_FILTER = 17.0
-LIM_MIRROR = (4.0, 0.52)
+LIM_MIRROR = (5.0, 0.13, 4)
 TAIL_BYPASS = (5.0, 0.13, 20)
 TAIL_BYPASS_LATE = (6.0, 0.13)
 BYPASS_RESET = (1.0, 0.13)
@@ -79,6 +79,21 @@ def small(parent, x, y, w, l, kind="nmos", flip=False):
     gate = (x0 - 0.15, bar[0] + 0.05, x0 + l + 0.15, bar[1] - 0.05)
     box(parent, "M1", *gate)
     return {"s": (x + 0.07, y, x + 0.23, y + w), "d": drain, "g": gate}
+
+
+def series(parent, x, y, wf, l, ng, kind="pmos"):
+    """Fingers in series on one active with the gate bar above; returns the diffusion columns and the gate bar."""
+    place(parent, pcell(kind, w=f"{round(wf*ng, 3)}u", l=f"{l}u", ng=str(ng)), x, y)
+    pitch, x0, gy = l + 0.38, x + 0.34, y + wf + 0.18
+    for k in range(ng):
+        px = x0 + pitch*k
+        box(parent, "GatPoly", px, y + wf, px + l, gy + 0.36)
+        box(parent, "Cont", px + l/2 - 0.08, gy + 0.1, px + l/2 + 0.08, gy + 0.26)
+    box(parent, "GatPoly", x0 - 0.15, gy, x0 + pitch*(ng - 1) + l + 0.15, gy + 0.36)
+    gate = (x0 - 0.15, gy + 0.05, x0 + pitch*(ng - 1) + l + 0.15, gy + 0.31)
+    box(parent, "M1", *gate)
+    columns = [(x + 0.045 + pitch*k, y, x + 0.255 + pitch*k, y + wf) for k in range(ng + 1)]
+    return columns, gate
 
 
 def most_columns(length, most=4):
@@ -199,9 +214,12 @@ def draw_pqo_bias(ly):
     boost_en = device(cell, 25.3, sy, 10.0, 0.13, 24)
     main_en = device(cell, 61.5, sy, 10.0, 0.13, 40)
     inject = device(cell, AXIS - 2.7, sy, 10.0, 0.13, 10, "pmos")
-    mirror = device(cell, AXIS - 6.0, sy + 10.0 - LIM_MIRROR[0], *LIM_MIRROR, 1, "pmos")
+    wf, l, ng = LIM_MIRROR
+    mirror_west = round(AXIS - 4.8 - 0.3 - (l + 0.38)*ng, 3)
+    mirror, mirror_gate = series(cell, mirror_west, sy + 10.0 - wf, wf, l, ng)
+    well_west = mirror_west - 0.4
     m2 += [("main_drain", main_en["s"]), ("boost_drain", boost_sel["s"]), ("nbias", helper["s"])]
-    taps = [(0.03, AXIS - 6.9), (AXIS + 3.4, ARRAY_EAST - 0.03)]
+    taps = [(0.03, well_west - 0.5), (AXIS + 3.4, ARRAY_EAST - 0.03)]
     for x1, x2 in taps:
         ptap(cell, x1, sy - 1.3, round(x2 - x1, 3), 0.8)
 
@@ -309,24 +327,28 @@ def draw_pqo_bias(ly):
     via_array(cell, "V2", 4.2, d[1], 4.9, d[3])
     via_array(cell, "V3", 4.2, vdd[1], 4.9, vdd[3])
 
-    # Draw the PMOS mirror in its well
+    # Draw the PMOS mirror stack beside Xlim_inject in one well
+    # The four stack devices share one active, so the inner diffusions are lim_mirror_c, _b and _a
+    # from west to east and carry no metal beyond their own columns. vdd enters at the east end.
     tap = (AXIS - 4.4, sy, AXIS - 3.4)
-    ntap(cell, tap[0], sy, 1, 10)
-    box(cell, "NWell", AXIS - 6.4, sy - 0.4, AXIS + 3.1, sy + 10.4)
+    tap_metal = ntap(cell, tap[0], sy, 1, 10)
+    box(cell, "NWell", well_west, sy - 0.4, AXIS + 3.1, sy + 10.4)
     s = inject["s"]
     box(cell, "M2", tap[0], s[1], s[0], s[3])
     via_array(cell, "V1", tap[0] + 0.08, s[1], tap[2] - 0.08, s[3])
-    s = mirror["s"]
-    box(cell, "M2", s[2], s[1], tap[2], s[3])
-    via_array(cell, "V1", tap[0] + 0.08, s[1], tap[2] - 0.08, s[3])
-    box(cell, "M3", tap[0] + 0.1, s[1], tap[2] - 0.1, vdd[3])
-    via_array(cell, "V2", tap[0] + 0.1, s[1], tap[2] - 0.1, s[3])
+    source = (mirror[-1][0], mirror[-1][1] + 0.1, tap_metal[2], mirror[-1][1] + 1.1)
+    box(cell, "M1", *source)
+    box(cell, "M2", tap[0], source[1], tap[2], source[3])
+    via_array(cell, "V1", tap[0] + 0.08, source[1], tap[2] - 0.08, source[3])
+    box(cell, "M3", tap[0] + 0.1, source[1], tap[2] - 0.1, vdd[3])
+    via_array(cell, "V2", tap[0] + 0.1, source[1], tap[2] - 0.1, source[3])
     via_array(cell, "V3", tap[0] + 0.1, vdd[1], tap[2] - 0.1, vdd[3])
-    gm, gi = mirror["g"], inject["g"]
+    gm, gi = mirror_gate, inject["g"]
     box(cell, "M1", gm[0], gm[1], gi[2], gm[3])
-    # Short the mirror drain finger to its gate
-    column = mirror["d"][0] + 0.145 + LIM_MIRROR[1] + 0.38
-    box(cell, "M1", column - 0.105, mirror["d"][3], column + 0.105, gm[3])
+
+    # Short the west drain column to the gate bar
+    column = mirror[0]
+    box(cell, "M1", column[0], column[1], column[2], gm[3])
     stack(cell, AXIS - 0.4, gm[1] - 0.03, AXIS + 0.4, gm[3] + 0.05, "M1", "M3")
 
     # Place the source and filter caps over the array corner, bottom plates up to the vss bar
