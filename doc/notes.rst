@@ -1328,3 +1328,338 @@ hold 48 of the flip-flops, and the distance, its comparison and the
 half-target test are 16-bit and 17-bit arithmetic. The block meets timing at
 both corners and takes about 1.07 mW at typical with the flow's default
 activity, so it was left as it is.
+
+Margins of the bias cell
+------------------------
+
+pqo_bias was reworked for margin on three points of the drawn circuit. The
+limiter threshold followed the rppd corner, and the flicker of the reference
+device and of the limiter's mirror diode reached the tank through the pushing
+by tail current. Every figure in this section was simulated on the schematics
+(``signoff sim signoff/pqo.toml BENCH --corner CORNER --schematic``,
+2026-12-23), because the extracted netlist is flat and holds the old bias
+cell. The channels bench ran from a local copy with boost high at both
+channels, and the loops bench from a local copy with the channel settings
+below, found by the first channels runs of the new cell. It also ran its top
+of band word 0. Neither copy is committed.
+
+.. list-table:: Channel settings of the loops runs (band word, boost, vtune)
+   :header-rows: 1
+
+   * - Corner
+     - 978 MHz
+     - 1090 MHz
+   * - typ_1p20V_27C
+     - 2, 1, 0.5601 V
+     - 0, 1, 0.5392 V
+   * - slow_1p14V_85C
+     - 2, 1, 0.5966 V
+     - 0, 1, 0.5397 V
+   * - slow_1p14V_m40C
+     - 2, 1, 0.5471 V
+     - 0, 1, 0.4913 V
+   * - fast_1p26V_m40C
+     - 3, 1, 0.6765 V
+     - 1, 1, 0.6972 V
+
+Threshold
+~~~~~~~~~
+
+An rppd string (Xlim_rtop, Xlim_roff, Xlim_rbottom, 10 uA) sets lim_ref at
+0.62 VDD and lim_bias 0.31 VDD below it, so Voff is a ratio of resistors
+times the supply. The replica is now a source follower from lim_ref onto
+lim_src, where the detectors' sources sit, so the detectors' threshold
+cancels against the replica's. Xlim_offset and its copy of nbias are gone.
+lim_src also carries the detector current, about 16 uA at slow_1p14V_m40C,
+so Xlim_source is 4 kOhm, and the follower stays on above that current. The
+lim_bias filter keeps 11 ns with 0.43 pF on the 25.7 kOhm of the string.
+
+The limited amplitude at the top of band word 0 with boost high (tank, peak
+differential) moves as follows.
+
+.. list-table:: Top of band word 0, boost high, schematic, mV
+   :header-rows: 1
+
+   * - Cell
+     - fast_1p26V_m40C
+     - typ_1p20V_27C
+     - slow_1p14V_85C
+     - slow_1p14V_m40C
+   * - Before (10 uA through 49 kOhm)
+     - 1035.7
+     - 1119.8
+     - 1198.7
+     - 1239.8
+   * - Now (Voff 0.31 VDD)
+     - 1015.2
+     - 1031.5
+     - 1055.1
+     - 1094.0
+
+The spread fell from 18 % to 7.5 % of the mean (plus or minus 3.7 %). What is
+left comes mostly from the detectors, whose drains keep only about 0.15 V at
+the tank peaks at slow_1p14V_m40C, so they leave saturation there.
+
+Tail-gate filter
+~~~~~~~~~~~~~~~~
+
+The gates of the two tail legs (tail_gate) follow nbias through 500 kOhm of
+rppd (Xtail_filter), about 3.5 us on their 7 pF. The buffer's sinks stay on
+nbias. A 100 um switch (Xtail_bypass) shorts the filter while en is low and
+until about 0.6 us to 1.0 us after en rises, so the tail gates share the
+enable kick with nbias as before. A 6 um switch (Xtail_bypass_late) stays on
+for 0.4 us to 0.6 us more and returns the wide switch's channel charge to
+nbias, because 0.5 mV on the tail gates moves the tail by 1 %. Both are timed
+by one ramp of 500 kOhm and 3 pF from en (Xbypass_delay, Xbypass_delay_cap)
+through two inverters with thresholds near 0.45 V and 0.75 V. Xbypass_reset
+empties the ramp within nanoseconds of en falling, so a second enable is
+bypassed again.
+
+The bias_enable bench (benches/bias_enable.sp) runs the pqo_bias schematic
+with the pair at its DC point (both tank nodes at vdd) and the buffer on
+nbias. en rises at 5 ns, stays high for 3 us, falls for 100 ns and rises
+again. The final tail current comes from the operating point with en high.
+Row tail_settling holds the largest error from 100 ns after en to 3 us at 1 %.
+
+.. list-table:: bias_enable bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_85C
+     - slow_1p14V_m40C
+     - fast_1p26V_m40C
+   * - Final tail current (mA)
+     - 4.042
+     - 3.963
+     - 3.913
+     - 4.119
+   * - Within 1 % after en (ns)
+     - 36.6
+     - 43.8
+     - 34.4
+     - 41.0
+   * - Largest error, 100 ns to 3 us (%)
+     - 0.290
+     - 0.319
+     - 0.428
+     - 0.511
+   * - Wide switch opens after en (ns)
+     - 768
+     - 965
+     - 1009
+     - 602
+   * - Narrow switch opens after en (ns)
+     - 1268
+     - 1544
+     - 1347
+     - 1029
+   * - Within 1 % after the second enable (ns)
+     - 35.7
+     - 42.8
+     - 32.0
+     - 44.5
+
+Limiter mirror
+~~~~~~~~~~~~~~
+
+The mirror diode is four 5 um x 0.13 um devices in series (Xlim_mirror_top,
+Xlim_mirror_upper, Xlim_mirror_lower, Xlim_mirror), which act as one
+5 um x 0.52 um diode with the threshold of Xlim_inject. Its ratio to
+Xlim_inject at 10 uA is 104 to 124 over the corners, and the injection gate
+stays at 100 um x 0.13 um.
+
+.. list-table:: Noise into the tail at 1 MHz, 1090 MHz setting, fast_1p26V_m40C (pA/rtHz)
+   :header-rows: 1
+
+   * - Source
+     - Before
+     - Now
+   * - Reference device (Xreference)
+     - 555
+     - 22
+   * - Limiter mirror diode
+     - 741
+     - 213
+   * - Tail-gate filter (Xtail_filter)
+     - none
+     - 245
+   * - Limiter, all devices
+     - 765
+     - 425
+   * - Mirror legs as the bench groups them
+     - 557
+     - 46
+
+The channels bench groups the legs by MOS device, so the filter resistor's
+own noise is not in pn_legs_push_dbc_hz. Counted with the legs, it raises
+that term from -140.2 dBc/Hz to -125.5 dBc/Hz at fast_1p26V_m40C and the
+estimate from -114.88 dBc/Hz to -114.53 dBc/Hz. The rest of the limiter's
+noise comes from the new replica follower (234 pA/rtHz) and the string
+(154 and 121 pA/rtHz), which reach lim_src through the follower.
+
+Results
+~~~~~~~
+
+.. list-table:: Channels bench with boost high at both channels, schematic
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_85C
+     - slow_1p14V_m40C
+     - fast_1p26V_m40C
+     - fast_1p26V_m40C before
+   * - Swing, worse channel (mV)
+     - 290.5
+     - 289.0
+     - 305.7
+     - 296.3
+     - 299.2
+   * - Low-power setting, I (mV)
+     - 265.6
+     - 265.7
+     - 282.7
+     - 270.8
+     - 272.6
+   * - Tank at 1090 MHz (mV)
+     - 967.3
+     - 994.2
+     - 1042.7
+     - 953.2
+     - 967.5
+   * - Least sink VDS (V)
+     - 0.1982
+     - 0.1498
+     - 0.1234
+     - 0.2418
+     - 0.2422
+   * - Peak device voltage (V)
+     - 1.5301
+     - 1.4666
+     - 1.5021
+     - 1.5940
+     - 1.5911
+   * - Phase-noise estimate (dBc/Hz)
+     - -114.89
+     - -115.04
+     - -116.55
+     - -114.88
+     - -111.51
+   * - Limiter pushing term (dBc/Hz)
+     - -124.69
+     - -136.29
+     - -133.17
+     - -120.83
+     - -115.22
+   * - Tuning margin (MHz)
+     - 68.9
+     - 68.2
+     - 67.7
+     - 76.2
+     - 76.2
+
+The low-power setting is the 1090 MHz setting's band word and vtune with
+boost low, from the bench's pushing run, so it lies about 3 MHz from the
+channel. On the drawn circuit before the change, the swing at fast_1p26V_m40C
+was 10 mV to 11 mV below the schematic's, which puts the low-power setting
+near 260 mV there.
+
+.. list-table:: Startup and loops benches, schematic
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_85C
+     - slow_1p14V_m40C
+     - fast_1p26V_m40C
+   * - Start-up to 90 % (ns)
+     - 7.27
+     - 9.91
+     - 8.21
+     - 5.29
+   * - Tank, band word 3 bottom (mV)
+     - 822.1
+     - 804.4
+     - 845.8
+     - 843.1
+   * - Supply power (mW)
+     - 16.742
+     - 15.868
+     - 15.675
+     - 17.651
+   * - Least loop phase margin (deg)
+     - 74.55
+     - not finished
+     - 77.04
+     - 71.74
+
+At slow_1p14V_85C the loops bench's run of the 978 MHz setting found no
+operating point (gmin and source stepping failed, with a singular matrix
+reported at lim_bias) and fell back to a transient operating point, which
+had not ended after 12 minutes. Before that run the bench gave 77.50 deg for
+the helper loop and 109.57 deg for the top of band word 0. With Voff at
+0.29 VDD the same bench gave 77.5 deg at that corner.
+
+Before the change the startup bench gave 16.716 mW, 8.05 ns and 885.0 mV at
+typ_1p20V_27C, and the loops bench 66.69 deg at fast_1p26V_m40C. The power
+rises by 26 uW, because the lower threshold lets the limiter act at the bottom
+of band word 3, and its detectors draw their current from vdd.
+
+Cuts
+~~~~
+
+The cuts below were simulated directly (run at the top of band word 0 with
+boost high, and the bias_enable deck) unless a bench is named.
+
+.. list-table:: Cuts of the bias cell
+   :header-rows: 1
+
+   * - Cut
+     - Figure
+     - Cause and change
+   * - Voff 0.34 VDD, follower on 8 kOhm, one 4 um x 0.52 um diode, 10 um bypass
+     - pair VGD 1.76 V at enable, slow_1p14V_m40C (1.37 V before)
+     - The bypass (about 1 kOhm at slow cold) let the enable kick lift the tail
+       gates by 36 mV for 15 ns, and the tail ran at twice its current. The
+       bypass became 100 um.
+   * - 100 um bypass alone
+     - tail 3.6 % low after it opens, typ_1p20V_27C
+     - The switch left 1.9 mV on the tail gates, which decays over 3.5 us.
+   * - 40 um to 60 um dummy on the inverse gate
+     - tail 2.5 % to 5 % high
+     - The dummy takes its whole channel charge from the tail gates, while the
+       slowly opened switch returns most of its own to nbias. A second, narrow
+       switch that opens later was added instead.
+   * - Narrow switch of 2 um (bias_enable bench)
+     - 1.58 % at slow_1p14V_m40C
+     - It drained the wide switch's charge too slowly. It became 6 um (0.43 %).
+   * - Follower on 8 kOhm
+     - 1217 mV to 1239 mV at slow_1p14V_m40C against 1053 mV to 1089 mV at
+       fast_1p26V_m40C
+     - The detectors' mean current passed the follower's, lim_src rose to
+       0.27 V and degenerated them. Xlim_source became 4 kOhm.
+   * - Voff 0.29 VDD, lim_ref 0.66 VDD, 4 um x 0.52 um diode (channels bench)
+     - 1006 mV to 1159 mV over the corners, 16.755 mW at typical
+     - The diode's threshold differs from Xlim_inject's, so the ratio at 10 uA
+       was 69 at typical and 37 at slow_1p14V_m40C. The diode became a stack of
+       four minimum-length devices, and lim_ref 0.62 VDD.
+   * - Voff 0.29 VDD with the stack (channels bench)
+     - swing 284.9 mV and low-power setting 259.4 mV at fast_1p26V_m40C
+     - Too little margin on the drawn circuit, so Voff became 0.31 VDD.
+
+Open points
+~~~~~~~~~~~
+
+The phase-noise estimate misses the -115 dBc/Hz target at fast_1p26V_m40C
+(-114.88 dBc/Hz, -114.53 dBc/Hz with the filter counted) and at typical. The
+node X dividers, the vtune source and Leeson's term alone give
+-116.5 dBc/Hz there, and the limiter's pushing term (-120.8 dBc/Hz) now comes
+mostly from the replica follower and the string. Typical power is 16.742 mW
+on the schematic, 26 uW above the circuit before the change. The extracted
+pqo_top must be drawn again from this schematic before any of these figures
+hold for the drawn circuit. The channels bench's probes for a flat netlist
+name Xlim_mirror with its source on vdd, which the stack no longer has, and
+its noise groups leave rppd out of the legs. The operating point of the loops
+bench's limiter deck at slow_1p14V_85C must converge before that corner's
+margin is known, for example with a nodeset on the new nets.

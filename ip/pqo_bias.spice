@@ -10,19 +10,44 @@ Xhelper vdd iref nbias vss sg13_lv_nmos w=20u l=0.3u ng=2 $ small gate keeps ire
 Xhelper_load nbias nbias vss vss sg13_lv_nmos w=600u l=0.5u ng=120 $ about 0.5 mA through the helper; pulls nbias back within 5 ns of the enable step
 Xreference_filter iref vss cap_cmim w=25.8u l=25.8u $ 1 pF sets the helper loop's crossover near 15 MHz, below the pole of the nbias line, for about 70 deg of margin
 
+* Filter the tail gates
+* tail_gate follows nbias through 500 kOhm, which cuts the flicker of the reference and the
+* helper by about 30 dB at 1 MHz on the 7 pF of tail gates. Behind the filter the tail would
+* stay wrong for microseconds after enable, so Xtail_bypass shorts it while en is low and
+* for 0.6 us to 1 us after en rises. Xtail_bypass_late holds a 6 um path for 0.4 us more, so
+* that the channel charge of the wide switch flows back to nbias instead of resting on the
+* tail gates, where 0.5 mV moves the tail by 1 %.
+Xtail_filter nbias tail_gate vss rppd w=0.5u l=960u $ 500 kOhm, 3.5 us with the tail gates
+Xtail_bypass nbias bypass tail_gate vss sg13_lv_nmos w=100u l=0.13u ng=20 $ about 100 ohm at slow cold, so the tail gates share the enable kick with nbias
+Xtail_bypass_late nbias bypass_late tail_gate vss sg13_lv_nmos w=6u l=0.13u ng=1 $ about 2 kOhm at slow cold drains the wide switch's charge in 15 ns
+
+* Time the bypass
+* bypass_delay charges from en through rppd. Xbypass_inv opens the wide switch near 0.45 V
+* and Xbypass_late_inv, skewed high, the narrow one near 0.75 V. Xbypass_reset empties the
+* delay within nanoseconds of en falling, so every enable is bypassed again.
+Xbypass_delay en bypass_delay vss rppd w=0.5u l=960u $ 500 kOhm, the same strip as Xtail_filter
+Xbypass_delay_cap bypass_delay vss cap_cmim w=44.7u l=44.7u $ 3 pF, 1.5 us with Xbypass_delay
+Xbypass_inv_p bypass bypass_delay vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 $ long devices limit the current while the slow ramp crosses
+Xbypass_inv_n bypass bypass_delay vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ same as Xbypass_inv_p
+Xbypass_late_inv_p bypass_late bypass_delay vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ strong pull-up puts the threshold near 0.75 V
+Xbypass_late_inv_n bypass_late bypass_delay vss vss sg13_lv_nmos w=0.5u l=4u ng=1 $ weak pull-down, same skew
+Xen_inv_p en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ minimum inverter for the reset gate
+Xen_inv_n en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as Xen_inv_p
+Xbypass_reset bypass_delay en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ empties 3 pF in a few ns
+
 * Main tail leg, 3.4 mA
 Xtail_main_en tail en main_drain vss sg13_lv_nmos w=400u l=0.13u ng=40 $ below 50 mV at tail 0.5 V, slow cold
-Xtail_main main_drain nbias vss vss sg13_lv_nmos w=3480u l=0.5u ng=696 $ 3.4 mA, L 0.5 um for output resistance at half the nbias load of L 1 um
+Xtail_main main_drain tail_gate vss vss sg13_lv_nmos w=3480u l=0.5u ng=696 $ 3.4 mA, L 0.5 um for output resistance at half the nbias load of L 1 um
 
 * Boost leg, 1.0 mA with boost high
 Xtail_boost_en tail en boost_top vss sg13_lv_nmos w=240u l=0.13u ng=24 $ two switches in series share the drop of the main leg switch
 Xtail_boost_sel boost_top boost boost_drain vss sg13_lv_nmos w=240u l=0.13u ng=24 $ same as Xtail_boost_en
-Xtail_boost boost_drain nbias vss vss sg13_lv_nmos w=1020u l=0.5u ng=204 $ 1.0 mA, same finger as Xtail_main
+Xtail_boost boost_drain tail_gate vss vss sg13_lv_nmos w=1020u l=0.5u ng=204 $ 1.0 mA, same finger as Xtail_main
 
 * Amplitude limiter
 * Each detector conducts on the peaks of its tank side once A/2 passes Voff, the drop across
 * Xlim_roff. The detector current, mirrored up 100 times, is fed into the tail node and so
-* taken from the pair. This holds every band end near 0.85 V to 1.15 V peak differential,
+* taken from the pair. This holds every band end near 0.8 V to 1.1 V peak differential,
 * where the tail alone gives up to 1.7 V at the top of band 0.
 Xlim_cc_p tank_p lim_gate_p cap_cmim w=6u l=6u $ 54 fF, about 10 times the detector gate
 Xlim_rb_p lim_bias lim_gate_p vss rppd w=0.5u l=96u $ 50 kOhm, 3 ns with the coupling cap
@@ -32,21 +57,29 @@ Xlim_det_p lim_det lim_gate_p lim_src vss sg13_lv_nmos w=4u l=0.13u ng=1 $ twice
 Xlim_det_n lim_det lim_gate_n lim_src vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * Limiter threshold
-* The detectors and the replica sit on lim_src, about 0.2 V up, so lim_bias can lie Voff
-* below the replica's gate without going below ground. A diode there left the detectors no
-* drain voltage under the PMOS mirror at slow_1p14V_m40C. Voff is 10 uA from the nbias
-* mirror through rppd, so it does not follow the threshold voltage over temperature.
-Xlim_source lim_src vss vss rppd w=0.5u l=15.4u $ 8 kOhm
+* An rppd string divides the supply into lim_ref and lim_bias, so Voff is 0.31 VDD and does
+* not follow the resistor corner. The replica follows lim_ref down one VGS onto lim_src,
+* where the detectors sit, so the detectors' threshold cancels against the replica's.
+* lim_src also takes the detector current, about 16 uA at slow_1p14V_m40C, so Xlim_source
+* keeps the follower on above that there.
+Xlim_rtop vdd lim_ref vss rppd w=0.5u l=87.7u $ 45.6 kOhm, lim_ref at 0.62 VDD, 10 uA through the string
+Xlim_roff lim_ref lim_bias vss rppd w=0.5u l=71.5u $ 37.2 kOhm, Voff 0.31 VDD
+Xlim_rbottom lim_bias vss vss rppd w=0.5u l=71.5u $ 37.2 kOhm, the same strip as Xlim_roff
+Xlim_replica vdd lim_ref lim_src vss sg13_lv_nmos w=2u l=0.13u ng=1 $ half a detector
+Xlim_source lim_src vss vss rppd w=0.5u l=7.7u $ 4 kOhm, 22 uA through the follower at slow cold
 Xlim_source_cap lim_src vss cap_cmim w=25.8u l=25.8u $ 1 pF takes the detector pulses
-Xlim_rtop vdd lim_ref vss rppd w=0.5u l=17u $ about 30 uA
-Xlim_replica lim_ref lim_ref lim_src vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xlim_roff lim_ref lim_bias vss rppd w=0.5u l=94u $ 49 kOhm, Voff near 0.49 V
-Xlim_offset lim_bias nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ 10 uA, half the reference
-Xlim_filter lim_bias vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, 12 ns with Xlim_roff: quiet through the enable step, and the threshold settles
-*                                                   with the amplitude instead of trailing it by 50 ns
+Xlim_filter lim_bias vss cap_cmim w=17u l=17u $ 0.43 pF, 11 ns with the 25.7 kOhm of the string: quiet through the enable step, and the
+*                                               threshold settles with the amplitude instead of trailing it by 50 ns
 
 * Limiter output
-Xlim_mirror lim_det lim_det vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* The mirror diode is a stack of four minimum-length devices, so it has 20 times the gate
+* area of the former 1 um x 0.13 um diode and about 10 dB less flicker at 1 MHz. A
+* single 4 um x 0.52 um diode gave the same noise, but its threshold differs from that of
+* Xlim_inject and the ratio fell from about 110 to 37 at slow_1p14V_m40C.
+Xlim_mirror_top lim_mirror_a lim_det vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ four in series act as 5 um x 0.52 um, ratio 104 to 124 over the corners
+Xlim_mirror_upper lim_mirror_b lim_det lim_mirror_a vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ same as Xlim_mirror_top
+Xlim_mirror_lower lim_mirror_c lim_det lim_mirror_b vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ same as Xlim_mirror_top
+Xlim_mirror lim_det lim_det lim_mirror_c vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ same as Xlim_mirror_top, drain and gate on lim_det
 Xlim_inject tail lim_det vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10 $ 100 times the mirror
 
 .ends pqo_bias

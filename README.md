@@ -145,6 +145,7 @@ You need ngspice, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 - `make gds` draws the layout into build/gds/pqo_top.gds. `make extracted` extracts it with `signoff extract` and reduces the netlist into build/merged/pqo_top.spice, which every bench simulates.
 - `make` extracts the layout and runs the channels bench at typical (about 9 minutes): it measures both tuning ends of every band word at both boost levels, finds the band word, boost level and tuning voltage for each channel, and prints the two settings. `make channels CORNER=slow_1p14V_m40C` does the same at another corner.
 - `signoff sim signoff/pqo.toml loops --corner CORNER` runs the loop-gain bench of both bias loops at one corner.
+- `signoff sim signoff/pqo.toml bias_enable --corner CORNER` runs the pqo_bias schematic with its tail load from en rising, through the opening of the tail-gate bypass, to 3 us and a second enable, and prints the tail current's settling and its largest error after 100 ns (a few seconds).
 - `make test` runs the unit tests of the measurement package and then `signoff run` on signoff/pqo_top.toml and signoff/pqo.toml. This is what CI runs (.ci/run).
 - `make startup` runs the start-up bench at one corner.
 - `make bandsel` runs the whole circuit with the divider and the logic at typical (about 12 minutes), searches both channels and prints the chosen band word, boost, done, fault and reach margin of each. `make bandsel CORNER=fast_1p26V_m40C` does the same at another corner.
