@@ -1596,8 +1596,11 @@ near 260 mV there.
 
 At slow_1p14V_85C the loops bench's run of the 978 MHz setting found no
 operating point (gmin and source stepping failed, with a singular matrix
-reported at lim_bias) and fell back to a transient operating point, which
-had not ended after 12 minutes. Before that run the bench gave 77.50 deg for
+reported at lim_bias) and fell back to a transient operating point of about
+15 minutes. Its run with the low tones did the same, and signoff stopped the
+bench at its 20 minutes, so loop_stability was not measured at that corner.
+A plain operating point of the same deck without .ic converges with gmin
+stepping. Before those runs the bench gave 77.50 deg for
 the helper loop and 109.57 deg for the top of band word 0. With Voff at
 0.29 VDD the same bench gave 77.5 deg at that corner.
 
@@ -1662,4 +1665,5 @@ hold for the drawn circuit. The channels bench's probes for a flat netlist
 name Xlim_mirror with its source on vdd, which the stack no longer has, and
 its noise groups leave rppd out of the legs. The operating point of the loops
 bench's limiter deck at slow_1p14V_85C must converge before that corner's
-margin is known, for example with a nodeset on the new nets.
+margin is known, for example with a nodeset on the new nets, or the bench
+fails loop_stability there.
