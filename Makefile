@@ -89,7 +89,7 @@ signoff: model extracted
 	signoff run signoff/pqo_top.toml
 	signoff run signoff/pqo.toml
 
-test: unit signoff
+test: unit resistors signoff
 
 # Crossings of the specification's ranges, outside CI
 CROSSINGS = fast_1p14V_85C,slowmos_fastrc_1p14V_85C,fastmos_slowrc_1p26V_m40C,typ_1p14V_m40C,typ_1p14V_85C,typ_1p26V_m40C,typ_1p26V_85C

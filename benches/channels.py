@@ -30,7 +30,7 @@ from pqo.noise import device_totals, group_totals, read_noise_print, remove_shar
 from pqo.quadrature import measure_channel  # noqa: E402
 from pqo.netlist import (MOS, NetlistError, flat_devices, instance_line, is_flat, probe,  # noqa: E402
                          squares, subcircuit)
-from pqo.oxide import OFF_PER_SQUARE_A, DeviceStateError, off_state_peak  # noqa: E402
+from pqo.oxide import INVERSION_V, OFF_PER_SQUARE_A, DeviceStateError, off_state_peak  # noqa: E402
 from pqo.raw import RawFileError, read_raw, vector  # noqa: E402
 from pqo.search import V_TUNE_HI, V_TUNE_LO, find_setting, tune_margin, tuning_gain  # noqa: E402
 from pqo.settle import (SETTLING_TAU, NotSettled, cycle_mean, drift_left, settling_time,  # noqa: E402
@@ -77,10 +77,10 @@ RPPD_CHECKED = "n.xdut.xvco.xcore.xdt_p.nr1_body thermal noise"
 # Devices that the noise decks probe, found in a flat extracted netlist by model,
 # gate and the two other ends (drain and source either way round, or a resistor's ends)
 DEVICES = {
-    "xdut.xvco.xbias.xtail_main": ("sg13_lv_nmos", "nbias", ("xvco_xbias_main_drain", "vss")),
-    "xdut.xvco.xbias.xtail_boost": ("sg13_lv_nmos", "nbias", ("xvco_xbias_boost_drain", "vss")),
+    "xdut.xvco.xbias.xtail_main": ("sg13_lv_nmos", "xvco_xbias_tail_gate", ("xvco_xbias_main_drain", "vss")),
+    "xdut.xvco.xbias.xtail_boost": ("sg13_lv_nmos", "xvco_xbias_tail_gate", ("xvco_xbias_boost_drain", "vss")),
     "xdut.xvco.xbias.xlim_inject": ("sg13_lv_pmos", "xvco_xbias_lim_det", ("xvco_tail", "vdd")),
-    "xdut.xvco.xbias.xlim_mirror": ("sg13_lv_pmos", "xvco_xbias_lim_det", ("xvco_xbias_lim_det", "vdd")),
+    "xdut.xvco.xbias.xlim_mirror": ("sg13_lv_pmos", "xvco_xbias_lim_det", ("xvco_xbias_lim_det", "xvco_xbias_lim_mirror_c")),
     "xdut.xvco.xcore.xdt_p": ("rppd", None, ("vdd", "xvco_xcore_x_p")),
 }
 
@@ -94,13 +94,18 @@ OFF_STATE = {
 }
 OFF_STATE_GATES = {"xdut.xvco.xcore.xpair_p": "v(tank_n)", "xdut.xvco.xcore.xpair_n": "v(tank_p)",
                    "xdut.xbuffer.xfollow_p": "v(tank_p)", "xdut.xbuffer.xfollow_n": "v(tank_n)"}
+OFF_STATE_ENDS = {"xdut.xvco.xcore.xpair_p": ("v(tank_p)", "v(xdut.xvco.tail)"),
+                  "xdut.xvco.xcore.xpair_n": ("v(tank_n)", "v(xdut.xvco.tail)"),
+                  "xdut.xbuffer.xfollow_p": ("v(vdd)", "v(xdut.out_p)"),
+                  "xdut.xbuffer.xfollow_n": ("v(vdd)", "v(xdut.out_n)")}
 OFF_STATE_GROUPS = {"pair": ("xdut.xvco.xcore.xpair_p", "xdut.xvco.xcore.xpair_n"),
                     "follower": ("xdut.xbuffer.xfollow_p", "xdut.xbuffer.xfollow_n")}
 
 # Nets of pqo_bias by which the tail noise is grouped: the limiter, and the mirror legs with
-# the reference that sets nbias (drain or source on one of these)
+# the reference that sets nbias and the tail-gate filter (drain or source, or a resistor end,
+# on one of these)
 LIMITER_PREFIX = "lim_"
-LEG_NETS = {"main_drain", "boost_drain", "boost_top", "reference_drain", "nbias", "iref"}
+LEG_NETS = {"main_drain", "boost_drain", "boost_top", "reference_drain", "nbias", "iref", "tail_gate"}
 VTUNE_SOURCE = "rtune"
 
 # Nodes as saved by the run deck
@@ -166,7 +171,8 @@ class Bench:
         if self.devices:
             print("channels: the netlist of pqo_top is flat (extracted); probes: "
                   + ", ".join(f"{a} is {b}" for a, b in self.devices.items()))
-        print(f"channels: off while the drain current is below {1e9 * OFF_PER_SQUARE_A:.0f} nA a "
+        print(f"channels: off while the gate is at most {INVERSION_V:.2f} V above the lower of source "
+              f"and drain and the drain current is below {1e9 * OFF_PER_SQUARE_A:.0f} nA a "
               "square: " + ", ".join(f"{path.split('.')[-1]} {OFF_PER_SQUARE_A * n * 1e6:.1f} uA"
                                      for path, n in self.squares.items()))
 
@@ -274,7 +280,7 @@ def noise_groups(netlist):
         local = [net.removeprefix("xvco_xbias_") for net in nets]
         if any(net.startswith(LIMITER_PREFIX) for net in local):
             groups[prefix + fields[0].lower()] = "limiter"
-        elif fields[4] != "rppd" and LEG_NETS & {net.removeprefix("xvco_xbias_") for net in channel}:
+        elif LEG_NETS & {net.removeprefix("xvco_xbias_") for net in channel}:
             groups[prefix + fields[0].lower()] = "legs"
     if "limiter" not in groups.values() or "legs" not in groups.values():
         raise BenchError(f"no limiter or no mirror-leg device found in {cell} of {netlist}")
@@ -356,7 +362,8 @@ def device_stress(data, currents, sizes):
     off = {}
     for path, gate in OFF_STATE_GATES.items():
         try:
-            off[path] = off_state_peak(data[gate], currents[path], sizes[path])[0]
+            ends = np.minimum(*(data[name] for name in OFF_STATE_ENDS[path]))
+            off[path] = off_state_peak(data[gate], currents[path], sizes[path], data[gate] - ends)[0]
         except DeviceStateError as error:
             raise BenchError(f"the state of {path} cannot be read: {error}") from None
     return {

@@ -24,15 +24,16 @@ HELPER_BOOSTS = (0, 1)
 
 # Limiter settings: band word, boost, vtune
 # The top of band word 0 with boost high is where the limiter takes the most current. Both
-# channels run with boost high. The channel settings are those that the channels bench of
-# commit 39231ec found on the extracted circuit (signoff sim signoff/pqo.toml channels, one
-# corner a run, 2026-12-23). A corner missing here stops the bench.
+# channels run with boost high. The channel settings are those that the channels bench found
+# on the extracted circuit with the resistor-string threshold and the tail-gate filter
+# (signoff sim signoff/pqo.toml channels, one corner a run, 2026-12-24). A corner missing here
+# stops the bench.
 BAND0_TOP = (0, 1, 1.05)
 CHANNEL_SETTINGS = {
-    "typ_1p20V_27C": {978: (2, 1, 0.5699), 1090: (0, 1, 0.5547)},
-    "slow_1p14V_m40C": {978: (2, 1, 0.5777), 1090: (0, 1, 0.5223)},
-    "fast_1p26V_m40C": {978: (3, 1, 0.6831), 1090: (1, 1, 0.7120)},
-    "slow_1p14V_85C": {978: (2, 1, 0.6293), 1090: (0, 1, 0.5745)},
+    "typ_1p20V_27C": {978: (2, 1, 0.5719), 1090: (0, 1, 0.5557)},
+    "slow_1p14V_m40C": {978: (2, 1, 0.5656), 1090: (0, 1, 0.5152)},
+    "fast_1p26V_m40C": {978: (3, 1, 0.6849), 1090: (1, 1, 0.7142)},
+    "slow_1p14V_85C": {978: (2, 1, 0.6226), 1090: (0, 1, 0.5682)},
 }
 
 
@@ -102,6 +103,23 @@ class BenchError(RuntimeError):
     """A simulation failed or a figure cannot be measured."""
 
 
+def move_either_way(text, subckt, model, nets, position, net):
+    """move_terminal for a MOS device that the extractor may have written source first.
+
+    Drain and source (terminals 1 and 3) of a MOS device are interchangeable, and Magic
+    chooses their order, so the mirrored match is tried when the given one finds no device.
+    """
+    try:
+        return move_terminal(text, subckt, model, nets, position, net)
+    except NetlistError as given:
+        swap = {1: 3, 3: 1}
+        try:
+            return move_terminal(text, subckt, model, {swap.get(key, key): value for key, value in nets.items()},
+                                 swap.get(position, position), net)
+        except NetlistError:
+            raise given from None
+
+
 @dataclass
 class Bench:
     folder: Path
@@ -122,7 +140,7 @@ class Bench:
     def copy(self, text, name, moves):
         """Write a copy of the netlist with device terminals moved to new nets."""
         for subckt, model, nets, position, net in moves:
-            text = move_terminal(text, subckt, model, nets, position, net)
+            text = move_either_way(text, subckt, model, nets, position, net)
         path = self.folder / name
         path.write_text(f"* {self.netlist} with terminals moved for the loops bench\n" + text)
         return path

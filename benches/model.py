@@ -49,7 +49,7 @@ CHANNELS = {978e6: 1, 1090e6: 1}
 # Long records (make curves)
 CURVE_VTUNES = tuple(round(V_TUNE_LO + 0.05 * k, 2) for k in range(19))
 # Channel settings that the channels bench found at typ_1p20V_27C on the extracted circuit
-TYPICAL_SETTINGS = {978e6: (2, 1, 0.5699), 1090e6: (0, 1, 0.5547)}
+TYPICAL_SETTINGS = {978e6: (2, 1, 0.5719), 1090e6: (0, 1, 0.5557)}
 
 
 class BenchError(RuntimeError):

@@ -57,18 +57,18 @@ Xlim_det_p lim_det lim_gate_p lim_src vss sg13_lv_nmos w=4u l=0.13u ng=1 $ twice
 Xlim_det_n lim_det lim_gate_n lim_src vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * Limiter threshold
-* An rppd string divides the supply into lim_ref and lim_bias, so Voff is 0.31 VDD and does
+* An rppd string divides the supply into lim_ref and lim_bias, so Voff is 0.325 VDD and does
 * not follow the resistor corner. The replica follows lim_ref down one VGS onto lim_src,
 * where the detectors sit, so the detectors' threshold cancels against the replica's.
 * lim_src also takes the detector current, about 16 uA at slow_1p14V_m40C, so Xlim_source
 * keeps the follower on above that there.
 Xlim_rtop vdd lim_ref vss rppd w=0.5u l=87.7u $ 45.6 kOhm, lim_ref at 0.62 VDD, 10 uA through the string
-Xlim_roff lim_ref lim_bias vss rppd w=0.5u l=71.5u $ 37.2 kOhm, Voff 0.31 VDD
-Xlim_rbottom lim_bias vss vss rppd w=0.5u l=71.5u $ 37.2 kOhm, the same strip as Xlim_roff
+Xlim_roff lim_ref lim_bias vss rppd w=0.5u l=75u $ 38.2 kOhm, Voff 0.325 VDD: 0.31 VDD left the extracted swing at 274 mV and the low-power setting at 252 mV
+Xlim_rbottom lim_bias vss vss rppd w=0.5u l=68u $ 34.7 kOhm, keeps lim_ref at 0.62 VDD
 Xlim_replica vdd lim_ref lim_src vss sg13_lv_nmos w=2u l=0.13u ng=1 $ half a detector
 Xlim_source lim_src vss vss rppd w=0.5u l=7.7u $ 4 kOhm, 22 uA through the follower at slow cold
 Xlim_source_cap lim_src vss cap_cmim w=25.8u l=25.8u $ 1 pF takes the detector pulses
-Xlim_filter lim_bias vss cap_cmim w=17u l=17u $ 0.43 pF, 11 ns with the 25.7 kOhm of the string: quiet through the enable step, and the
+Xlim_filter lim_bias vss cap_cmim w=17u l=17u $ 0.43 pF, 11 ns with the 24.5 kOhm of the string: quiet through the enable step, and the
 *                                               threshold settles with the amplitude instead of trailing it by 50 ns
 
 * Limiter output

@@ -22,7 +22,7 @@ RES_PITCH, RES_WIDTH = 1.35, 0.5
 
 # Schematic sizes of the tail filter, the bypass timer, the limiter threshold and its mirror stack
 TAIL_FILTER, BYPASS_DELAY, DELAY_CAP = 960.0, 960.0, 44.7
-LIM_RTOP, LIM_ROFF, LIM_RBOTTOM, LIM_SOURCE = 87.7, 71.5, 71.5, 7.7
+LIM_RTOP, LIM_ROFF, LIM_RBOTTOM, LIM_SOURCE = 87.7, 75.0, 68.0, 7.7
 LIM_FILTER = 17.0
 LIM_MIRROR = (5.0, 0.13, 4)
 TAIL_BYPASS = (5.0, 0.13, 20)

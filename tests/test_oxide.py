@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from pqo.oxide import OFF_PER_SQUARE_A, DeviceStateError, off_points, off_state_peak, worst
+from pqo.oxide import INVERSION_V, OFF_PER_SQUARE_A, DeviceStateError, off_points, off_state_peak, worst
 
 SQUARES = 60e-6 / 0.13e-6
 
@@ -19,7 +19,7 @@ def pair_cycle(points=400, vdd=1.2, amplitude=0.55, on_current=2.2e-3):
 def test_known_off_state_peak():
     # Off below sin = -0.2, where the gate is at most 1.2 - 0.55 * 0.2 V
     gate, current = pair_cycle()
-    peak, count = off_state_peak(gate, current, SQUARES)
+    peak, count = off_state_peak(gate, current, SQUARES, gate - 0.3)
     off = np.sin(np.linspace(0, 2 * np.pi, 400, endpoint=False)) <= -0.2
     assert count == np.count_nonzero(off)
     assert peak == pytest.approx(np.max(gate[off]))
@@ -40,14 +40,15 @@ def test_threshold_is_per_square():
 def test_sign_of_current_ignored_but_sign_of_voltage_kept_as_magnitude():
     gate = np.array([1.5, -1.7, 0.3])
     current = np.array([-1e-9, 1e-9, 1.0])
-    assert off_state_peak(gate, current, SQUARES) == (pytest.approx(1.7), 2)
-    assert off_state_peak(-gate, -current, SQUARES) == (pytest.approx(1.7), 2)
+    low = np.zeros(3)
+    assert off_state_peak(gate, current, SQUARES, low) == (pytest.approx(1.7), 2)
+    assert off_state_peak(-gate, -current, SQUARES, low) == (pytest.approx(1.7), 2)
 
 
 def test_never_off_gives_zero():
     gate = np.full(10, 1.9)
     current = np.full(10, 1e-3)
-    assert off_state_peak(gate, current, SQUARES) == (0.0, 0)
+    assert off_state_peak(gate, current, SQUARES, gate - 0.5) == (0.0, 0)
 
 
 def test_worst_in_both_orders():
@@ -66,7 +67,25 @@ def test_worst_in_both_orders():
 ])
 def test_missing_or_truncated_input_fails(gate, current):
     with pytest.raises((DeviceStateError, TypeError)):
-        off_state_peak(gate, current, SQUARES)
+        off_state_peak(gate, current, SQUARES, np.zeros(3))
+
+
+def test_channel_samples_must_match():
+    with pytest.raises(DeviceStateError):
+        off_state_peak(np.ones(3), np.zeros(3), SQUARES, np.zeros(4))
+
+
+def test_inverted_channel_with_no_current_counts_on():
+    # Drain and source meet with the gate 1.3 V above them: no current, but inverted
+    gate = np.array([1.85, 0.9, 1.1])
+    current = np.zeros(3)
+    ends = np.array([0.55, 0.55, 0.55])
+    peak, count = off_state_peak(gate, current, SQUARES, gate - ends)
+    assert count == 2
+    assert peak == pytest.approx(1.1)
+    # At the rule's own edge the sample is still off, just above it on
+    assert off_state_peak(np.array([1.5]), np.zeros(1), SQUARES, np.array([INVERSION_V]))[1] == 1
+    assert off_state_peak(np.array([1.5]), np.zeros(1), SQUARES, np.array([INVERSION_V + 1e-3]))[1] == 0
 
 
 @pytest.mark.parametrize("squares", [0, -3.0, float("nan"), None])
