@@ -29,7 +29,7 @@ from pqo.leeson import (combine_dbc, fm_noise_dbc_hz, leeson_share_dbc_hz,  # no
 from pqo.noise import device_totals, group_totals, read_noise_print, remove_share  # noqa: E402
 from pqo.quadrature import measure_channel  # noqa: E402
 from pqo.netlist import (MOS, NetlistError, flat_devices, instance_line, is_flat, probe,  # noqa: E402
-                         squares, subcircuit)
+                         resistor_chain_ends, squares, subcircuit)
 from pqo.oxide import INVERSION_V, OFF_PER_SQUARE_A, DeviceStateError, off_state_peak  # noqa: E402
 from pqo.raw import RawFileError, read_raw, vector  # noqa: E402
 from pqo.search import V_TUNE_HI, V_TUNE_LO, find_setting, tune_margin, tuning_gain  # noqa: E402
@@ -265,6 +265,7 @@ def noise_groups(netlist):
     try:
         cell, prefix = ("pqo_top", "xdut.") if is_flat(text) else ("pqo_bias", "xdut.xvco.xbias.")
         lines = subcircuit(text, cell)
+        chains = resistor_chain_ends(lines)
     except NetlistError as error:
         raise BenchError(str(error)) from None
     groups = {}
@@ -274,7 +275,8 @@ def noise_groups(netlist):
         if len(fields) > 5 and fields[5] in MOS:
             nets, channel = fields[1:4], (fields[1], fields[3])
         elif len(fields) > 4 and fields[4] == "rppd":
-            nets, channel = fields[1:3], fields[1:3]
+            # A folded resistor's inner columns sit on joints, so take the chain's ends
+            nets = channel = chains[fields[0].lower()]
         else:
             continue
         local = [net.removeprefix("xvco_xbias_") for net in nets]

@@ -6,7 +6,9 @@ after the first cut (R10 to R13), and read once more after the boost, drawing
 and sign changes (R14 to R17). R18 was found when the amplitude limiter was
 added to the architecture. R19 to R23 came from reading the extracted
 circuit's CI run, and R24 to R27 from a reading of the bias, core and buffer
-netlists together with the plan of the synthesizer mode. The table keeps each finding in the project's
+netlists together with the plan of the synthesizer mode. R28 to R33 came from
+reading the CI run of the drawn circuit with the synthesizer mode, and R34 to
+R37 from a reading of the margins plan. The table keeps each finding in the project's
 own words, its fix and the test or run that covers it. A cover marked "open"
 has not been built yet, and its key stands in signoff/pending.
 
@@ -225,3 +227,83 @@ has not been built yet, and its key stands in signoff/pending.
        marks only that word as far
      - logic_bench at every window setting at 10 MHz and 40 MHz, and a
        counter driven to its top from a 4 MHz reference; closed
+   * - R28
+     - 1090 MHz ran with boost low, chosen before the limiter existed, which
+       cost about 30 mV of swing (263.6 mV at fast_1p26V_m40C, 253.9 mV at
+       the fast_1p14V_85C crossing)
+     - serious
+     - Boost high at both channels. Boost low at 1090 MHz stays as the
+       low-power setting, chosen in the logic by low_power
+     - output_swing at every corner (channels bench), the crossings record in
+       doc/notes.rst, the low_power_swing row; logic_bench and logic_reset
+       with low_power in both states; closed
+   * - R29
+     - The limiter threshold was 10 uA across rppd, so the limited amplitude
+       followed the resistor corner and was least where the supply is
+       highest
+     - serious
+     - An rppd string across the supply sets the detector bias 0.325 VDD
+       below the replica's gate, and the replica follows onto the detectors'
+       sources
+     - band0_top_boost1_tank_mv and band0_top_boost0_tank_mv printed by the
+       channels bench at every corner; output_swing; device_voltage; closed
+   * - R30
+     - Tail and limiter flicker through the pushing put the phase-noise
+       estimate at -112.18 dBc/Hz, on the stretch row
+     - serious
+     - 500 kOhm filter on the tail gates with a timed bypass, and a limiter
+       mirror diode of four devices in series
+     - pn_legs_push_dbc_hz, pn_limiter_push_dbc_hz and phase_noise (stretch)
+       at every corner; loop_stability; the -115 dBc/Hz aim is still missed
+       at slow_1p14V_85C and fast_1p26V_m40C (doc/notes.rst)
+   * - R31
+     - The gate against the substrate was held pending with no rule of the
+       kit behind it
+     - minor
+     - The device-voltage figure takes the gate against the bulk only while
+       the device is off (not inverted and below 100 nA a square), following
+       the process specification's VGS rule
+     - device_voltage (pair_vgb_off_max_v, follower_vgb_off_max_v);
+       tests/test_oxide.py; closed
+   * - R32
+     - Folded rppd resistors were drawn about 2 percent over the schematic
+     - minor
+     - Column lengths that make up for the extra heads, within the LVS
+       length rule
+     - layout/resistor_values.py (make resistors, run by make test) on the
+       extracted netlist, every rppd within 0.5 percent; closed
+   * - R33
+     - The divider is unsafe when disabled, unshown at start-up and silent at
+       rest only in simulation
+     - serious
+     - Planned for the drawn divider
+     - open (pqo_divider, pqo_divider_disabled_gate_to_bulk in
+       signoff/pending)
+   * - R34
+     - A series filter on the tail gates holds the tail wrong for
+       microseconds after enable
+     - serious
+     - The filter is bypassed by a wide switch and then a narrow one, timed
+       by rppd and cap_cmim from en and reset when en falls
+     - tail_settling row (bias_enable bench, pqo_bias schematic, every
+       corner); startup and power rows; closed
+   * - R35
+     - Lengthening the whole limiter mirror lets the tank pass 1.65 V at
+       enable
+     - serious
+     - Only the diode side is changed, to four minimum-length devices in
+       series, so the injection gate stays near 0.2 pF
+     - device_voltage over whole runs from rest (channels bench);
+       loop_stability; closed
+   * - R36
+     - A 50 kOhm filter cannot reach the phase-noise aim and adds its own
+       noise
+     - minor
+     - 500 kOhm, with the filter's own noise counted in the legs' term
+     - pn_legs_push_dbc_hz at every corner; closed
+   * - R37
+     - The low-power setting is a mode that no row holds
+     - serious
+     - The channels bench searches and estimates it, and a project row holds
+       its swing
+     - low_power_swing row at every corner; the crossings record; closed

@@ -178,3 +178,53 @@ def squares(fields):
     if not (width > 0 and length > 0):
         raise NetlistError(f"{fields[0]} has w {values['w']} and l {values['l']}")
     return width / length
+
+
+def resistor_chain_ends(lines, model="rppd"):
+    """For each resistor instance, the nets at the two ends of the series chain that holds it.
+
+    lines are instance fields as subcircuit() gives them, a resistor as name, two ends, body
+    and model. A net that only two resistors of the model touch, and no other device, is a
+    joint inside a folded resistor, so the chain runs on through it; wiring capacitors (C
+    lines) do not break a chain. A chain with no end (a
+    closed loop of joints) raises NetlistError.
+    """
+    resistors, touched = {}, {}
+    for fields in lines:
+        if not fields[0].lower().startswith("x"):
+            continue
+        for net in fields[1:]:
+            if "=" in net:
+                break
+            touched[net] = touched.get(net, 0) + 1
+        if len(fields) > 4 and fields[4].lower() == model:
+            resistors[fields[0].lower()] = (fields[1], fields[2])
+    count = {}
+    for ends in resistors.values():
+        for net in ends:
+            count[net] = count.get(net, 0) + 1
+    joints = {net for net, seen in count.items() if seen == 2 and touched.get(net) == 2}
+    by_net = {}
+    for name, ends in resistors.items():
+        for net in ends:
+            by_net.setdefault(net, []).append(name)
+
+    found = {}
+    for name in resistors:
+        if name in found:
+            continue
+        chain, ends, stack = {name}, set(), [name]
+        while stack:
+            for net in resistors[stack.pop()]:
+                if net not in joints:
+                    ends.add(net)
+                    continue
+                for other in by_net[net]:
+                    if other not in chain:
+                        chain.add(other)
+                        stack.append(other)
+        if not ends:
+            raise NetlistError(f"the resistors {', '.join(sorted(chain))} close a loop with no end")
+        for member in chain:
+            found[member] = tuple(sorted(ends))
+    return found

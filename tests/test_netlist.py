@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from pqo.netlist import (NetlistError, flat_devices, instance_line, is_flat, move_terminal, probe,
-                         spice_number, squares, subcircuit)
+                         resistor_chain_ends, spice_number, squares, subcircuit)
 
 CASES = Path(__file__).parent / "cases"
 FLAT = CASES / "pqo_top_flat_small.spice"
@@ -128,3 +128,39 @@ def test_spice_numbers():
     assert spice_number("2meg") == pytest.approx(2e6)
     assert spice_number("4") == 4.0
     assert spice_number("1.5e-3") == pytest.approx(1.5e-3)
+
+
+def chain_lines(text):
+    return subcircuit(".subckt pqo_top a b c vss\n" + text + ".ends pqo_top\n", "pqo_top")
+
+
+def test_folded_resistor_takes_its_chain_ends():
+    lines = chain_lines("X1 nbias net_1 vss rppd l=10u w=0.5u\n"
+                        "X2 net_2 net_1 vss rppd l=10u w=0.5u\n"
+                        "X3 net_2 tail_gate vss rppd l=10u w=0.5u\n"
+                        "Cw1 net_1 vss 2f\n"
+                        "X4 vdd ref vss rppd l=5u w=0.5u\n")
+    ends = resistor_chain_ends(lines)
+    assert ends["x1"] == ends["x2"] == ends["x3"] == ("nbias", "tail_gate")
+    assert ends["x4"] == ("ref", "vdd")
+
+
+def test_a_device_on_a_joint_ends_the_chain():
+    lines = chain_lines("X1 a mid vss rppd l=10u w=0.5u\n"
+                        "X2 mid b vss rppd l=10u w=0.5u\n"
+                        "Xm1 mid g vss vss sg13_lv_nmos w=1u l=0.13u\n")
+    ends = resistor_chain_ends(lines)
+    assert ends["x1"] == ("a", "mid")
+    assert ends["x2"] == ("b", "mid")
+
+
+def test_three_resistors_on_one_net_are_not_a_chain():
+    lines = chain_lines("X1 a mid vss rppd l=1u w=0.5u\nX2 mid b vss rppd l=1u w=0.5u\n"
+                        "X3 mid c vss rppd l=1u w=0.5u\n")
+    assert resistor_chain_ends(lines)["x2"] == ("b", "mid")
+
+
+def test_a_closed_loop_of_joints_fails():
+    lines = chain_lines("X1 n1 n2 vss rppd l=1u w=0.5u\nX2 n2 n1 vss rppd l=1u w=0.5u\n")
+    with pytest.raises(NetlistError, match="loop"):
+        resistor_chain_ends(lines)
