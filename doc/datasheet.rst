@@ -32,7 +32,8 @@ Block diagram
         |   2-bit capacitor bank
         |        | tail
         +-- pqo_bias: iref mirror, 3.4 mA leg and      <-- iref, en, boost
-        |   1.0 mA boost leg, amplitude limiter
+        |   1.0 mA boost leg behind a tail-gate
+        |   filter, amplitude limiter
         |        | nbias
         +-> pqo_buffer: source followers, 4.5 mA sinks
                  |
@@ -63,8 +64,8 @@ Ports
      - Band word, static. Word 0 is the highest band.
    * - boost
      - input
-     - Tail step, static. High gives 4.4 mA (use it for 978 MHz), low
-       gives 3.4 mA (use it for 1090 MHz).
+     - Tail step, static. High gives 4.4 mA; use it at both channels. Low
+       gives 3.4 mA, the low-power setting at 1090 MHz.
    * - vtune
      - input
      - Tuning voltage, 0.15 V to 1.05 V. Frequency rises with vtune.
@@ -123,34 +124,46 @@ Setting a channel
 Four band words split the tuning range. On the model each word spans
 128 MHz to 239 MHz over the vtune window, and neighbouring words overlap, so
 each channel lies inside at least one word at every corner with at least
-60 MHz to spare (extracted). Set boost high for 978 MHz and low for
-1090 MHz. The inductor's parallel resistance rises with the square of
-frequency, so the 978 MHz setting needs the larger tail current at the slow
-corners. Choose the band word by corner, then close the loop on vtune.
+59 MHz to spare (extracted). Set boost high at both channels. The amplitude
+limiter holds the tank at every band end, so the larger tail current only
+raises the swing and the limiter's share. Choose the band word by corner,
+then close the loop on vtune.
 
-.. list-table:: Channel settings found on the extracted circuit (channels bench, CI run of commit a6fc1a4, 2026-12-23)
+.. list-table:: Channel settings found on the extracted circuit (channels bench, signoff sim one corner a run at commit @SETTINGS_COMMIT@, 2026-12-24)
    :header-rows: 1
 
    * - Corner
      - 978 MHz: band, boost, vtune
      - 1090 MHz: band, boost, vtune
    * - typ_1p20V_27C
-     - 2, high, 0.5699 V
-     - 0, low, 0.5538 V
+     - 2, high, 0.5719 V
+     - 0, high, 0.5557 V
    * - slow_1p14V_m40C
-     - 2, high, 0.5777 V
-     - 0, low, 0.5123 V
+     - 2, high, 0.5656 V
+     - 0, high, 0.5152 V
    * - slow_1p14V_85C
-     - 2, high, 0.6293 V
-     - 0, low, 0.5647 V
+     - 2, high, 0.6226 V
+     - 0, high, 0.5682 V
    * - fast_1p26V_m40C
-     - 3, high, 0.6831 V
-     - 1, low, 0.7014 V
+     - 3, high, 0.6849 V
+     - 1, high, 0.7142 V
 
 A PLL that drives vtune can start from these settings. If the loop reaches
 either end of the window, step the band word (word 0 is the highest band)
 and let it settle again. The tuning curves of every word at every corner are
 in the plots below.
+
+Low-power setting
+~~~~~~~~~~~~~~~~~
+
+At 1090 MHz you can run with boost low, which takes 1.0 mA (1.2 mW) less
+from vdd. The tank is then about 12 percent smaller and the swing about
+9 percent lower, and the setting still meets every row of the
+specification at every corner. In the synthesizer mode set low_power high
+to select it. Its figures are in the table below (channels bench, the same
+runs as the channel settings above).
+
+@LOWPOWER_TABLE@
 
 Supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -233,6 +246,10 @@ The divider is not drawn yet. Its figures below are from its schematic.
    * - channel
      - input
      - 0 for 978 MHz, 1 for 1090 MHz, static during a search
+   * - low_power
+     - input
+     - Static. High selects the low-power setting (boost low at 1090 MHz),
+       low keeps boost high at both channels.
    * - window[2:0]
      - input
      - Count window of 2^(window+3) reference cycles, 8 to 1024
@@ -247,7 +264,8 @@ The divider is not drawn yet. Its figures below are from its schematic.
      - Band word, to b1 and b0
    * - boost
      - output
-     - Inverse of channel at all times, to boost
+     - Low only while channel and low_power are both high, at all times,
+       to boost
    * - busy, done, fault
      - output
      - Search running, ended with a band word, ended with no valid count.
@@ -721,18 +739,22 @@ given for this IP are those of the specification.
        regimes (Section 2.2.2). Tail current is not stated, and no amplitude
        control loop is described.
      - Tail mirrored from the 20 uA iref, 3.4 mA in the main leg plus a
-       1.0 mA leg switched by the static pin boost (4.4 mA for 978 MHz,
-       3.4 mA for 1090 MHz). en switches series devices in each leg. An
-       amplitude limiter senses both tank nodes and takes current from the
-       pair once the tank passes about 1 V peak differential.
+       1.0 mA leg switched by the static pin boost, high (4.4 mA) at both
+       channels. The tail gates sit behind a 500 kOhm filter that is bypassed
+       for about 1 us after en rises. en switches series devices in each leg.
+       An amplitude limiter senses both tank nodes and takes current from the
+       pair once half the tank amplitude passes 0.325 VDD, set by a resistor
+       string.
      - With the Q of 10 inductor the tank Rp grows with the square of
        frequency, and the tail alone gave up to 1.7 V peak differential at
        the top of band 0, which put node X and the pair above 1.65 V. The
        follower headroom at slow_1p14V_m40C allows only about 1.0 V of
-       tank, while the output swing needs about 0.85 V. boost follows the
-       channel and not the band word, because the band that serves a channel
-       moves with the corner. The mirror sets the tail from iref rather than
-       from the threshold voltage of a diode-connected device.
+       tank, while the output swing needs about 0.85 V. With the limiter in
+       place both channels run with boost high, and boost low at 1090 MHz is
+       kept as a low-power setting. The mirror sets the tail from iref rather
+       than from the threshold voltage of a diode-connected device, and the
+       filter keeps the reference's flicker off the tail, where the pushing
+       turns it into phase noise.
    * - Buffer
      - Common-source buffer between VCO and hybrid, to keep the VCO frequency
        insensitive to the hybrid (Section 4.3.1). Output impedance 254 ohm

@@ -1111,15 +1111,16 @@ lim_mirror_c, and the west diffusion is tied to the gate bar, which runs straigh
 on into the gate bar of Xlim_inject. The extraction gives 10.6 fF of wiring on
 lim_det, against 10.0 fF with the former single diode.
 
-Xlim_roff and Xlim_rbottom are the same 71.5 um strip and are drawn alike as three
-columns. The tallest string column is now shorter, so the cell shrinks from
-115.2 x 123.0 um to 115.2 x 120.0 um and pqo_top from 261.5 x 593.2 um to
-261.5 x 590.3 um. layout/pqo_top.py is unchanged because it centres and stacks the
+Xlim_roff and Xlim_rbottom were first the same 71.5 um strip, drawn alike as
+three columns. After the threshold was raised to 0.325 VDD (section "Margins on
+the extracted circuit") they are 75.0 um and 68.0 um, still three columns each.
+The cell is 115.2 x 120.0 um and pqo_top 261.5 x 590.3 um (154,600 um2 by
+signoff's LVS). layout/pqo_top.py is unchanged because it centres and stacks the
 cell. The nbias port is at the south edge at x 89.5 um of the cell. On the first
 drawing the port was at x 84 um, right over the buffer's tank_n riser, and the
 extraction shorted nbias to tank_n.
 
-.. list-table:: Bias rppd values at typ_1p20V_27C (make resistors, 2026-12-23)
+.. list-table:: Bias rppd values at typ_1p20V_27C (make resistors, 2026-12-24, string at 0.325 VDD)
    :header-rows: 1
 
    * - Device
@@ -1137,11 +1138,16 @@ extraction shorted nbias to tank_n.
      - 44675.2 ohm
      - 44678.8 ohm
      - +0.008 %
-   * - Xlim_roff, Xlim_rbottom
+   * - Xlim_roff (75.0 um)
      - 3
-     - 36448.6 ohm
-     - 36449.3 ohm
-     - +0.002 %
+     - 38225.9 ohm
+     - 38224.1 ohm
+     - -0.005 %
+   * - Xlim_rbottom (68.0 um)
+     - 3
+     - 34671.2 ohm
+     - 34674.5 ohm
+     - +0.009 %
    * - Xlim_rb_p, Xlim_rb_n
      - 4
      - 48890.0 ohm
@@ -1834,16 +1840,164 @@ boost high, and the bias_enable deck) unless a bench is named.
 Open points
 ~~~~~~~~~~~
 
-The phase-noise estimate misses the -115 dBc/Hz target at fast_1p26V_m40C
-(-114.88 dBc/Hz, -114.53 dBc/Hz with the filter counted) and at typical. The
-node X dividers, the vtune source and Leeson's term alone give
--116.5 dBc/Hz there, and the limiter's pushing term (-120.8 dBc/Hz) now comes
-mostly from the replica follower and the string. Typical power is 16.742 mW
-on the schematic, 26 uW above the circuit before the change. The extracted
-pqo_top must be drawn again from this schematic before any of these figures
-hold for the drawn circuit. The channels bench's probes for a flat netlist
-name Xlim_mirror with its source on vdd, which the stack no longer has, and
-its noise groups leave rppd out of the legs. The operating point of the loops
-bench's limiter deck at slow_1p14V_85C must converge before that corner's
-margin is known, for example with a nodeset on the new nets, or the bench
-fails loop_stability there.
+These points were taken up on the drawn circuit, in the section below.
+
+Margins on the extracted circuit
+--------------------------------
+
+The redrawn bias cell was extracted and run with ``signoff sim signoff/pqo.toml
+BENCH --corner CORNER``, one corner a run, on 2026-12-24. Both channels now run
+with boost high, and the channels bench also searches 1090 MHz with boost low,
+the low-power setting, which the band-select logic offers through low_power.
+
+Two mends were needed before the benches ran on the new drawing. The channels
+bench finds its noise probes in the flat netlist by model and nets, and still
+looked for the tail legs' gates on nbias and a single mirror diode with its
+source on vdd, so it stopped at once. The probes now name tail_gate and
+lim_mirror_c. The loops bench then stopped because Magic had written the
+helper follower with its source first. The bench now tries the mirrored
+order of drain and source when a device is not found, as DEVICES already does
+in the channels bench.
+
+Threshold level
+~~~~~~~~~~~~~~~
+
+The first extraction of the cell, with Voff at 0.31 VDD, gave the figures of
+the first row below. The swing was 274.2 mV at slow_1p14V_85C, under the
+275 mV aim, and the low-power setting 251.5 mV there, about 1 mV above its
+row. On the extracted circuit both read 10 mV to 12 mV below the schematic.
+The string was changed to Voff = 0.325 VDD, with lim_ref kept at 0.62 VDD
+(Xlim_roff 75.0 um, Xlim_rbottom 68.0 um). That is the highest level that
+keeps the 1090 MHz tank at slow_1p14V_m40C at about 1.08 V, under the
+1.10 V that the followers' headroom allows there, while the device-voltage
+peak at fast_1p26V_m40C stays under 1.60 V.
+
+.. list-table:: Threshold level, extracted, worst of the four CI corners
+   :header-rows: 1
+
+   * - Voff
+     - Swing, boost high
+     - Low-power swing
+     - Peak device voltage
+     - 1090 MHz tank at slow_1p14V_m40C
+     - Least sink VDS
+   * - 0.31 VDD
+     - 274.2 mV
+     - 251.5 mV
+     - 1.567 V
+     - 1056 mV
+     - 0.120 V
+   * - 0.325 VDD
+     - 279.4 mV
+     - 256.8 mV
+     - 1.587 V
+     - 1077 mV
+     - 0.119 V
+
+With the string, the limited tank at the top of band word 0 with boost high is
+1065.5 mV at typ_1p20V_27C, 1081.0 mV at slow_1p14V_85C, 1121.3 mV at
+slow_1p14V_m40C and 1057.6 mV at fast_1p26V_m40C, a spread of 5.9 percent of
+the mean. With the old threshold it was 1139.6 mV to 1255.2 mV, 16 percent
+(channels runs of commit 39231ec). The rest of the spread comes from the
+detectors' and replica's thresholds, which cancel only in part, and from the
+supply, which now sets Voff.
+
+Gate against the substrate
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The SG13G2 Process Specification (sections 2.1 NMOS and 2.2 PMOS) bounds VGS
+at 1.65 V at 125 C and gives a drain-source breakdown of at least 2.0 V. It
+states no limit for the gate against the bulk. While a channel is inverted
+the oxide sees the gate against the channel, which VGS and VGD bound. The
+channels bench therefore counts the gate-to-bulk voltage of the pair and the
+followers only at the time points where the device is off, and VGS and VGD
+at every point. The device currents are saved (``@n...[ids]``), and a device
+whose current cannot be read stops the bench.
+
+The first rule took a device as off while its drain current was below
+100 nA a square. At the top of band word 0 at fast_1p26V_m40C it read
+1.853 V for the pair, because near the bottom of each swing a pair device's
+drain meets its source with its gate 1.3 V above both, so it carries almost
+no current in deep triode although its channel is inverted. A device now
+counts as off only while its current is below 100 nA a square and its gate
+stands at most 1.0 V above the lower of its source and drain, well above the
+largest threshold of the specification (0.55 V for a short channel) with the
+body bias of the tail node. The off-state peaks are then 1.15 V to 1.27 V at
+the four corners, far below the 1.65 V of the device_voltage row, so
+pqo_tank_node_to_substrate has left signoff/pending. The raw gate-to-bulk
+peaks (1.76 V to 1.94 V) are still printed.
+
+Phase noise and power
+~~~~~~~~~~~~~~~~~~~~~
+
+The filter and the stacked diode cut the tail and limiter noise at 1 MHz by
+more than 10 dB each (section "Margins of the bias cell"), but the estimate
+still misses the -115 dBc/Hz aim at two CI corners. At fast_1p26V_m40C the
+pushing is 4.5 MHz/mA, the limiter injects 1.15 mA, and the limiter's term
+through the pushing (-118.7 dBc/Hz) is now the largest, ahead of the vtune
+source (-120.9), Leeson's term (-121.9) and the node X dividers (-122.0).
+Its noise comes from the replica follower, the four mirror devices and the
+detectors in about equal shares, and from the string. The node X dividers,
+the vtune source and Leeson's term alone give about -116.3 dBc/Hz there, so
+the limiter would have to fall by about 3 dB more.
+
+The noise groups of the channels bench first left out the inner columns of
+every folded resistor, because only a chain's end columns touch a named net
+of the bias cell. The tail filter's ten columns and the string's inner
+columns counted for nothing, so the estimate was about 0.7 dB too good. The
+bench now follows each chain of rppd columns to its ends
+(resistor_chain_ends() in pqo/netlist.py) and groups it by them.
+
+Three attempts were made at the phase-noise aim:
+
+.. list-table:: Phase-noise attempts at fast_1p26V_m40C
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Estimate
+     - Kept
+   * - Tail-gate filter with a timed bypass and a stacked limiter diode, Voff
+       0.31 VDD
+     - schematic, then extracted
+     - -114.88 dBc/Hz (schematic), -114.15 dBc/Hz (extracted)
+     - yes
+   * - Voff raised to 0.325 VDD, so the limiter injects less
+     - extracted
+     - -114.43 dBc/Hz, with the filter's inner columns not yet counted
+     - yes
+   * - 10 pF of cap_cmim added on tail_gate (schematic copy, not drawn)
+     - schematic, noise groups mended
+     - -114.97 dBc/Hz against -114.79 dBc/Hz without it
+     - no
+
+The third attempt cut the legs' term from -125.6 dBc/Hz to -130.1 dBc/Hz, but
+the limiter's term stayed at -121.2 dBc/Hz and the estimate moved by 0.2 dB,
+which does not pay for an 82 um square capacitor. A replica of the same W/L at
+four times the length (also tried on a copy) lowered its VGS, so the limited
+tank at the top of band word 0 rose from 1044 mV to 1296 mV, and it would need
+a new string before its noise could be judged. The aim stays missed, with the
+figures of the CI run in the README. The stretch row of the specification
+(-112 dBc/Hz) is met at every corner.
+
+The startup bench at typical gives 16.727 mW against the 16.7 mW aim (row
+18 mW). The bias cell adds about 40 uA over the old one, mostly the replica
+follower, which must carry more than the detector current (up to about
+22 uA at slow_1p14V_m40C) to stay on. One attempt was made at this aim (the
+cell as drawn), so it is left open.
+
+Crossings
+~~~~~~~~~
+
+@CROSSINGS@
+
+Other failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Icarus refused an expression of the generate index in the port connections
+  of the reset test (``.low_power(index >= CLOCKINGS)``). The six instances now
+  take their low_power and div_clk from packed vectors assigned outside the
+  loop.
+* A first run of the unit tests failed for want of scipy, which
+  requirements.txt installs. ``python3 -m pip install -r requirements.txt``
+  mended it.
