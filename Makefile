@@ -50,7 +50,7 @@ layout-png: $(GDS)
 channels: extracted
 	signoff sim signoff/pqo.toml channels --corner $(CORNER)
 	@echo "Channel settings found at $(CORNER):"
-	@grep -E '^(ch978|ch1090|lp1090)_(band|boost|vtune_v) = ' $(CHANNELS_LOG)
+	@grep -E '^ch(978|1090)_(band|boost|vtune_v) = ' $(CHANNELS_LOG)
 
 # Band-select search on the whole circuit at one corner, both channels
 BANDSEL_LOG = build/signoff/pqo.sim.bandsel/spec/bandsel/$(CORNER)/command.log

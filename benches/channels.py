@@ -3,9 +3,8 @@
 A command bench of signoff/pqo.toml. It runs, one after another in
 $SIGNOFF_DIR, the whole circuit from rest (benches/channels_run.sp) at the two
 tuning ends of every band word and tail step, then the search for each channel
-with boost high and for the low-power setting (1090 MHz with boost low), and
-the noise decks (benches/channels_noise.sp, benches/channels_limiter_noise.sp)
-at both 1090 MHz settings. It
+with boost high, and the noise decks (benches/channels_noise.sp,
+benches/channels_limiter_noise.sp) at the 1090 MHz setting. It
 prints figures as 'name = number'; every other line it prints starts with
 'channels:'. It exits non-zero when a simulation fails or a figure cannot be
 measured.
@@ -56,11 +55,10 @@ STEP = "5p"
 DRIFT_ALLOWED_HZ = 100e3
 
 # Settings: tag, channel and boost of every search
-# Both channels run with boost high. The low-power setting is 1090 MHz with boost low, and
-# its own margin is not part of tune_margin_mhz.
-SETTINGS = (("ch978", 978e6, 1), ("ch1090", 1090e6, 1), ("lp1090", 1090e6, 0))
+# Both channels run with boost high. The band ends also run with boost low, because a user
+# can still drive the pin low, so its stress and headroom are seen too.
+SETTINGS = (("ch978", 978e6, 1), ("ch1090", 1090e6, 1))
 CHANNEL_TAGS = ("ch978", "ch1090")
-LOW_POWER_TAG = "lp1090"
 BOOSTS = (1, 0)
 BAND_WORDS = (0, 1, 2, 3)
 SEARCH_STEPS = 2
@@ -71,7 +69,7 @@ IQ_FLOOR_V = 0.01
 # Phase-noise estimate
 OFFSET_HZ = 1e6
 GAMMA = 1.0
-NOISE_TAGS = {"ch1090": "pn", "lp1090": "lp1090_pn"}
+NOISE_TAGS = {"ch1090": "pn"}
 RPPD_CHECKED = "n.xdut.xvco.xcore.xdt_p.nr1_body thermal noise"
 
 # Devices that the noise decks probe, found in a flat extracted netlist by model,
@@ -476,10 +474,6 @@ def report_channels(bench, ends, settings):
     figure("quad_error_deg", max(run.iq.quad_error_mag_deg for *_, run in channels), 3)
     figure("imbalance_db", max(abs(run.iq.imbalance_db) for *_, run in channels), 3)
     figure("swing_mv", 1e3 * min(min(run.iq.i_amp, run.iq.q_amp) for *_, run in channels), 1)
-
-    # Low-power setting
-    low_power = rows[LOW_POWER_TAG][3]
-    figure("lowpower_swing_mv", 1e3 * min(low_power.iq.i_amp, low_power.iq.q_amp), 1)
     return rows
 
 

@@ -64,8 +64,8 @@ Ports
      - Band word, static. Word 0 is the highest band.
    * - boost
      - input
-     - Tail step, static. High gives 4.4 mA; use it at both channels. Low
-       gives 3.4 mA, the low-power setting at 1090 MHz.
+     - Tail step, static. Hold it high (4.4 mA) at both channels. Low gives
+       3.4 mA, which is not a supported setting (see Setting a channel).
    * - vtune
      - input
      - Tuning voltage, 0.15 V to 1.05 V. Frequency rises with vtune.
@@ -124,10 +124,12 @@ Setting a channel
 Four band words split the tuning range. On the model each word spans
 128 MHz to 239 MHz over the vtune window, and neighbouring words overlap, so
 each channel lies inside at least one word at every corner with at least
-59 MHz to spare (extracted). Set boost high at both channels. The amplitude
+59 MHz to spare (extracted). Hold boost high at both channels. The amplitude
 limiter holds the tank at every band end, so the larger tail current only
 raises the swing and the limiter's share. Choose the band word by corner,
-then close the loop on vtune.
+then close the loop on vtune. Boost low at 1090 MHz would save 1.2 mW, but
+its swing falls to 240 mV at 1.14 V and 85 C (fast_1p14V_85C, make crossings,
+2026-12-24), below the 250 mV that the output needs, so it is not offered.
 
 .. list-table:: Channel settings found on the extracted circuit (channels bench, signoff sim one corner a run at commit @SETTINGS_COMMIT@, 2026-12-24)
    :header-rows: 1
@@ -152,18 +154,6 @@ A PLL that drives vtune can start from these settings. If the loop reaches
 either end of the window, step the band word (word 0 is the highest band)
 and let it settle again. The tuning curves of every word at every corner are
 in the plots below.
-
-Low-power setting
-~~~~~~~~~~~~~~~~~
-
-At 1090 MHz you can run with boost low, which takes 1.0 mA (1.2 mW) less
-from vdd. The tank is then about 12 percent smaller and the swing about
-9 percent lower, and the setting still meets every row of the
-specification at every corner. In the synthesizer mode set low_power high
-to select it. Its figures are in the table below (channels bench, the same
-runs as the channel settings above).
-
-@LOWPOWER_TABLE@
 
 Supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -195,7 +185,7 @@ charge pump, loop filter and programmable divider are yours.
    tank_p, tank_n --> pqo_divider --> div_clk (f/4) --> your loop's divider
                                         |
    clk_ref, rst_n, start, channel,      v
-   window, target -------------> pqo_bandsel --> band[1:0] to b1 b0, boost,
+   window, target -------------> pqo_bandsel --> band[1:0] to b1 b0,
                                                  busy, done, fault
 
 Each tank node drives a self-biased CMOS inverter through 54 fF of cap_cmim.
@@ -246,10 +236,6 @@ The divider is not drawn yet. Its figures below are from its schematic.
    * - channel
      - input
      - 0 for 978 MHz, 1 for 1090 MHz, static during a search
-   * - low_power
-     - input
-     - Static. High selects the low-power setting (boost low at 1090 MHz),
-       low keeps boost high at both channels.
    * - window[2:0]
      - input
      - Count window of 2^(window+3) reference cycles, 8 to 1024
@@ -262,10 +248,6 @@ The divider is not drawn yet. Its figures below are from its schematic.
    * - band[1:0]
      - output
      - Band word, to b1 and b0
-   * - boost
-     - output
-     - Low only while channel and low_power are both high, at all times,
-       to boost
    * - busy, done, fault
      - output
      - Search running, ended with a band word, ended with no valid count.
@@ -277,11 +259,11 @@ for 1090 MHz. One count is 4 f_ref / 2^(window+3) of tank frequency, 20 MHz
 with 8 cycles. A 64-cycle window (2.5 MHz, targets 391 and 436 at 40 MHz) is
 recommended.
 
-To run a search, connect band to b1 and b0 and boost to boost, hold vtune at
+To run a search, connect band to b1 and b0, hold boost high and vtune at
 0.6 V, raise en and en_div, release rst_n, and give start a rising edge once
 the tank runs. The logic steps the band word from 0 to 3. At each word it
 waits two reference cycles, counts div_clk edges over the window, and keeps
-the word whose count lies nearest target. Each word takes the window plus
+the word whose count lies nearest target. Of two words at equal distance from target, the lower word is kept. Each word takes the window plus
 about six reference cycles, so at 40 MHz with 8 cycles the search ends about
 1.41 us after the start edge, with done high and the chosen word on band.
 Then close the loop on vtune.
@@ -750,8 +732,7 @@ given for this IP are those of the specification.
        the top of band 0, which put node X and the pair above 1.65 V. The
        follower headroom at slow_1p14V_m40C allows only about 1.0 V of
        tank, while the output swing needs about 0.85 V. With the limiter in
-       place both channels run with boost high, and boost low at 1090 MHz is
-       kept as a low-power setting. The mirror sets the tail from iref rather
+       place both channels run with boost high. The mirror sets the tail from iref rather
        than from the threshold voltage of a diode-connected device, and the
        filter keeps the reference's flicker off the tail, where the pushing
        turns it into phase noise.

@@ -232,11 +232,10 @@ has not been built yet, and its key stands in signoff/pending.
        cost about 30 mV of swing (263.6 mV at fast_1p26V_m40C, 253.9 mV at
        the fast_1p14V_85C crossing)
      - serious
-     - Boost high at both channels. Boost low at 1090 MHz stays as the
-       low-power setting, chosen in the logic by low_power
-     - output_swing at every corner (channels bench), the crossings record in
-       doc/notes.rst, the low_power_swing row; logic_bench and logic_reset
-       with low_power in both states; closed
+     - Boost high at both channels. Boost low at 1090 MHz was tried as a
+       low-power setting and dropped (R37)
+     - output_swing at every corner (channels bench) and the crossings
+       record in doc/notes.rst; closed
    * - R29
      - The limiter threshold was 10 uA across rppd, so the limited amplitude
        followed the resistor corner and was least where the supply is
@@ -304,6 +303,9 @@ has not been built yet, and its key stands in signoff/pending.
    * - R37
      - The low-power setting is a mode that no row holds
      - serious
-     - The channels bench searches and estimates it, and a project row holds
-       its swing
-     - low_power_swing row at every corner; the crossings record; closed
+     - The channels bench searched and estimated it. It held 250 mV at the
+       four CI corners (256.8 mV at least) but gave 240.2 mV and 246.3 mV at
+       the crossings fast_1p14V_85C and typ_1p14V_85C, and a higher
+       threshold would break the follower headroom at slow_1p14V_m40C, so
+       the setting, the logic's low_power input and its row were dropped
+     - the crossings record in doc/notes.rst; closed

@@ -1847,8 +1847,9 @@ Margins on the extracted circuit
 
 The redrawn bias cell was extracted and run with ``signoff sim signoff/pqo.toml
 BENCH --corner CORNER``, one corner a run, on 2026-12-24. Both channels now run
-with boost high, and the channels bench also searches 1090 MHz with boost low,
-the low-power setting, which the band-select logic offers through low_power.
+with boost high. The channels bench also searched 1090 MHz with boost low, a
+low-power setting that the band-select logic offered through low_power, until
+the crossings showed it short of its row (section Crossings below).
 
 Two mends were needed before the benches ran on the new drawing. The channels
 bench finds its noise probes in the flat netlist by model and nets, and still
@@ -1989,7 +1990,94 @@ cell as drawn), so it is left open.
 Crossings
 ~~~~~~~~~
 
-@CROSSINGS@
+``make crossings`` ran the startup, quadrature_mc (nominal) and channels
+benches on the extracted circuit at the seven crossings on 2026-12-24, with the
+threshold at 0.325 VDD and the noise groups mended (commit 5de5021,
+``signoff sim benches/crossings.toml BENCH --corner ...``). The
+channels bench took 13.5 min to 14.1 min a corner, seven at once. Every row of
+the specification and of the project holds at every crossing, except the swing
+of the low-power setting, below.
+
+.. list-table:: Crossings, extracted (make crossings, 2026-12-24)
+   :header-rows: 1
+
+   * - Crossing
+     - Tuning margin
+     - Swing (low-power setting)
+     - Quadrature error (channels / nominal AC)
+     - Peak device voltage
+     - Phase-noise estimate
+     - Start-up, power
+   * - fast_1p14V_85C
+     - 72.3 MHz
+     - 266.2 mV (240.2 mV)
+     - 0.589 / 0.587 deg
+     - 1.444 V
+     - -112.37 dBc/Hz
+     - 6.4 ns, 16.82 mW
+   * - slowmos_fastrc_1p14V_85C
+     - 66.4 MHz
+     - 280.9 mV (254.8 mV)
+     - 0.590 / 0.587 deg
+     - 1.477 V
+     - -114.55 dBc/Hz
+     - 7.7 ns, 16.00 mW
+   * - fastmos_slowrc_1p26V_m40C
+     - 62.3 MHz
+     - 292.9 mV (267.5 mV)
+     - 0.669 / 0.666 deg
+     - 1.572 V
+     - -113.60 dBc/Hz
+     - 6.8 ns, 17.44 mW
+   * - typ_1p14V_m40C
+     - 69.2 MHz
+     - 289.1 mV (265.1 mV)
+     - 0.994 / 0.993 deg
+     - 1.482 V
+     - -116.86 dBc/Hz
+     - 7.2 ns, 15.74 mW
+   * - typ_1p14V_85C
+     - 66.2 MHz
+     - 270.5 mV (246.3 mV)
+     - 1.013 / 1.013 deg
+     - 1.447 V
+     - -115.23 dBc/Hz
+     - 8.1 ns, 16.09 mW
+   * - typ_1p26V_m40C
+     - 71.9 MHz
+     - 295.0 mV (269.8 mV)
+     - 0.994 / 0.993 deg
+     - 1.588 V
+     - -117.01 dBc/Hz
+     - 6.7 ns, 17.30 mW
+   * - typ_1p26V_85C
+     - 68.6 MHz
+     - 279.5 mV (254.2 mV)
+     - 1.015 / 1.013 deg
+     - 1.559 V
+     - -115.40 dBc/Hz
+     - 7.5 ns, 18.07 mW
+
+The imbalance is at most 0.006 dB everywhere and the drift left after the fit
+window at most 77.9 kHz. The least sink VDS is 0.149 V (typ_1p14V_m40C). The
+power row is stated at typical only; typ_1p26V_85C draws 18.07 mW.
+
+The limited amplitude falls at 85 C and at 1.14 V, because Voff follows the
+supply and the detector-to-replica offset falls with temperature. At the two
+crossings with both, the swing with boost high is 266.2 mV and 270.5 mV,
+under the 275 mV aim though above the 250 mV row, and the low-power setting
+gives 240.2 mV and 246.3 mV, under its 250 mV row. A higher threshold cannot
+mend both, because the 1090 MHz tank at slow_1p14V_m40C is already at
+1077 mV against the 1.10 V that the followers allow, and the peak device
+voltage at typ_1p26V_m40C is 1.588 V against the 1.60 V aim: 250 mV at
+fast_1p14V_85C would need about 10 percent more Voff. The low-power setting
+was therefore dropped, together with the logic's low_power input and boost
+output and the low_power_swing row, which guarded nothing once the setting
+was gone. boost is held high in every bench and by the user, and the band
+ends still run at boost low, so its stress stays in the device_voltage row.
+A threshold that rises with temperature, for example from a replica at a
+lower current density than the detectors, is the way to the 275 mV aim at
+these crossings, and was not tried.
 
 Other failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -2,7 +2,7 @@
 
 PassiveQuadOsc is an L-band quadrature LC VCO on IHP SG13G2 for the transmit path of an ADS-B and UAT beacon radio. One oscillator covers the UAT channel at 978 MHz and the 1090ES channel at 1090 MHz from a 1.2 V supply (1.14 V to 1.26 V, -40 C to 85 C). It hands the up-converter I and Q through a passive RC polyphase hybrid, untrimmed.
 
-An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a lumped model (two 4 nH halves, Q of 10) outside the drawn circuit. A 2-bit switched cap_cmim bank tunes coarsely. NMOS MOS-diode varactors tune finely, AC-coupled to the tank through cap_cmim and biased from an rppd divider near 0.78 VDD, so their bias swings from inversion to depletion across vtune = 0.15 V to 1.05 V. The tail has a 3.4 mA leg and a 1.0 mA leg switched by the static pin boost, which is high at both channels; boost low at 1090 MHz is a low-power setting. An amplitude limiter in the bias cell takes current from the pair once the tank passes about 1 V peak differential, so the tank stays near 1 V at every band end and corner. Source followers drive a two-stage RC polyphase hybrid with staggered poles, which loads the mixer directly.
+An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a lumped model (two 4 nH halves, Q of 10) outside the drawn circuit. A 2-bit switched cap_cmim bank tunes coarsely. NMOS MOS-diode varactors tune finely, AC-coupled to the tank through cap_cmim and biased from an rppd divider near 0.78 VDD, so their bias swings from inversion to depletion across vtune = 0.15 V to 1.05 V. The tail has a 3.4 mA leg and a 1.0 mA leg switched by the static pin boost, which is held high at both channels. An amplitude limiter in the bias cell takes current from the pair once the tank passes about 1 V peak differential, so the tank stays near 1 V at every band end and corner. Source followers drive a two-stage RC polyphase hybrid with staggered poles, which loads the mixer directly.
 
 The whole circuit except the inductor is drawn from the kit's parameterized cells by one KLayout script a block, placed and wired by layout/pqo_top.py, and every bench simulates its extracted netlist. model/pqo_vco.va is a Verilog-A model of the whole oscillator, whose parameters come from block runs of that netlist at each corner. doc/datasheet.rst is the user guide: ports, operating conditions, channel settings, results at every corner, the model, curves and the changes from the 0.18 um CMOS original.
 
@@ -29,7 +29,7 @@ The whole circuit except the inductor is drawn from the kit's parameterized cell
 | iref | input | 20 uA reference current into a diode-connected NMOS; must be settled before en rises |
 | en | input | Enable, active high, CMOS levels |
 | b1, b0 | input | Band word, static; 0 is the highest band |
-| boost | input | Tail step, static: high (4.4 mA) at both channels; low (3.4 mA) at 1090 MHz is the low-power setting |
+| boost | input | Tail step, static: hold it high (4.4 mA) at both channels; low gives 3.4 mA and is not a supported setting |
 | vtune | input | Tuning voltage, 0.15 V to 1.05 V |
 | tank_p, tank_n | inout | Tank nodes, to the inductor ends; the centre tap goes to vdd |
 | i_p, i_n, q_p, q_n | output | Quadrature outputs. I (i_p - i_n) leads Q (q_p - q_n) by 90 degrees at both channels |
@@ -47,7 +47,7 @@ pqo_divider (ip/pqo_divider.spice) AC-couples each tank node through 54 fF of ca
 | div_clk | output | CMOS clock at f/4 |
 | vdd, vss | supply | Shared with pqo_top |
 
-pqo_bandsel (rtl/pqo_bandsel.sv) steps the band word through 0 to 3 after a rising edge of start. At each word it waits two reference cycles for the tank to settle, counts div_clk edges over the window and keeps the word whose count lies nearest target. It then drives that word on band and asserts done. A window with fewer than half the target's counts ends the search with fault asserted and band at word 0. boost is low only while channel and low_power are both high, at all times. Of two words at equal distance from target, the lower word is kept.
+pqo_bandsel (rtl/pqo_bandsel.sv) steps the band word through 0 to 3 after a rising edge of start. At each word it waits two reference cycles for the tank to settle, counts div_clk edges over the window and keeps the word whose count lies nearest target. It then drives that word on band and asserts done. A window with fewer than half the target's counts ends the search with fault asserted and band at word 0. Of two words at equal distance from target, the lower word is kept.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -55,19 +55,17 @@ pqo_bandsel (rtl/pqo_bandsel.sv) steps the band word through 0 to 3 after a risi
 | rst_n | input | Reset, active low, asserted asynchronously and released on clk_ref inside |
 | start | input | A rising edge, synchronous to clk_ref, starts a search; ignored while busy, and a start already high when reset is released does not count |
 | channel | input | 0 for 978 MHz, 1 for 1090 MHz; static during a search |
-| low_power | input | Static. High drives boost low at 1090 MHz (the low-power setting); low keeps boost high at both channels |
 | window[2:0] | input | Window of 2^(window+3) reference cycles, 8 to 1024 |
 | target[15:0] | input | Expected count over the window at the channel |
 | div_clk | input | f/4 from pqo_divider, asynchronous to clk_ref |
 | band[1:0] | output | Band word, to b1 and b0 |
-| boost | output | Tail step, to boost: low only when channel and low_power are both high |
 | busy, done, fault | output | Search running; ended with a band word; ended with no valid count. done and fault stay until the next start |
 
 Set target to round(f_channel x 2^(window+3) / (4 f_ref)), rounding halves up. At 40 MHz with an 8-cycle window this gives 49 for 978 MHz and 55 for 1090 MHz, and with the recommended 64-cycle window 391 and 436. One count is 4 f_ref / 2^(window+3) of tank frequency, 20 MHz with 8 cycles and 2.5 MHz with 64.
 
 A word takes the window plus about six reference cycles: two to settle, about three for the count enable to come back from the div_clk domain, and one to compare. At 40 MHz with an 8-cycle window a search of four words ends about 1.41 us after the start edge (bandsel bench at typ_1p20V_27C, 2026-12-23). A window whose enable never comes back within 16 reference cycles counts as zero, so a stopped div_clk ends the search with fault instead of hanging it.
 
-Connect band to b1 and b0, boost to boost, and tank_p and tank_n to the divider. Hold vtune at 0.6 V through the loop filter, raise en and en_div, release rst_n, and give start a rising edge once the tank has started (about 11 ns after en at the slowest corner). After done, close the loop on vtune.
+Connect band to b1 and b0, tie boost high, and connect tank_p and tank_n to the divider. Hold vtune at 0.6 V through the loop filter, raise en and en_div, release rst_n, and give start a rising edge once the tank has started (about 11 ns after en at the slowest corner). After done, close the loop on vtune.
 
 ## Results
 
