@@ -1935,8 +1935,9 @@ The filter and the stacked diode cut the tail and limiter noise at 1 MHz by
 more than 10 dB each (section "Margins of the bias cell"), but the estimate
 still misses the -115 dBc/Hz aim at two CI corners. At fast_1p26V_m40C the
 pushing is 4.5 MHz/mA, the limiter injects 1.15 mA, and the limiter's term
-through the pushing (-118.7 dBc/Hz) is now the largest, ahead of the vtune
-source (-120.9), Leeson's term (-121.9) and the node X dividers (-122.0).
+through the pushing (-118.0 dBc/Hz) is now the largest, ahead of the vtune
+source (-120.9), the tail filter's own noise in the legs' term (-121.3),
+Leeson's term (-121.9) and the node X dividers (-122.0).
 Its noise comes from the replica follower, the four mirror devices and the
 detectors in about equal shares, and from the string. The node X dividers,
 the vtune source and Leeson's term alone give about -116.3 dBc/Hz there, so
@@ -1945,7 +1946,9 @@ the limiter would have to fall by about 3 dB more.
 The noise groups of the channels bench first left out the inner columns of
 every folded resistor, because only a chain's end columns touch a named net
 of the bias cell. The tail filter's ten columns and the string's inner
-columns counted for nothing, so the estimate was about 0.7 dB too good. The
+columns counted for nothing, so the estimate was too good: at fast_1p26V_m40C
+it read -114.43 dBc/Hz, against -113.55 dBc/Hz once they count, with the
+legs' term at -121.25 dBc/Hz instead of -127.73 dBc/Hz. The
 bench now follows each chain of rppd columns to its ends
 (resistor_chain_ends() in pqo/netlist.py) and groups it by them.
 
