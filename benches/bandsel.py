@@ -128,9 +128,9 @@ def deck_fields(searches, vdd_expr="{vdd}"):
 
     # Vector order: the first net is the top bit
     nets = (["div_clk"] + [f"target{bit}" for bit in reversed(range(16))]
-            + ["logic_low"] * 3 + ["low_power", "channel", "start", "rst_n", "clk_ref"])
-    digital_in = [f"logic_in{bit}" for bit in reversed(range(25))]
-    digital_out = [f"logic_out{bit}" for bit in reversed(range(6))]
+            + ["logic_low"] * 3 + ["channel", "start", "rst_n", "clk_ref"])
+    digital_in = [f"logic_in{bit}" for bit in reversed(range(24))]
+    digital_out = [f"logic_out{bit}" for bit in reversed(range(5))]
     return {
         "VTUNE_PWL": pwl(vtune),
         "REF_HIGH": f"{period_ns() / 2 - 0.1:.4f}n",
@@ -189,7 +189,7 @@ def measure(run, output, searches, vdd):
     for search in searches:
         tag = f"ch{search.name}"
 
-        # Outputs after the search
+        # Logic outputs and the boost level after the search
         states = {name: level_at(t, vector(run, f"v({name})"), search.check_ns * 1e-9, vdd)
                   for name in ("done", "fault", "busy", "b1", "b0", "boost")}
         for name in ("done", "fault", "busy", "boost"):

@@ -13,6 +13,8 @@ Ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})
 Ren en_src en 50
 Vtune vtune_src 0 pwl(@VTUNE_PWL@)
 Rtune vtune_src vtune 1k
+Vboost boost_src 0 {vdd}
+Rboost boost_src boost 1k
 
 * tank and circuit
 Xinductor tank_p tank_n vdd tank_inductor
@@ -38,8 +40,6 @@ Vrst_n rst_n 0 pwl(0 0 @RESET_END@ 0 @RESET_RISE@ {vdd})
 Vstart start 0 pwl(@START_PWL@)
 Vchannel channel 0 pwl(@CHANNEL_PWL@)
 Vlow logic_low 0 0
-* low_power held low, so both channels search with boost high
-Vlow_power low_power 0 0
 @TARGET_SOURCES@
 
 * band-select logic: one input and one output vector, bridges with 100 ps edges
@@ -48,10 +48,9 @@ Vlow_power low_power 0 0
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 Ato_logic [@LOGIC_INPUTS@] [@DIGITAL_INPUTS@] to_logic
 Alogic [@DIGITAL_INPUTS@] [@DIGITAL_OUTPUTS@] logic_block
-Afrom_logic [@DIGITAL_OUTPUTS@] [fault done busy boost_src b1_src b0_src] from_logic
+Afrom_logic [@DIGITAL_OUTPUTS@] [fault done busy b1_src b0_src] from_logic
 Rb1 b1_src b1 1k
 Rb0 b0_src b0 1k
-Rboost boost_src boost 1k
 Rfault fault 0 1meg
 Rdone done 0 1meg
 Rbusy busy 0 1meg

@@ -4,8 +4,8 @@
 
 // d_cosim maps the first net of each bracket list to the top bit of the vector
 module pqo_bandsel_cosim (
-    input  logic [24:0] inputs,
-    output logic [5:0]  outputs
+    input  logic [23:0] inputs,
+    output logic [4:0]  outputs
 );
 
     pqo_bandsel logic_block (
@@ -13,15 +13,13 @@ module pqo_bandsel_cosim (
         .rst_n(inputs[1]),
         .start(inputs[2]),
         .channel(inputs[3]),
-        .low_power(inputs[4]),
-        .window(inputs[7:5]),
-        .target(inputs[23:8]),
-        .div_clk(inputs[24]),
+        .window(inputs[6:4]),
+        .target(inputs[22:7]),
+        .div_clk(inputs[23]),
         .band(outputs[1:0]),
-        .boost(outputs[2]),
-        .busy(outputs[3]),
-        .done(outputs[4]),
-        .fault(outputs[5])
+        .busy(outputs[2]),
+        .done(outputs[3]),
+        .fault(outputs[4])
     );
 
     // Report each window for the bench: its word, the enable's edges and the count it kept
@@ -34,6 +32,6 @@ module pqo_bandsel_cosim (
     always @(posedge inputs[0])
         if (logic_block.state == logic_block.DECIDE)
             $display("window word %0d start_ns %.3f stop_ns %.3f count %0d target %0d",
-                     logic_block.word, enable_rise, enable_fall, logic_block.count, inputs[23:8]);
+                     logic_block.word, enable_rise, enable_fall, logic_block.count, inputs[22:7]);
 
 endmodule

@@ -17,8 +17,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # Port drive and load
-set data_inputs [get_ports {rst_n start channel low_power window[*] target[*]}]
-set data_outputs [get_ports {band[*] boost busy done fault}]
+set data_inputs [get_ports {rst_n start channel window[*] target[*]}]
+set data_outputs [get_ports {band[*] busy done fault}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk_ref div_clk}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $data_inputs
 set_load 0.01 $data_outputs

@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-RESET_OUTPUTS = ("band", "boost", "busy", "done", "fault")
+RESET_OUTPUTS = ("band", "busy", "done", "fault")
 
 
 class LogicRunError(RuntimeError):

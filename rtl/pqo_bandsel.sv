@@ -7,12 +7,10 @@ module pqo_bandsel (
     input  logic        rst_n,
     input  logic        start,
     input  logic        channel,
-    input  logic        low_power,
     input  logic [2:0]  window,
     input  logic [15:0] target,
     input  logic        div_clk,
     output logic [1:0]  band,
-    output logic        boost,
     output logic        busy,
     output logic        done,
     output logic        fault
@@ -92,9 +90,6 @@ module pqo_bandsel (
             distance = count - target;
         else
             distance = target - count;
-
-    // Tail step: high at both channels, low only for 1090 MHz in the low-power setting
-    assign boost = ~(channel & low_power);
 
     always_ff @(posedge clk_ref or negedge reset_sync_n)
         if (!reset_sync_n) begin

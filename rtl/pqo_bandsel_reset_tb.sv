@@ -6,9 +6,8 @@ module pqo_bandsel_reset_tb;
 
     localparam real REF_PERIOD_NS = 25.0;
     localparam real DIV_PERIOD_NS = 3.587;
-    localparam int CLOCKINGS = 3;
-    localparam int INSTANCES = 2 * CLOCKINGS;
-    localparam int OUTPUTS = 5;
+    localparam int INSTANCES = 3;
+    localparam int OUTPUTS = 4;
 
     logic        clk_ref = 1'b0;
     logic        rst_n = 1'b1;
@@ -18,9 +17,8 @@ module pqo_bandsel_reset_tb;
     logic [15:0] target = 16'd436;
     logic        div_running = 1'b0;
 
-    // div_clk stopped low, stopped high, and running from an arbitrary phase, each with
-    // low_power low and high
-    logic [CLOCKINGS-1:0] div_clk;
+    // div_clk stopped low, stopped high, and running from an arbitrary phase
+    logic [INSTANCES-1:0] div_clk;
     assign div_clk[0] = 1'b0;
     assign div_clk[1] = 1'b1;
 
@@ -32,15 +30,9 @@ module pqo_bandsel_reset_tb;
 
     assign div_clk[2] = div_running;
 
-    logic [INSTANCES-1:0] instance_clock;
-    logic [INSTANCES-1:0] low_power;
-    assign instance_clock = {div_clk, div_clk};
-    assign low_power = {{CLOCKINGS{1'b1}}, {CLOCKINGS{1'b0}}};
-
     always #(REF_PERIOD_NS / 2.0) clk_ref = ~clk_ref;
 
     logic [1:0] band [INSTANCES];
-    logic       boost [INSTANCES];
     logic       busy [INSTANCES];
     logic       done [INSTANCES];
     logic       fault [INSTANCES];
@@ -51,12 +43,10 @@ module pqo_bandsel_reset_tb;
             .rst_n(rst_n),
             .start(start),
             .channel(channel),
-            .low_power(low_power[index]),
             .window(window),
             .target(target),
-            .div_clk(instance_clock[index]),
+            .div_clk(div_clk[index]),
             .band(band[index]),
-            .boost(boost[index]),
             .busy(busy[index]),
             .done(done[index]),
             .fault(fault[index])
@@ -68,19 +58,18 @@ module pqo_bandsel_reset_tb;
     bit unknown [OUTPUTS];
     int unknown_before_reset = 0;
 
-    // Flags in the order band, boost, busy, done, fault
+    // Flags in the order band, busy, done, fault
     // Each output is copied to a variable first, because $isunknown in Icarus misreads
     // some concatenations.
     function automatic logic [OUTPUTS-1:0] unknown_now(input int index);
         logic [1:0] band_value;
-        logic       boost_value, busy_value, done_value, fault_value;
+        logic       busy_value, done_value, fault_value;
         band_value = band[index];
-        boost_value = boost[index];
         busy_value = busy[index];
         done_value = done[index];
         fault_value = fault[index];
         return {$isunknown(fault_value), $isunknown(done_value), $isunknown(busy_value),
-                $isunknown(boost_value), $isunknown(band_value)};
+                $isunknown(band_value)};
     endfunction
 
     function automatic void sample(input string when);
@@ -102,7 +91,7 @@ module pqo_bandsel_reset_tb;
             #0.001 sample("clock edge");
 
     for (genvar index = 0; index < INSTANCES; index++) begin : watch
-        always @(band[index] or boost[index] or busy[index] or done[index] or fault[index])
+        always @(band[index] or busy[index] or done[index] or fault[index])
             if (checking)
                 #0.001 sample("output change");
     end
@@ -111,7 +100,7 @@ module pqo_bandsel_reset_tb;
         string names [OUTPUTS];
         int count;
         real fall_ns;
-        names = '{"band", "boost", "busy", "done", "fault"};
+        names = '{"band", "busy", "done", "fault"};
 
         // Clocks run with the flip-flops unknown, then rst_n falls between edges
         $display("reset test: clocks running, rst_n high, flip-flops unknown");

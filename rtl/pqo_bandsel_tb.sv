@@ -23,12 +23,11 @@ module pqo_bandsel_tb;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic        channel = 1'b0;
-    logic        low_power = 1'b0;
     logic [2:0]  window = 3'd0;
     logic [15:0] target = 16'd0;
     logic        div_clk;
     logic [1:0]  band;
-    logic        boost, busy, done, fault;
+    logic        busy, done, fault;
 
     real  ref_hz = 40.0e6;
     real  vtune = VTUNE_MID;
@@ -41,12 +40,10 @@ module pqo_bandsel_tb;
         .rst_n(rst_n),
         .start(start),
         .channel(channel),
-        .low_power(low_power),
         .window(window),
         .target(target),
         .div_clk(div_clk),
         .band(band),
-        .boost(boost),
         .busy(busy),
         .done(done),
         .fault(fault)
@@ -77,28 +74,23 @@ module pqo_bandsel_tb;
         end
     endfunction
 
-    // Tail step expected from channel and low_power
-    function automatic logic expected_boost();
-        return !(channel === 1'b1 && low_power === 1'b1);
-    endfunction
-
-    // Monitor of unknown outputs and of boost against channel and low_power
+    // Monitor of unknown outputs
     // A bad sample is printed here and counted as a failure by the next search's check.
     bit monitor_on = 1'b0;
     int monitor_errors = 0;
 
     // Pack the outputs before $isunknown, which Icarus gets wrong on this concatenation
     function automatic bit outputs_unknown();
-        logic [5:0] outputs;
-        outputs = {band, boost, busy, done, fault};
+        logic [4:0] outputs;
+        outputs = {band, busy, done, fault};
         return $isunknown(outputs);
     endfunction
 
     function automatic void sample_outputs(input string when);
-        if (outputs_unknown() || boost !== expected_boost()) begin
+        if (outputs_unknown()) begin
             if (monitor_errors < 10)
-                $display("  %0.3f ns, %s: band %b boost %b busy %b done %b fault %b, channel %b low_power %b",
-                         $realtime, when, band, boost, busy, done, fault, channel, low_power);
+                $display("  %0.3f ns, %s: band %b busy %b done %b fault %b", $realtime, when, band, busy,
+                         done, fault);
             monitor_errors++;
         end
     endfunction
@@ -107,14 +99,8 @@ module pqo_bandsel_tb;
         if (monitor_on)
             sample_outputs("reference cycle");
 
-    always @(channel or low_power)
-        if (monitor_on)
-            #0.01 sample_outputs("channel or low_power change");
-
     function automatic void check_monitor();
-        check(monitor_errors == 0,
-              $sformatf("%0d samples with an unknown output or boost not !(channel && low_power)",
-                        monitor_errors));
+        check(monitor_errors == 0, $sformatf("%0d samples with an unknown output", monitor_errors));
         monitor_errors = 0;
     endfunction
 
@@ -268,8 +254,6 @@ module pqo_bandsel_tb;
 
         // Ending flags and band word
         check(busy === 1'b0, $sformatf("busy %b at the end", busy));
-        check(boost === expected_boost(),
-              $sformatf("boost %b with channel %b low_power %b", boost, channel, low_power));
         if (fault_word >= 0) begin
             check(fault === 1'b1 && done === 1'b0,
                   $sformatf("fault %b done %b, expected a fault at word %0d", fault, done, fault_word));
@@ -313,8 +297,6 @@ module pqo_bandsel_tb;
     task automatic check_idle(input string when);
         check(band === 2'd0 && busy === 1'b0 && done === 1'b0 && fault === 1'b0,
               $sformatf("%s: band %b busy %b done %b fault %b", when, band, busy, done, fault));
-        check(boost === expected_boost(),
-              $sformatf("%s: boost %b with channel %b low_power %b", when, boost, channel, low_power));
     endtask
 
     // Reset in the middle of word 1's window, div_clk running or stopped
@@ -455,38 +437,11 @@ module pqo_bandsel_tb;
         repeat (2) @(posedge clk_ref);
         check_monitor();
 
-        $display("band-select bench: low_power at both channels");
-        for (int power = 0; power < 2; power++)
-            for (int channel_value = 0; channel_value < 2; channel_value++) begin
-                low_power = power[0];
-                search($sformatf("low_power %0d, channel %0d", power, channel_value), channel_value[0],
-                       3'd3, 40.0e6, 1.0, -1);
-                check(boost === (channel_value == 1 && power == 1 ? 1'b0 : 1'b1),
-                      $sformatf("boost %b after a search with low_power %0d at channel %0d", boost,
-                                power, channel_value));
-            end
-
-        // boost follows low_power at once at 1090 MHz, and stays high at 978 MHz
-        low_power = 1'b0;
-        #13.7 low_power = 1'b1;
-        #0.02 check(boost === 1'b0, $sformatf("boost %b just after low_power rose at 1090 MHz", boost));
-        #13.7 low_power = 1'b0;
-        #0.02 check(boost === 1'b1, $sformatf("boost %b just after low_power fell at 1090 MHz", boost));
-        channel = 1'b0;
-        #13.7 low_power = 1'b1;
-        #0.02 check(boost === 1'b1, $sformatf("boost %b with low_power high at 978 MHz", boost));
-        check_monitor();
-
-        // Channel change with low_power high, where boost follows channel
         $display("band-select bench: channel change between searches");
         search("channel 1090 MHz", 1'b1, 3'd3, 40.0e6, 1.0, -1);
         first_band = band;
-        #13.7 channel = 1'b0;
-        #0.02 check(boost === 1'b1, $sformatf("boost %b just after channel fell", boost));
         search("channel 978 MHz after 1090 MHz", 1'b0, 3'd3, 40.0e6, 1.0, -1);
         check(band !== first_band, $sformatf("both channels chose word %0d", band));
-        #13.7 channel = 1'b1;
-        #0.02 check(boost === 1'b0, $sformatf("boost %b just after channel rose", boost));
         search("channel 1090 MHz after 978 MHz", 1'b1, 3'd3, 40.0e6, 1.0, -1);
         check(band === first_band, $sformatf("band %b on the return to 1090 MHz", band));
 

@@ -8,7 +8,7 @@ from pqo.logicsim import LogicRunError, bench_summary, icarus_cell_models, read_
 
 BENCH_OUTPUT = """band-select bench: power-up reset
 FAIL 1725.000 ns, 40 MHz, window 0: word 1 counted 52, model 49.31 +- 1.01 (target 49)
-  1850.000 ns, reference cycle: band 00 boost 0 busy 1 done 0 fault 0, channel 1
+  1850.000 ns, reference cycle: band 0x busy 1 done 0 fault 0
 FAIL 3250.000 ns, 40 MHz, window 0: band 01, model's nearest word 2
 FAIL 4775.000 ns, dead oscillator: fault 0 done 1, expected a fault at word 0
 checks = 120
