@@ -235,7 +235,8 @@ The divider is not drawn yet. Its figures below are from its schematic.
        does not count.
    * - channel
      - input
-     - 0 for 978 MHz, 1 for 1090 MHz, static during a search
+     - 0 for 978 MHz, 1 for 1090 MHz, static during a search. The search
+       does not use it, because boost is held high at both channels.
    * - window[2:0]
      - input
      - Count window of 2^(window+3) reference cycles, 8 to 1024

@@ -54,7 +54,7 @@ pqo_bandsel (rtl/pqo_bandsel.sv) steps the band word through 0 to 3 after a risi
 | clk_ref | input | Reference clock, 10 MHz to 40 MHz |
 | rst_n | input | Reset, active low, asserted asynchronously and released on clk_ref inside |
 | start | input | A rising edge, synchronous to clk_ref, starts a search; ignored while busy, and a start already high when reset is released does not count |
-| channel | input | 0 for 978 MHz, 1 for 1090 MHz; static during a search |
+| channel | input | 0 for 978 MHz, 1 for 1090 MHz; static during a search. Since boost is held high at both channels the search does not use it, and the pin is kept for the loop that follows |
 | window[2:0] | input | Window of 2^(window+3) reference cycles, 8 to 1024 |
 | target[15:0] | input | Expected count over the window at the channel |
 | div_clk | input | f/4 from pqo_divider, asynchronous to clk_ref |
