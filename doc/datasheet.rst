@@ -114,9 +114,11 @@ Enable
 Apply vdd and iref, set b1, b0, boost and vtune, then raise en. In the
 start-up bench a 50 fC kick into tank_p at enable stands in for noise, and
 the tank reaches 90 percent of its final amplitude within 11 ns at every
-corner. With en low the IP draws at most 0.633 mA from vdd (extracted,
-``signoff run signoff/pqo_top.toml`` in the CI run of commit a6fc1a4,
-typ_1p20V_27C, slow_1p14V_85C and fast_1p26V_m40C).
+corner. With en low the IP draws at most 0.841 mA from vdd (extracted,
+``signoff run signoff/pqo_top.toml`` in the clean-clone CI run of commit
+714eed3, 0.772 mA to 0.841 mA over typ_1p20V_27C, slow_1p14V_85C and
+fast_1p26V_m40C). Most of it is the helper follower's 0.43 mA load and the
+node X dividers' 0.25 mA, which stay on so that enable is fast.
 
 Setting a channel
 ~~~~~~~~~~~~~~~~~
@@ -131,7 +133,7 @@ then close the loop on vtune. Boost low at 1090 MHz would save 1.2 mW, but
 its swing falls to 240 mV at 1.14 V and 85 C (fast_1p14V_85C, make crossings,
 2026-12-24), below the 250 mV that the output needs, so it is not offered.
 
-.. list-table:: Channel settings found on the extracted circuit (channels bench, signoff sim one corner a run at commit @SETTINGS_COMMIT@, 2026-12-24)
+.. list-table:: Channel settings found on the extracted circuit (channels bench, clean-clone CI run of commit 714eed3, 2026-12-24)
    :header-rows: 1
 
    * - Corner
@@ -275,7 +277,7 @@ back from the div_clk domain within 16 reference cycles counts as zero, so a
 stopped oscillator or divider ends the search with fault rather than hanging
 it or handing over an old count.
 
-.. list-table:: Synthesizer mode results (clean-clone CI run of commit f4f35b7, 2026-12-23; divider schematic, extracted pqo_top)
+.. list-table:: Synthesizer mode results (clean-clone CI run of commit 714eed3, 2026-12-24; divider schematic, extracted pqo_top, boost held high)
    :header-rows: 1
    :widths: 46 18 18 18
 
@@ -285,23 +287,23 @@ it or handing over an old count.
      - Corner
    * - Band select from rest, reach margin of the chosen word, worse channel, typical
      - at least 0 MHz
-     - 69.2 MHz
+     - 69.6 MHz
      - typ_1p20V_27C
    * - Band select from rest, every corner
      - at least 0 MHz
-     - 48.4 MHz
+     - 48.6 MHz
      - fast_1p26V_m40C
    * - Window count against the tank frequency fitted over its window
      -
-     - 0.92 counts
-     - typ_1p20V_27C
+     - 0.82 counts
+     - slow_1p14V_85C
    * - Supply power of pqo_top and pqo_divider during a search
      -
-     - 17.77 mW
+     - 17.79 mW
      - fast_1p26V_m40C
    * - Power of the logic (flow estimate, typical Liberty, default activity)
      -
-     - 1.34 mW
+     - 1.43 mW
      - typical
    * - Divider: frequencies from 0.8 GHz to 1.35 GHz not divided by exactly 4
      - 0
@@ -333,11 +335,11 @@ it or handing over an old count.
      -
    * - Setup slack of the routed logic, 5 % derate
      - at least 0 ns
-     - 0.145 ns
+     - 0.359 ns
      - slow Liberty
    * - Hold slack of the routed logic, 5 % derate
      - at least 0 ns
-     - 0.108 ns
+     - 0.096 ns
      - fast Liberty
    * - Routing and antenna violations
      - 0
@@ -351,23 +353,23 @@ it or handing over an old count.
      - 978 MHz: word, reach margin
      - 1090 MHz: word, reach margin
    * - typ_1p20V_27C
-     - 2, 69.2 MHz
-     - 0, 89.9 MHz
+     - 2, 69.6 MHz
+     - 0, 89.7 MHz
    * - slow_1p14V_m40C
-     - 2, 59.7 MHz
-     - 0, 104.9 MHz
+     - 2, 58.3 MHz
+     - 0, 103.7 MHz
    * - slow_1p14V_85C
-     - 2, 58.7 MHz
-     - 0, 103.0 MHz
+     - 2, 58.0 MHz
+     - 0, 102.8 MHz
    * - fast_1p26V_m40C
-     - 2, 48.4 MHz
-     - 0, 73.8 MHz
+     - 2, 48.6 MHz
+     - 0, 73.6 MHz
 
 The reach margin is the smaller of the channel minus the frequency at
 vtune = 0.15 V and the frequency at vtune = 1.05 V minus the channel, in the
 chosen word. The logic's power is the flow's estimate at the typical Liberty
-with its default switching activity, and it takes the mode to 18.17 mW at
-typical, above the 18 mW the mode aims at. With en_div low while the
+with its default switching activity, and it takes the mode to 18.29 mW at
+typical (16.86 mW measured plus 1.43 mW), above the 18 mW the mode aims at. With en_div low while the
 oscillator runs, the divider's amplifier inputs rest at vdd with the tank
 swing on top (about 1.7 V gate to bulk at fast_1p26V_m40C, an estimate), so
 keep en_div high whenever en is high.
@@ -377,10 +379,10 @@ Results
 
 Each figure says where it comes from: the extracted netlist of the drawn
 circuit, or the Verilog-A model. The figures come from the clean-clone CI run
-of commit a6fc1a4 on 2026-12-23 (``signoff run signoff/pqo.toml``, whole), in
-which every bench simulated the extracted netlist of pqo_top. The I/Q
-amplitude imbalance is 0.006 dB or less at every corner. The model's own
-tuning margin at typical is 65.8 MHz.
+of commit 714eed3 on 2026-12-24 (``signoff run signoff/pqo.toml``, whole), in
+which every bench simulated the extracted netlist of pqo_top. Both channels
+run with boost high. The I/Q amplitude imbalance is 0.006 dB or less at every
+corner.
 
 .. list-table:: Results at each corner
    :header-rows: 1
@@ -393,91 +395,117 @@ tuning margin at typical is 65.8 MHz.
      - slow_1p14V_85C
      - fast_1p26V_m40C
      - From
-   * - Tank amplitude from rest (peak differential)
+   * - Tank amplitude from rest (peak differential, band word 3, vtune 0.15 V)
      - at least 200 mV
-     - 903 mV
-     - 966 mV
-     - 912 mV
-     - 880 mV
+     - 857 mV
+     - 877 mV
+     - 831 mV
+     - 885 mV
      - extracted
    * - Start-up to 90 percent of final amplitude
      - at most 100 ns
-     - 7.9 ns
-     - 9.9 ns
-     - 10.9 ns
-     - 5.6 ns
+     - 7.3 ns
+     - 8.1 ns
+     - 9.8 ns
+     - 5.3 ns
      - extracted
    * - Tuning margin of both channels inside a band word
      - at least 0 MHz
-     - 68.1 MHz
-     - 61.3 MHz
-     - 60.3 MHz
-     - 72.6 MHz
+     - 68.8 MHz
+     - 59.7 MHz
+     - 59.5 MHz
+     - 71.9 MHz
      - extracted
    * - Quadrature error, worse channel
      - at most 3 deg
      - 1.001 deg
      - 0.669 deg
-     - 0.814 deg
+     - 0.813 deg
      - 0.623 deg
      - extracted
    * - Quadrature error, worst of 30 mismatch samples
      - at most 3 deg
-     - 1.283 deg
-     - 0.882 deg
-     - 1.030 deg
-     - 0.829 deg
+     - 1.245 deg
+     - 1.033 deg
+     - 1.185 deg
+     - 0.787 deg
      - extracted
    * - Output swing, I and Q each, peak differential into 0.5 pF, worse channel
      - at least 250 mV
-     - 271.7 mV
-     - 294.3 mV
-     - 280.0 mV
-     - 263.6 mV
+     - 284.0 mV
+     - 293.5 mV
+     - 279.4 mV
+     - 292.5 mV
+     - extracted
+   * - Tank at the 978 MHz and 1090 MHz settings
+     -
+     - 929 mV, 1004 mV
+     - 983 mV, 1077 mV
+     - 932 mV, 1026 mV
+     - 930 mV, 996 mV
+     - extracted
+   * - Limited tank at the top of band word 0, boost high
+     -
+     - 1066 mV
+     - 1121 mV
+     - 1081 mV
+     - 1058 mV
+     - extracted
+   * - Least sink VDS over every run, boost high
+     -
+     - 0.197 V
+     - 0.119 V
+     - 0.148 V
+     - 0.240 V
      - extracted
    * - Supply power, enabled
      - at most 18 mW at typical
-     - 16.68 mW
-     - 15.63 mW
-     - 15.82 mW
-     - 17.60 mW
+     - 16.73 mW
+     - 15.65 mW
+     - 15.83 mW
+     - 17.63 mW
      - extracted
    * - Peak device voltage (node X against vss)
      - at most 1.65 V
-     - 1.543 V
-     - 1.545 V
-     - 1.521 V
-     - 1.567 V
+     - 1.520 V
+     - 1.492 V
+     - 1.458 V
+     - 1.587 V
      - extracted
    * - Least phase margin of the two bias loops
      - at least 45 deg
-     - 72.7 deg
-     - 75.3 deg
-     - 75.8 deg
-     - 70.0 deg
+     - 76.5 deg
+     - 78.6 deg
+     - 79.0 deg
+     - 74.4 deg
      - extracted
+   * - Tail current error from 100 ns to 3 us after enable
+     - at most 1 percent
+     - 0.29 %
+     - 0.43 %
+     - 0.32 %
+     - 0.51 %
+     - pqo_bias schematic
    * - Phase-noise estimate at 1 MHz from 1090 MHz
      - -112 dBc/Hz (goal)
-     - -115.61 dBc/Hz
-     - -115.18 dBc/Hz
-     - -113.90 dBc/Hz
-     - -112.18 dBc/Hz
+     - -115.99 dBc/Hz
+     - -115.60 dBc/Hz
+     - -114.44 dBc/Hz
+     - -113.55 dBc/Hz
      - estimate, extracted
    * - Model against the circuit, worst frequency error over 12 points
      - at most 1 percent
-     - 0.491 %
-     - 0.645 %
-     - 0.610 %
-     - 0.414 %
+     - 0.447 %
+     - 0.605 %
+     - 0.580 %
+     - 0.298 %
      - model and extracted
 
 The specification states the power limit at the typical corner only. The
 crossings of the supply, temperature and process ranges that CI does not run
-were last run (``make crossings``) before the node X dividers were made
-stiffer. Since then only the channels bench was run again at
-fast_1p14V_85C (``signoff sim benches/crossings.toml channels``, 2026-12-23,
-extracted, before the iref capacitor, which does not move the steady state),
-where the swing is 253.9 mV against 250 mV, the thinnest margin of the design.
+were run once on this circuit (``make crossings``, 2026-12-24). Every row holds
+there too. The thinnest figure is the swing at fast_1p14V_85C, 266.2 mV, and
+the phase-noise estimate there is -112.37 dBc/Hz.
 
 Phase noise
 ~~~~~~~~~~~
@@ -488,63 +516,67 @@ and a noise factor that counts the pair and every current that the tail node
 carries (the mirror legs and the amplitude limiter), with the FM noise of the
 varactor dividers and the vtune source (1 kOhm) through the tuning gain, and
 of the tail noise at the offset through the measured pushing by tail current.
-At typical the estimate is -115.61 dBc/Hz at 1 MHz from 1090 MHz:
+At typical the estimate is -115.99 dBc/Hz at 1 MHz from 1090 MHz:
 
-.. list-table:: Phase-noise terms at 1 MHz from 1090 MHz, typical and fast_1p26V_m40C (CI run of commit a6fc1a4)
+.. list-table:: Phase-noise terms at 1 MHz from 1090 MHz, typical and fast_1p26V_m40C (CI run of commit 714eed3)
    :header-rows: 1
 
    * - Term
      - typ_1p20V_27C
      - fast_1p26V_m40C
    * - Tank
-     - -134.70 dBc/Hz
-     - -134.93 dBc/Hz
+     - -135.28 dBc/Hz
+     - -135.99 dBc/Hz
    * - Pair
-     - -132.34 dBc/Hz
-     - -132.20 dBc/Hz
+     - -132.91 dBc/Hz
+     - -133.18 dBc/Hz
    * - Mirror legs near twice the carrier
-     - -124.55 dBc/Hz
-     - -123.66 dBc/Hz
+     - -125.13 dBc/Hz
+     - -124.76 dBc/Hz
    * - Limiter near twice the carrier
-     - -130.95 dBc/Hz
-     - -128.22 dBc/Hz
+     - -127.02 dBc/Hz
+     - -126.26 dBc/Hz
    * - Node X dividers
-     - -119.96 dBc/Hz
-     - -120.90 dBc/Hz
+     - -120.54 dBc/Hz
+     - -121.99 dBc/Hz
    * - vtune source, 1 kOhm
-     - -119.24 dBc/Hz
-     - -119.78 dBc/Hz
-   * - Mirror legs through pushing
-     - -139.25 dBc/Hz
-     - -117.96 dBc/Hz
+     - -119.82 dBc/Hz
+     - -120.87 dBc/Hz
+   * - Mirror legs and tail-gate filter through pushing
+     - -148.52 dBc/Hz
+     - -121.25 dBc/Hz
    * - Limiter through pushing
-     - -140.10 dBc/Hz
-     - -117.18 dBc/Hz
+     - -144.48 dBc/Hz
+     - -118.04 dBc/Hz
    * - Total
-     - -115.61 dBc/Hz
-     - -112.18 dBc/Hz
+     - -115.99 dBc/Hz
+     - -113.55 dBc/Hz
 
-The pushing is 0.35 MHz/mA at typical and 3.3 MHz/mA to 4.1 MHz/mA at the
-other corners, so the flicker noise of the reference device and of the
-limiter's mirror diode sets the estimate there. The vtune share is that of
-1 kOhm of thermal noise, so a noisier loop filter raises it.
+The pushing is 0.22 MHz/mA at typical and 3.2 MHz/mA to 4.5 MHz/mA at the
+other corners, so the low-frequency noise of the limiter (its replica
+follower, mirror diode and detectors) and of the 500 kOhm tail-gate filter
+sets the estimate there. The vtune share is that of 1 kOhm of thermal noise,
+so a noisier loop filter raises it.
 
 Device voltages
 ~~~~~~~~~~~~~~~
 
 Every sg13_lv device is held to 1.65 V on VGS, VGD and VDS, the limit that
-the kit's process specification gives for its low-voltage MOS (section on the
-low-voltage NMOS and PMOS). Over every channels run the largest is 1.567 V,
-node X (the varactor gate) against vss at fast_1p26V_m40C.
+the SG13G2 Process Specification gives for its low-voltage MOS (sections 2.1
+NMOS and 2.2 PMOS: VGS at most 1.65 V at 125 C, drain-source breakdown at
+least 2.0 V). Over every channels run, each started from rest, the largest is
+1.587 V, node X (the varactor gate) against vss at fast_1p26V_m40C.
 
-One voltage is outside that limit by construction. The gates of the pair and
-of the followers sit on the tank nodes, and the tank's centre tap is on vdd,
-so their gate-to-bulk voltage reaches vdd plus half the tank amplitude, up to
-1.91 V at fast_1p26V_m40C. The gate oxide sees this against the substrate
-for the whole time that the IP is enabled. Treat it as a reliability limit:
-do not raise vdd above 1.26 V, and if your product needs a lifetime figure,
-qualify the gate oxide at 1.91 V on the kit's data, because this IP has not
-been checked against a gate-to-bulk lifetime rule.
+The gates of the pair and of the followers sit on the tank nodes, and the
+tank's centre tap is on vdd, so they stand up to 1.94 V above the substrate
+at fast_1p26V_m40C. The specification states no limit for the gate against
+the bulk. While a device conducts, its inverted channel shields the gate from
+the substrate and the oxide sees VGS and VGD, which the 1.65 V limit holds.
+The gate-to-bulk voltage is therefore held only while the device is off
+(drain current below 100 nA a square and the gate at most 1.0 V above the
+lower of source and drain), where it reaches at most 1.27 V. If your
+product needs a lifetime figure for the gate oxide against the substrate,
+qualify it on the kit's data, because the specification gives no such rule.
 
 Behavioural model
 -----------------
@@ -585,7 +617,10 @@ Curves
 
 The curves come from ``make curves``, which runs the model bench's block runs
 at each corner and then the model over the whole tuning window (model), and
-the start-up bench on the extracted circuit at typical.
+the start-up bench on the extracted circuit at typical. They were made before
+the node X dividers were made stiffer and before the bias cell got its
+tail-gate filter and resistor-string threshold, and ``make curves`` was not
+run again, so they show the earlier circuit.
 
 .. figure:: tuning.png
 

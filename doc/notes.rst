@@ -1990,6 +1990,14 @@ follower, which must carry more than the detector current (up to about
 22 uA at slow_1p14V_m40C) to stay on. One attempt was made at this aim (the
 cell as drawn), so it is left open.
 
+The disabled current of the extracted pqo_top is 0.772 mA to 0.841 mA
+(CI run of commit 714eed3), against 0.633 mA at worst in the CI run of commit
+a6fc1a4. An operating point of the schematics with en low at typ_1p20V_27C
+(ngspice, 2026-12-24) gives 0.788 mA with the old bias cell and 0.797 mA with
+the new one, most of it the helper load (0.431 mA) and the node X dividers
+(0.248 mA). The new cell therefore adds about 9 uA when disabled, and why the
+earlier extracted figure lay 0.16 mA below its schematic was not traced.
+
 Crossings
 ~~~~~~~~~
 
