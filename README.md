@@ -2,7 +2,7 @@
 
 PassiveQuadOsc is an L-band quadrature LC VCO on IHP SG13G2 for the transmit path of an ADS-B and UAT beacon radio. One oscillator covers the UAT channel at 978 MHz and the 1090ES channel at 1090 MHz from a 1.2 V supply (1.14 V to 1.26 V, -40 C to 85 C). It hands the up-converter I and Q through a passive RC polyphase hybrid, untrimmed.
 
-An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a lumped model (two 4 nH halves, Q of 10) outside the drawn circuit. A 2-bit switched cap_cmim bank tunes coarsely. NMOS MOS-diode varactors tune finely, AC-coupled to the tank through cap_cmim and biased from an rppd divider near 0.78 VDD, so their bias swings from inversion to depletion across vtune = 0.15 V to 1.05 V. The tail has a 3.4 mA leg and a 1.0 mA leg switched by the static pin boost, which is held high at both channels. The tail gates sit behind a 500 kOhm rppd filter, bypassed for about 1 us after en rises, which keeps the reference's flicker off the tail. An amplitude limiter in the bias cell takes current from the pair once half the tank amplitude passes 0.325 VDD, a ratio of rppd values set by a resistor string, so the tank stays between about 0.93 V and 1.12 V at every band end and corner. Source followers drive a two-stage RC polyphase hybrid with staggered poles, which loads the mixer directly.
+An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a lumped model (two 4 nH halves, Q of 10) outside the drawn circuit. A 2-bit switched cap_cmim bank tunes coarsely. NMOS MOS-diode varactors tune finely, AC-coupled to the tank through cap_cmim and biased from an rppd divider near 0.78 VDD, so their bias swings from inversion to depletion across vtune = 0.15 V to 1.05 V. The tail has a 3.4 mA leg and a 1.0 mA leg switched by the static pin boost, which is held high at both channels. The tail gates sit behind a 500 kOhm rppd filter, bypassed for about 1 us after en rises, which keeps the reference's flicker off the tail. An amplitude limiter in the bias cell takes current from the pair once half the tank amplitude passes 0.325 VDD, a ratio of rppd values set by a resistor string, so the tank stays between about 0.83 V and 1.12 V peak differential at every band end and corner. Source followers drive a two-stage RC polyphase hybrid with staggered poles, which loads the mixer directly.
 
 The whole circuit except the inductor is drawn from the kit's parameterized cells by one KLayout script a block, placed and wired by layout/pqo_top.py, and every bench simulates its extracted netlist. model/pqo_vco.va is a Verilog-A model of the whole oscillator, whose parameters come from block runs of that netlist at each corner. doc/datasheet.rst is the user guide: ports, operating conditions, channel settings, results at every corner, the model, curves and the changes from the 0.18 um CMOS original.
 
@@ -172,7 +172,7 @@ You need ngspice, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | rtl/ | pqo_bandsel.sv, the band-select logic; pqo_osc_model.sv, the behavioural oscillator and divider; pqo_bandsel_tb.sv, the self-checking testbench; pqo_bandsel_reset_tb.sv, the reset test |
 | flow/ | config.mk, constraint.sdc and the small Tcl files that run the stock OpenROAD flow on the band-select logic, and run.sh, which runs it in a folder given as its argument |
 | benches/ | ngspice decks and their scripts (bandsel_cosim.sv wraps the logic for d_cosim); records.toml runs the recorded benches, curves.toml the long records on the model |
-| pqo/ | Measurement package: raw reader, sine fit, envelope, settling, quadrature, channel search, tank resonance, noise summary, Leeson estimate, deck runner, model parameter fits, divider edges and load, band-select readings, logic and flow report readers |
+| pqo/ | Measurement package: raw reader, sine fit, envelope, settling, quadrature, channel search, tank resonance, noise summary, Leeson estimate, deck runner, model parameter fits, divider edges and load, band-select readings, logic and flow report readers, tail settling after enable, the off-state gate voltage of the pair and followers, and device lookup in flat and hierarchical netlists (folded resistor chains included) |
 | signoff/ | pqo.toml (every row of the specification, the device-voltage, settling, model tuning-margin and divider rows), pqo_top.toml (DRC, LVS and the disabled current of the drawn circuit), the copied limits, pending |
 | tests/ | Unit tests, inputs in tests/cases, planted faults in tests/faults |
 | doc/ | Datasheet, design review table, design notes, layout.png (made by `make layout-png`), bandsel_layout.png (made by `make bandsel-png`), and tuning.png, iq.png and startup.png (made by `make curves`) |
