@@ -69,7 +69,7 @@ Connect band to b1 and b0, tie boost high, and connect tank_p and tank_n to the 
 
 ## Results
 
-Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit 714eed3 on 2026-12-24 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone and an empty HOME; exit status 0). Both channels run with boost high. The value is the worst over the corners that the row covers. The margin is the distance from the limit as a percentage of it, or in the row's unit where the limit is 0. The project's targets (the architecture's section Margins) are judged over the four CI corners and the seven crossings of `make crossings`, which ran once on the same circuit on 2026-12-24 and whose figures are in doc/notes.rst (section Crossings). The divider is not drawn yet, so the rows that simulate it take its schematic.
+Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit 714eed3 on 2026-12-24 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone and an empty HOME; exit status 0). Later commits change only documents and a comment in signoff/pqo.toml. Both channels run with boost high. The value is the worst over the corners that the row covers. The margin is the distance from the limit as a percentage of it, or in the row's unit where the limit is 0. The project's targets (the architecture's section Margins) are judged over the four CI corners and the seven crossings of `make crossings`, which ran once on the same circuit on 2026-12-24 and whose figures are in doc/notes.rst (section Crossings). The divider is not drawn yet, so the rows that simulate it take its schematic.
 
 | Row | Limit | Value | Margin | Project target | Worst corner | From | Bench |
 |---|---|---|---|---|---|---|---|
