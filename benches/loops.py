@@ -103,23 +103,6 @@ class BenchError(RuntimeError):
     """A simulation failed or a figure cannot be measured."""
 
 
-def move_either_way(text, subckt, model, nets, position, net):
-    """move_terminal for a MOS device that the extractor may have written source first.
-
-    Drain and source (terminals 1 and 3) of a MOS device are interchangeable, and Magic
-    chooses their order, so the mirrored match is tried when the given one finds no device.
-    """
-    try:
-        return move_terminal(text, subckt, model, nets, position, net)
-    except NetlistError as given:
-        swap = {1: 3, 3: 1}
-        try:
-            return move_terminal(text, subckt, model, {swap.get(key, key): value for key, value in nets.items()},
-                                 swap.get(position, position), net)
-        except NetlistError:
-            raise given from None
-
-
 @dataclass
 class Bench:
     folder: Path
@@ -140,7 +123,7 @@ class Bench:
     def copy(self, text, name, moves):
         """Write a copy of the netlist with device terminals moved to new nets."""
         for subckt, model, nets, position, net in moves:
-            text = move_either_way(text, subckt, model, nets, position, net)
+            text = move_terminal(text, subckt, model, nets, position, net)
         path = self.folder / name
         path.write_text(f"* {self.netlist} with terminals moved for the loops bench\n" + text)
         return path

@@ -110,11 +110,18 @@ def move_terminal(text, subckt, model, nets, position, net):
     """Netlist text with one terminal of one device moved to another net.
 
     The device is the one instance of model in subckt whose terminals at the given positions
-    (1 for the first terminal) are on the given nets; its terminal at position goes to net. A
-    subcircuit defined more than once is changed in every definition.
+    (1 for the first terminal) are on the given nets; its terminal at position goes to net. For
+    a MOS model, drain and source (terminals 1 and 3) may be written either way round, as an
+    extractor chooses, so a device that matches with them swapped is found too and its swapped
+    terminal is moved. A subcircuit defined more than once is changed in every definition.
     """
     lines = text.splitlines(keepends=True)
     wanted = {int(key): value.lower() for key, value in nets.items()}
+    orders = [(wanted, position)]
+    if model.lower() in MOS:
+        swap = {1: 3, 3: 1}
+        orders.append(({swap.get(key, key): value for key, value in wanted.items()},
+                       swap.get(position, position)))
     described = ", ".join(f"terminal {key} on {value}" for key, value in sorted(wanted.items()))
     for start, stop in _spans(lines, subckt.lower()):
         hits = []
@@ -124,15 +131,19 @@ def move_terminal(text, subckt, model, nets, position, net):
                 continue
             if model.lower() not in (field.lower() for field in fields):
                 continue
-            if all(fields[key].lower() == value for key, value in wanted.items()):
-                hits.append(index)
+            for terminals, moved in orders:
+                if len(fields) > max(terminals) and all(fields[key].lower() == value
+                                                        for key, value in terminals.items()):
+                    hits.append((index, moved))
+                    break
         if len(hits) != 1:
             raise NetlistError(f"{subckt} holds {len(hits)} {model} with {described}, not one")
-        fields = lines[hits[0]].split()
-        if position < 1 or position >= len(fields) or fields[position].lower() == model.lower():
-            raise NetlistError(f"{fields[0]} has no terminal {position}")
-        fields[position] = net
-        lines[hits[0]] = " ".join(fields) + "\n"
+        index, moved = hits[0]
+        fields = lines[index].split()
+        if moved < 1 or moved >= len(fields) or fields[moved].lower() == model.lower():
+            raise NetlistError(f"{fields[0]} has no terminal {moved}")
+        fields[moved] = net
+        lines[index] = " ".join(fields) + "\n"
     return "".join(lines)
 
 

@@ -77,6 +77,21 @@ def test_move_terminal_in_the_flat_netlist():
     assert changed[0][1].split()[5:] == changed[0][0].split()[5:]
 
 
+def test_move_terminal_finds_a_device_written_source_first():
+    text = FLAT.read_text()
+    line = next(l for l in text.splitlines() if l.split()[:4] == ["Xm17", "vdd", "iref", "nbias"])
+    fields = line.split()
+    swapped = text.replace(line, " ".join([fields[0], fields[3], fields[2], fields[1]] + fields[4:]))
+    moved = move_terminal(swapped, "pqo_top", "sg13_lv_nmos", {1: "vdd", 2: "iref", 3: "nbias"}, 3,
+                          "xvco_xbias_helper_source")
+    changed = [(a, b) for a, b in zip(swapped.splitlines(), moved.splitlines()) if a != b]
+    assert len(changed) == 1
+    assert changed[0][1].split()[:5] == ["Xm17", "xvco_xbias_helper_source", "iref", "vdd", "vss"]
+    # A resistor's ends are not swapped
+    with pytest.raises(NetlistError, match="0 rppd"):
+        move_terminal(text, "pqo_top", "rppd", {1: "xvco_xcore_x_p", 2: "vdd"}, 1, "other")
+
+
 def test_move_terminal_in_the_hierarchy():
     text = HIERARCHY.read_text()
     moved = move_terminal(text, "pqo_bias", "sg13_lv_nmos", {1: "lim_det", 2: "lim_gate_n"}, 1,
