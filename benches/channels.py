@@ -58,7 +58,6 @@ DRIFT_ALLOWED_HZ = 100e3
 # Both channels run with boost high. The band ends also run with boost low, because a user
 # can still drive the pin low, so its stress and headroom are seen too.
 SETTINGS = (("ch978", 978e6, 1), ("ch1090", 1090e6, 1))
-CHANNEL_TAGS = ("ch978", "ch1090")
 BOOSTS = (1, 0)
 BAND_WORDS = (0, 1, 2, 3)
 SEARCH_STEPS = 2
@@ -69,7 +68,7 @@ IQ_FLOOR_V = 0.01
 # Phase-noise estimate
 OFFSET_HZ = 1e6
 GAMMA = 1.0
-NOISE_TAGS = {"ch1090": "pn"}
+NOISE_TAG = "ch1090"
 RPPD_CHECKED = "n.xdut.xvco.xcore.xdt_p.nr1_body thermal noise"
 
 # Devices that the noise decks probe, found in a flat extracted netlist by model,
@@ -468,8 +467,8 @@ def report_channels(bench, ends, settings):
               + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in setting.history))
         rows[tag] = (setting, boost, margin, run)
 
-    # Rows of the specification: the worse channel with boost high
-    channels = [rows[tag] for tag in CHANNEL_TAGS]
+    # Rows of the specification: the worse channel
+    channels = list(rows.values())
     figure("tune_margin_mhz", min(margin for _, _, margin, _ in channels) / 1e6, 3)
     figure("quad_error_deg", max(run.iq.quad_error_mag_deg for *_, run in channels), 3)
     figure("imbalance_db", max(abs(run.iq.imbalance_db) for *_, run in channels), 3)
@@ -548,14 +547,13 @@ def report_timing(bench):
               "constants after its amplitude settled (window_slack_ns_min below 0)")
 
 
-def phase_noise(bench, ends, rows, tag, prefix):
+def phase_noise(bench, ends, rows, tag=NOISE_TAG):
     """Leeson's equation with every tail current counted, plus FM of the bias and tail noise.
 
     The noise factor is Rael and Abidi's 1 + pair + tail, where the tail term takes the
     noise that the mirror legs and the limiter put into the tail node near twice the
     carrier. Near the offset the same currents move the frequency through the tank's
-    pushing by tail current, measured as the tuning gain is. Figures are printed with the
-    given prefix (pn for the 1090 MHz channel).
+    pushing by tail current, measured as the tuning gain is.
     """
     setting, boost, _, run = rows[tag]
     word, vtune = setting.band_word, setting.vtune
@@ -622,7 +620,7 @@ def phase_noise(bench, ends, rows, tag, prefix):
     total_dbc = combine_dbc(*leeson.values(), *fm.values())
 
     # Print
-    print(f"channels: {prefix}_es_dbc_hz, phase noise at 1 MHz from 1090 MHz at the {tag} setting "
+    print(f"channels: pn_es_dbc_hz, phase noise at 1 MHz from 1090 MHz at the {tag} setting "
           f"(boost {boost}), is an ESTIMATE, not a simulated "
           "figure: Leeson's equation with Rael and Abidi's noise factor F = 1 + 4 gamma I R / "
           "(pi V0) + (4/9) R S_tail(2 f0) / (4 k T), gamma 1, R and Q from the tank impedance with "
@@ -631,34 +629,34 @@ def phase_noise(bench, ends, rows, tag, prefix):
           "at their mean oscillating current; plus FM of the varactor bias noise (each side's own "
           "noise at Kv/2 a side, the vtune source common at Kv) and of the tail noise at the "
           "offset through the measured pushing")
-    figure(f"{prefix}_es_dbc_hz", total_dbc, 2)
+    figure("pn_es_dbc_hz", total_dbc, 2)
     for name, level in leeson.items():
-        figure(f"{prefix}_{name}_dbc_hz", level, 2)
+        figure(f"pn_{name}_dbc_hz", level, 2)
     for name, level in fm.items():
-        figure(f"{prefix}_{name}_dbc_hz", level, 2)
-    figure(f"{prefix}_leeson_dbc_hz", combine_dbc(*leeson.values()), 2)
-    figure(f"{prefix}_noise_factor", sum(shares.values()), 3)
+        figure(f"pn_{name}_dbc_hz", level, 2)
+    figure("pn_leeson_dbc_hz", combine_dbc(*leeson.values()), 2)
+    figure("pn_noise_factor", sum(shares.values()), 3)
     for name, share in shares.items():
-        figure(f"{prefix}_factor_{name}", share, 3)
-    figure(f"{prefix}_loaded_q", tank.q, 3)
-    figure(f"{prefix}_tank_r_ohm", tank.r_peak, 1)
-    figure(f"{prefix}_tank_power_mw", 1e3 * power, 4)
-    figure(f"{prefix}_tail_ma", 1e3 * run.tail_a)
-    figure(f"{prefix}_sink_ma", 1e3 * sink_a)
+        figure(f"pn_factor_{name}", share, 3)
+    figure("pn_loaded_q", tank.q, 3)
+    figure("pn_tank_r_ohm", tank.r_peak, 1)
+    figure("pn_tank_power_mw", 1e3 * power, 4)
+    figure("pn_tail_ma", 1e3 * run.tail_a)
+    figure("pn_sink_ma", 1e3 * sink_a)
     gm_legs = values["tail_main_gm_s"] + values["tail_boost_gm_s"]
-    figure(f"{prefix}_legs_gm_ms", 1e3 * gm_legs, 3)
-    figure(f"{prefix}_factor_legs_from_gm", GAMMA * 4 / 9 * gm_legs * tank.r_peak, 3)
-    figure(f"{prefix}_limiter_inject_ma", 1e3 * inject_a)
-    figure(f"{prefix}_limiter_hold_v", tail["hold_v"])
+    figure("pn_legs_gm_ms", 1e3 * gm_legs, 3)
+    figure("pn_factor_legs_from_gm", GAMMA * 4 / 9 * gm_legs * tank.r_peak, 3)
+    figure("pn_limiter_inject_ma", 1e3 * inject_a)
+    figure("pn_limiter_hold_v", tail["hold_v"])
     for where in ("2f0", "offset"):
         for group in ("legs", "limiter"):
-            figure(f"{prefix}_{group}_in_{where}_pa_rthz", 1e12 * tail[where][group], 3)
-    figure(f"{prefix}_push_mhz_per_ma", push / 1e9, 4)
-    figure(f"{prefix}_kv_mhz_per_v", kv / 1e6, 3)
-    figure(f"{prefix}_vn_total_nv_rthz", 1e9 * total, 4)
-    figure(f"{prefix}_vn_side_nv_rthz", 1e9 * own, 4)
-    figure(f"{prefix}_vn_vtune_nv_rthz", 1e9 * common, 4)
-    figure(f"{prefix}_rppd_thermal_nv_rthz", 1e9 * rppd, 4)
+            figure(f"pn_{group}_in_{where}_pa_rthz", 1e12 * tail[where][group], 3)
+    figure("pn_push_mhz_per_ma", push / 1e9, 4)
+    figure("pn_kv_mhz_per_v", kv / 1e6, 3)
+    figure("pn_vn_total_nv_rthz", 1e9 * total, 4)
+    figure("pn_vn_side_nv_rthz", 1e9 * own, 4)
+    figure("pn_vn_vtune_nv_rthz", 1e9 * common, 4)
+    figure("pn_rppd_thermal_nv_rthz", 1e9 * rppd, 4)
     print(f"channels: {tag}: tank held off resonates at {tank.freq / 1e6:.2f} MHz; the current-limited "
           f"estimate pi V0 / (4 I) gives R = {math.pi * run.amplitude / (4 * run.tail_a):.1f} ohm "
           f"against {tank.r_peak:.1f} ohm from the impedance")
@@ -722,16 +720,14 @@ def main():
         ends = band_ends(bench)
         settings = search(bench, ends)
         rows = report_channels(bench, ends, settings)
-        for tag, prefix in NOISE_TAGS.items():
-            phase_noise(bench, ends, rows, tag, prefix)
+        phase_noise(bench, ends, rows)
         report_stress(bench)
         report_timing(bench)
     except (BenchError, RawFileError, NoOscillation, NetlistError, ValueError) as error:
         print(f"channels: failed: {error}")
         return 1
     minutes = (time.monotonic() - bench.started) / 60
-    print(f"channels: {len(bench.runs)} transient runs and {2 * len(NOISE_TAGS)} noise runs took "
-          f"{minutes:.1f} min")
+    print(f"channels: {len(bench.runs)} transient runs and 2 noise runs took {minutes:.1f} min")
     return 0
 
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from pqo import deck  # noqa: E402
 from pqo.modelfit import (FIELDS, FitError, GateCurve, fit_gate, fit_limiter, fit_pair,  # noqa: E402
                           fit_quadratic, quadratic, series, softplus)
+from pqo.netlist import NetlistError, spice_number  # noqa: E402
 from pqo.raw import RawFileError, read_raw  # noqa: E402
 from pqo.search import V_TUNE_HI, V_TUNE_LO, tune_margin  # noqa: E402
 from pqo.settle import SETTLING_TAU, drift_left  # noqa: E402
@@ -87,16 +88,6 @@ def note(text):
 
 # Netlist reading
 
-def spice_number(text):
-    """A SPICE value with its scale suffix (4n, 2.6, 17.7u)."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise BenchError(f"'{text}' is not a SPICE number")
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-             "p": 1e-12, "f": 1e-15, None: 1.0}[match.group(2)]
-    return float(match.group(1)) * scale
-
-
 def subcircuit(text, name):
     body = re.search(rf"^\.subckt\s+{name}\b.*?\n(.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
@@ -133,7 +124,10 @@ def hybrid_sizes(netlist):
 def inductor_values():
     """Half inductance and series resistance of the bench inductor."""
     lines = subcircuit((ROOT / "ip" / "tank_inductor.spice").read_text(), "tank_inductor")
-    values = {fields[0].lower(): spice_number(fields[3]) for fields in lines}
+    try:
+        values = {fields[0].lower(): spice_number(fields[3]) for fields in lines}
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
     if values.get("l1") != values.get("l2") or values.get("r1") != values.get("r2"):
         raise BenchError("the inductor halves differ; the model holds one value for both")
     return values["l1"], values["r1"]
