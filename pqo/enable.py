@@ -5,10 +5,7 @@ import math
 import numpy as np
 
 from .samples import checked_samples
-
-
-class NotSettled(ValueError):
-    """Raised when a waveform is still outside its band at the end of the window."""
+from .settle import NotSettled  # noqa: F401 (raised here, and named by callers)
 
 
 def relative_error(t, y, final, t_start, t_stop):
