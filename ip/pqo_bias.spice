@@ -62,8 +62,8 @@ Xlim_det_n lim_det lim_gate_n lim_src vss sg13_lv_nmos w=4u l=0.13u ng=1
 * where the detectors sit, so the detectors' threshold cancels against the replica's.
 * lim_src also takes the detector current, about 16 uA at slow_1p14V_m40C, so Xlim_source
 * keeps the follower on above that there.
-Xlim_rtop vdd lim_ref vss rppd w=0.5u l=87.7u $ 45.6 kOhm, lim_ref at 0.62 VDD, 10 uA through the string
-Xlim_roff lim_ref lim_bias vss rppd w=0.5u l=75u $ 38.2 kOhm, Voff 0.325 VDD: 0.31 VDD left the extracted swing at 274 mV and the low-power setting at 252 mV
+Xlim_rtop vdd lim_ref vss rppd w=0.5u l=87.7u $ 44.7 kOhm, lim_ref at 0.62 VDD, 10 uA through the string
+Xlim_roff lim_ref lim_bias vss rppd w=0.5u l=75u $ 38.2 kOhm, Voff 0.325 VDD: 0.31 VDD left the extracted swing at 274 mV at slow_1p14V_85C
 Xlim_rbottom lim_bias vss vss rppd w=0.5u l=68u $ 34.7 kOhm, keeps lim_ref at 0.62 VDD
 Xlim_replica vdd lim_ref lim_src vss sg13_lv_nmos w=2u l=0.13u ng=1 $ half a detector
 Xlim_source lim_src vss vss rppd w=0.5u l=7.7u $ 4 kOhm, 22 uA through the follower at slow cold
