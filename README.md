@@ -113,6 +113,7 @@ signoff/pending lists, each with its reason:
 - the channel search's miss of a tuning step 0.15 V wide, a listed miss of its unit tests
 - the divider's layout, not drawn yet
 - the divider's gate-to-bulk voltage while it is disabled and the oscillator runs, about 1.7 V by estimate and not simulated
+- the three project targets below that are still missed (phase-noise estimate, typical power, swing at two crossings)
 
 Three of the project's targets are missed, each recorded in doc/notes.rst (section Margins on the extracted circuit) with its cause: the phase-noise estimate at two CI corners and one crossing, the typical power by 0.03 mW, and the swing at two crossings at 1.14 V and 85 C. A low-power setting (boost low at 1090 MHz) was tried and dropped, because its swing fell to 240.2 mV at the fast_1p14V_85C crossing.
 
