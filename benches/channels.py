@@ -29,7 +29,7 @@ from pqo.noise import device_totals, group_totals, read_noise_print, remove_shar
 from pqo.quadrature import measure_channel  # noqa: E402
 from pqo.netlist import (MOS, NetlistError, flat_devices, instance_line, is_flat, probe,  # noqa: E402
                          resistor_chain_ends, squares, subcircuit)
-from pqo.oxide import INVERSION_V, OFF_PER_SQUARE_A, DeviceStateError, off_state_peak  # noqa: E402
+from pqo.oxide import INVERSION_V, OFF_PER_SQUARE_A, DeviceStateError, off_state_peak, worst  # noqa: E402
 from pqo.raw import RawFileError, read_raw, vector  # noqa: E402
 from pqo.search import V_TUNE_HI, V_TUNE_LO, find_setting, tune_margin, tuning_gain  # noqa: E402
 from pqo.settle import (SETTLING_TAU, NotSettled, cycle_mean, drift_left, settling_time,  # noqa: E402
@@ -371,7 +371,7 @@ def device_stress(data, currents, sizes):
         "pair_vgd_max_v": peak(tank_n - tank_p),
         "pair_vds_max_v": peak(tank_p - tail, tank_n - tail),
         "pair_vgb_max_v": peak(tank_p, tank_n),
-        "pair_vgb_off_max_v": max(off[path] for path in OFF_STATE_GROUPS["pair"]),
+        "pair_vgb_off_max_v": worst({path: off[path] for path in OFF_STATE_GROUPS["pair"]})[1],
         # Xvar_p: gate x_p, source and drain on vtune, bulk vss
         "var_vgs_max_v": peak(x_p - vtune, x_n - vtune),
         "var_vgb_max_v": peak(x_p, x_n),
@@ -385,7 +385,7 @@ def device_stress(data, currents, sizes):
         "follower_vgd_max_v": peak(tank_p - vdd, tank_n - vdd),
         "follower_vds_max_v": peak(vdd - out_p, vdd - out_n),
         "follower_vgb_max_v": peak(tank_p, tank_n),
-        "follower_vgb_off_max_v": max(off[path] for path in OFF_STATE_GROUPS["follower"]),
+        "follower_vgb_off_max_v": worst({path: off[path] for path in OFF_STATE_GROUPS["follower"]})[1],
     }
 
 
