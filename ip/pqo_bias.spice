@@ -35,12 +35,19 @@ Xen_inv_p en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ minimum inverter for 
 Xen_inv_n en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as Xen_inv_p
 Xbypass_reset bypass_delay en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ empties 3 pF in a few ns
 
+* Soft start
+* The enable switches of both legs take en through Xsoft_start, so the tail comes on over a
+* few ns and the limiter catches the growing tank. Without it the start from rest at the top
+* of band word 0 overshot the settled amplitude by about 20 %, and that peak set the device
+* voltage. A slower ramp leaves more frequency drift at the channels bench's window.
+Xsoft_start en en_tail vss rppd w=0.5u l=9.6u $ 5.0 kOhm: node X peaked at 1.612 V with 3.7 kOhm and 1.600 V with 5.0 kOhm (extracted, fast_1p26V_m40C)
+
 * Main tail leg, 3.4 mA
-Xtail_main_en tail en main_drain vss sg13_lv_nmos w=400u l=0.13u ng=40 $ below 50 mV at tail 0.5 V, slow cold
+Xtail_main_en tail en_tail main_drain vss sg13_lv_nmos w=400u l=0.13u ng=40 $ below 50 mV at tail 0.5 V, slow cold
 Xtail_main main_drain tail_gate vss vss sg13_lv_nmos w=3480u l=0.5u ng=696 $ 3.4 mA, L 0.5 um for output resistance at half the nbias load of L 1 um
 
 * Boost leg, 1.0 mA with boost high
-Xtail_boost_en tail en boost_top vss sg13_lv_nmos w=240u l=0.13u ng=24 $ two switches in series share the drop of the main leg switch
+Xtail_boost_en tail en_tail boost_top vss sg13_lv_nmos w=240u l=0.13u ng=24 $ two switches in series share the drop of the main leg switch
 Xtail_boost_sel boost_top boost boost_drain vss sg13_lv_nmos w=240u l=0.13u ng=24 $ same as Xtail_boost_en
 Xtail_boost boost_drain tail_gate vss vss sg13_lv_nmos w=1020u l=0.5u ng=204 $ 1.0 mA, same finger as Xtail_main
 
@@ -57,18 +64,18 @@ Xlim_det_p lim_det lim_gate_p lim_src vss sg13_lv_nmos w=4u l=0.13u ng=1 $ twice
 Xlim_det_n lim_det lim_gate_n lim_src vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * Limiter threshold
-* An rppd string divides the supply into lim_ref and lim_bias, so Voff is 0.325 VDD and does
+* An rppd string divides the supply into lim_ref and lim_bias, so Voff is 0.272 VDD and does
 * not follow the resistor corner. The replica follows lim_ref down one VGS onto lim_src,
 * where the detectors sit, so the detectors' threshold cancels against the replica's.
 * lim_src also takes the detector current, about 16 uA at slow_1p14V_m40C, so Xlim_source
 * keeps the follower on above that there.
 Xlim_rtop vdd lim_ref vss rppd w=0.5u l=87.7u $ 44.7 kOhm, lim_ref at 0.62 VDD, 10 uA through the string
-Xlim_roff lim_ref lim_bias vss rppd w=0.5u l=75u $ 38.2 kOhm, Voff 0.325 VDD: 0.31 VDD left the extracted swing at 274 mV at slow_1p14V_85C
-Xlim_rbottom lim_bias vss vss rppd w=0.5u l=68u $ 34.7 kOhm, keeps lim_ref at 0.62 VDD
-Xlim_replica vdd lim_ref lim_src vss sg13_lv_nmos w=2u l=0.13u ng=1 $ half a detector
+Xlim_roff lim_ref lim_bias vss rppd w=0.5u l=62.75u $ 32.0 kOhm, Voff 0.272 VDD with the wide replica: the 1090 MHz tank stays under 1.10 V at slow_1p14V_m40C
+Xlim_rbottom lim_bias vss vss rppd w=0.5u l=80.25u $ 40.9 kOhm, keeps lim_ref at 0.62 VDD
+Xlim_replica vdd lim_ref lim_src vss sg13_lv_nmos w=8u l=0.13u ng=1 $ four times the former 2 um: at the lower density its VGS falls faster with temperature, which holds the limited amplitude up when hot
 Xlim_source lim_src vss vss rppd w=0.5u l=7.7u $ 4 kOhm, 22 uA through the follower at slow cold
 Xlim_source_cap lim_src vss cap_cmim w=25.8u l=25.8u $ 1 pF takes the detector pulses
-Xlim_filter lim_bias vss cap_cmim w=17u l=17u $ 0.43 pF, 11 ns with the 24.5 kOhm of the string: quiet through the enable step, and the
+Xlim_filter lim_bias vss cap_cmim w=17u l=17u $ 0.43 pF, 11 ns with the 26.7 kOhm of the string: quiet through the enable step, and the
 *                                               threshold settles with the amplitude instead of trailing it by 50 ns
 
 * Limiter output

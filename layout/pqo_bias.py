@@ -22,7 +22,10 @@ RES_PITCH, RES_WIDTH = 1.35, 0.5
 
 # Schematic sizes of the tail filter, the bypass timer, the limiter threshold and its mirror stack
 TAIL_FILTER, BYPASS_DELAY, DELAY_CAP = 960.0, 960.0, 44.7
-LIM_RTOP, LIM_ROFF, LIM_RBOTTOM, LIM_SOURCE = 87.7, 75.0, 68.0, 7.7
+LIM_RTOP, LIM_ROFF, LIM_RBOTTOM, LIM_SOURCE = 87.7, 62.75, 80.25, 7.7
+LIM_REPLICA = (8.0, 0.13)
+SOFT_START = 9.6
+SOFT_START_X, SOFT_START_Y = 26.0, 101.0
 LIM_FILTER = 17.0
 LIM_MIRROR = (5.0, 0.13, 4)
 TAIL_BYPASS = (5.0, 0.13, 20)
@@ -294,7 +297,7 @@ def draw_pqo_bias(ly):
 
     # Route gate lines and west ports on Metal2 and Metal3
     lines = {"iref": 90.5, "en": 91.3, "boost": 92.1}
-    stubs = {"iref": [helper], "en": [boost_en, main_en], "boost": [boost_sel]}
+    stubs = {"iref": [helper], "en": [], "boost": [boost_sel]}
     ports = {}
     for net, y in lines.items():
         ends = []
@@ -315,6 +318,14 @@ def draw_pqo_bias(ly):
         box(cell, "M3", *port)
         via_array(cell, "V2", 0.0, y, 0.8, y + 0.5)
         ports[net] = [("M3", port)]
+
+    # Run en_tail to both enable switches on its own Metal2 track north of the port lines
+    en_tail_y = 92.9
+    for dev in (boost_en, main_en):
+        g = dev["g"]
+        box(cell, "M1", g[0], g[1], g[0] + 0.5, en_tail_y + 0.5)
+        via_array(cell, "V1", g[0], en_tail_y, g[0] + 0.5, en_tail_y + 0.5)
+    box(cell, "M2", boost_en["g"][0], en_tail_y, main_en["g"][0] + 0.5, en_tail_y + 0.5)
 
     # Feed vdd from a Metal4 bus
     vdd = (0.0, 90.6, EAST, 94.6)
@@ -394,7 +405,7 @@ def draw_pqo_bias(ly):
     via_array(cell, "V3", h[0], 93.9, h[2], 94.5)
 
     # Draw the replica follower on lim_ref
-    replica = device(cell, replica_x, 96.0, 2.0, 0.13, 1, flip=True)
+    replica = device(cell, replica_x, 96.0, *LIM_REPLICA, 1, flip=True)
     g = replica["g"]
     a, b = roff[1], rtop[0]
     box(cell, "M1", a[0], a[1], b[2], a[3])
@@ -416,6 +427,19 @@ def draw_pqo_bias(ly):
     box(cell, "M1", h[0], h[1], 23.2, h[3])
     stack(cell, 23.0, 101.0, 24.0, 106.0, "M1", "M5")
     box(cell, "M5", 23.0, 93.2, 24.0, 106.0)
+
+    # Draw the soft-start resistor north of the lim_src run
+    # Its south head drops to the en line and its north head to the en_tail track, each on
+    # its own Metal3 riser.
+    south, north = res(cell, SOFT_START_X, SOFT_START_Y, RES_WIDTH, SOFT_START)
+    stack(cell, south[0], south[1] - 0.2, south[2], south[3], "M1", "M3")
+    box(cell, "M3", south[0], lines["en"], south[2], south[3])
+    via_array(cell, "V2", south[0], lines["en"], south[2], lines["en"] + 0.5)
+    riser = (SOFT_START_X + 1.5, SOFT_START_X + 2.0)
+    box(cell, "M1", north[0], north[1], riser[1], north[3])
+    stack(cell, riser[0], north[1], riser[1], north[3], "M1", "M3")
+    box(cell, "M3", riser[0], en_tail_y, riser[1], north[3])
+    via_array(cell, "V2", riser[0], en_tail_y, riser[1], en_tail_y + 0.5)
 
     # Run lim_bias and lim_src across the limiter on Metal2
     box(cell, "M2", roff[0][0], 94.3, 2*AXIS - 36.0, 94.7)

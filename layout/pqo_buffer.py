@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import box, cap, ly, mirror, mos, overlap, ptap, res, stack, via1_row, via_array  # noqa: E402
 
 BUFFER_HEIGHT = 96.4
-SINK_FINGERS, SINK_ROWS = 1298, 15
+SINK_FINGERS, SINK_ROWS = 1288, 15
 
 # Metal4 bus heights
 VDD_BUS = (10.0, 18.0)
