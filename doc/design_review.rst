@@ -241,9 +241,10 @@ has not been built yet, and its key stands in signoff/pending.
        followed the resistor corner and was least where the supply is
        highest
      - serious
-     - An rppd string across the supply sets the detector bias 0.325 VDD
+     - An rppd string across the supply sets the detector bias 0.272 VDD
        below the replica's gate, and the replica follows onto the detectors'
-       sources
+       sources (0.325 VDD with the first 2 um replica, before the soft start;
+       doc/notes.rst)
      - band0_top_boost1_tank_mv and band0_top_boost0_tank_mv printed by the
        channels bench at every corner; output_swing; device_voltage; closed
    * - R30

@@ -1987,8 +1987,9 @@ figures of the CI run in the README. The stretch row of the specification
 The startup bench at typical gives 16.727 mW against the 16.7 mW aim (row
 18 mW). The bias cell adds about 40 uA over the old one, mostly the replica
 follower, which must carry more than the detector current (up to about
-22 uA at slow_1p14V_m40C) to stay on. One attempt was made at this aim (the
-cell as drawn), so it is left open.
+22 uA at slow_1p14V_m40C) to stay on. That was the first attempt at this aim;
+the second, shorter buffer sinks, meets it (section "Soft start, wide replica
+and trimmed sinks").
 
 The disabled current of the extracted pqo_top is 0.772 mA to 0.841 mA
 (CI run of commit 714eed3), against 0.633 mA at worst in the CI run of commit
@@ -1998,97 +1999,240 @@ the new one, most of it the helper load (0.431 mA) and the node X dividers
 (0.248 mA). The new cell therefore adds about 9 uA when disabled, and why the
 earlier extracted figure lay 0.16 mA below its schematic was not traced.
 
+Soft start, wide replica and trimmed sinks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell above left two targets open after one attempt each: the swing at the
+crossings fast_1p14V_85C (266.2 mV) and typ_1p14V_85C (270.5 mV), and the
+typical power (16.727 mW). The runs in this section were made on 2026-12-24
+with a script outside the repository that calls benches/channels.py's
+Bench.transient at fixed settings (1090 MHz: band word 0, vtune 0.5557 V;
+978 MHz: band word 2, vtune 0.5719 V; the top of band word 0, vtune 1.05 V),
+one corner a process, on copies of the schematics or on the extracted netlist
+of a copy. Each figure is that run's own: the fixed settings are not the
+channel settings that the channels bench finds at each corner.
+
+The second attempt at the swing widened the limiter's replica. The limited
+amplitude fell with temperature because the detectors conduct at the peaks at
+a low current density, where VGS falls with temperature, while the 2 um
+replica ran near 19 uA/um, where it hardly moves. A wider replica runs at a
+lower density and follows the detectors more closely. At typ, 1.14 V the
+1090 MHz tank fell 6.5 percent from -40 C to 85 C with the 2 um replica, 5.0
+percent with 4 um and 3.9 percent with 8 um (schematic, Voff 0.325 VDD).
+The swing at fast_1p14V_85C, though, rose by no more than the tank at the top
+of band word 0 at fast_1p26V_m40C, whose start from rest set the peak device
+voltage:
+
+.. list-table:: Replica width, schematic: swing at 978 MHz, fast_1p14V_85C, against the tank at the top of band word 0, fast_1p26V_m40C
+   :header-rows: 1
+
+   * - Replica, Voff
+     - Swing, fast_1p14V_85C
+     - Tank at the top of band word 0, fast_1p26V_m40C
+     - Ratio
+   * - 2 um, 0.325 VDD
+     - 277.2 mV
+     - 1044.5 mV
+     - 0.265
+   * - 8 um, 0.301 VDD
+     - 303.0 mV
+     - 1134.7 mV
+     - 0.267
+   * - 16 um, 0.325 VDD
+     - 322.1 mV
+     - 1231.2 mV
+     - 0.262
+
+So the replica alone raises the swing aim and the device-voltage peak
+together. That peak was node X against vss during the start from rest: the
+settled tank at the top of band word 0 gives node X about 1.48 V at
+typ_1p26V_m40C, and the start took it to 1.613 V (schematic, 2 um replica).
+
+The third attempt took the overshoot away with a soft start: an rppd from en
+to the gates of the two enable switches, so that the tail comes on over a few
+nanoseconds and the limiter catches the tank as it grows. It delays the
+settling, so the frequency drift left at the channels bench's window grows.
+With the 8 um replica and Voff 0.285 VDD (schematic):
+
+.. list-table:: Soft start, schematic: node X peak at the top of band word 0 and the drift left at the 1090 MHz setting
+   :header-rows: 1
+
+   * - Soft start
+     - Node X, typ_1p26V_m40C
+     - Node X, fast_1p26V_m40C
+     - Drift, slow_1p14V_m40C
+     - Drift, slow_1p14V_85C
+   * - none (2 um replica, Voff 0.325 VDD)
+     - 1.613 V
+     - 1.608 V
+     - -53.1 kHz
+     - -82.7 kHz
+   * - none
+     - 1.647 V
+     - 1.651 V
+     - -52.9 kHz
+     - -73.1 kHz
+   * - 2.6 kOhm
+     - 1.623 V
+     - 1.624 V
+     - -64.6 kHz
+     - -81.6 kHz
+   * - 5.0 kOhm
+     - 1.597 V
+     - 1.593 V
+     - -76.6 kHz
+     - -91.0 kHz
+   * - 9.9 kOhm
+     - 1.554 V
+     - 1.547 V
+     - -82.7 kHz
+     - -110.5 kHz
+   * - 19.6 kOhm
+     - 1.516 V
+     - 1.501 V
+     - -131.8 kHz
+     - -151.9 kHz
+
+A first drawing with 3.8 kOhm and Voff 0.285 VDD ran the channels bench at
+the four CI corners on the extracted circuit (``signoff sim signoff/pqo.toml
+channels startup``, 2026-12-24): the swing rose to 293.5 mV at worst, but
+node X peaked at 1.612 V at fast_1p26V_m40C, over the 1.60 V aim, and the
+1090 MHz tank at slow_1p14V_m40C was 1108.8 mV, over the 1.10 V that the
+followers allow there. Two copies of the drawing were then extracted and run
+at the same fixed settings:
+
+.. list-table:: Soft start and threshold, extracted
+   :header-rows: 1
+
+   * - Soft start, Voff
+     - Node X, fast_1p26V_m40C / typ_1p26V_m40C
+     - 1090 MHz tank, slow_1p14V_m40C
+     - Drift there
+     - Swing at 978 MHz, fast_1p14V_85C
+   * - 3.8 kOhm, 0.285 VDD
+     - 1.612 V / 1.610 V
+     - 1108.8 mV
+     - -71.5 kHz
+     - 290.5 mV
+   * - 5.0 kOhm, 0.285 VDD
+     - 1.600 V / 1.597 V
+     - 1108.8 mV
+     - -82.4 kHz
+     - 290.5 mV
+   * - 5.0 kOhm, 0.272 VDD
+     - 1.589 V / 1.586 V
+     - 1090.3 mV
+     - -75.5 kHz
+     - 286.0 mV
+
+The last is drawn: Xsoft_start 5.0 kOhm, Xlim_replica 8 um, Xlim_roff 62.75 um
+and Xlim_rbottom 80.25 um, which keeps lim_ref at 0.62 VDD and puts Voff at
+0.272 VDD. Its drawing keeps every rppd within 0.01 percent of its schematic
+value (make resistors).
+
+The second attempt at the power trimmed each buffer sink from 1298 to 1288
+fingers, 0.8 percent less current. The schematic startup bench gave
+16.659 mW at typical against 16.735 mW before (``signoff sim signoff/pqo.toml
+startup --schematic``); the follower's gain falls by about a tenth of a
+percent.
+
 Crossings
 ~~~~~~~~~
 
 ``make crossings`` ran the startup, quadrature_mc (nominal) and channels
-benches on the extracted circuit at the seven crossings on 2026-12-24, with the
-threshold at 0.325 VDD and the noise groups mended (commit 5de5021,
-``signoff sim benches/crossings.toml BENCH --corner ...``). The
-channels bench took 13.5 min to 14.1 min a corner, seven at once. Every row of
-the specification and of the project holds at every crossing, except the swing
-of the low-power setting, below.
+benches on the extracted circuit at the seven crossings on 2026-12-24, on the
+drawn cell of the section above (soft start 5.0 kOhm, 8 um replica, Voff
+0.272 VDD, sinks of 1288 fingers; commit dcee118, ``signoff sim
+benches/crossings.toml BENCH --corner ...``). It took 20.5 min of wall time and
+131.5 CPU-minutes, the channels bench 17.0 min to 18.0 min a corner, seven at
+once. Every row of the specification and of the project holds at every
+crossing.
 
-.. list-table:: Crossings, extracted (make crossings, 2026-12-24)
+.. list-table:: Crossings, extracted (make crossings, commit dcee118, 2026-12-24)
    :header-rows: 1
 
    * - Crossing
      - Tuning margin
-     - Swing (low-power setting)
+     - Swing
      - Quadrature error (channels / nominal AC)
      - Peak device voltage
      - Phase-noise estimate
+     - Drift left, largest
      - Start-up, power
    * - fast_1p14V_85C
-     - 72.3 MHz
-     - 266.2 mV (240.2 mV)
+     - 71.2 MHz
+     - 284.5 mV
      - 0.589 / 0.587 deg
-     - 1.444 V
-     - -112.37 dBc/Hz
-     - 6.4 ns, 16.82 mW
+     - 1.467 V
+     - -112.78 dBc/Hz
+     - 15.7 kHz
+     - 9.3 ns, 16.74 mW
    * - slowmos_fastrc_1p14V_85C
      - 66.4 MHz
-     - 280.9 mV (254.8 mV)
+     - 291.9 mV
      - 0.590 / 0.587 deg
-     - 1.477 V
-     - -114.55 dBc/Hz
-     - 7.7 ns, 16.00 mW
+     - 1.496 V
+     - -115.02 dBc/Hz
+     - 20.8 kHz
+     - 11.2 ns, 15.94 mW
    * - fastmos_slowrc_1p26V_m40C
-     - 62.3 MHz
-     - 292.9 mV (267.5 mV)
+     - 62.2 MHz
+     - 305.2 mV
      - 0.669 / 0.666 deg
-     - 1.572 V
-     - -113.60 dBc/Hz
-     - 6.8 ns, 17.44 mW
+     - 1.570 V
+     - -114.09 dBc/Hz
+     - 95.2 kHz
+     - 11.4 ns, 17.39 mW
    * - typ_1p14V_m40C
-     - 69.2 MHz
-     - 289.1 mV (265.1 mV)
+     - 69.5 MHz
+     - 297.6 mV
      - 0.994 / 0.993 deg
-     - 1.482 V
-     - -116.86 dBc/Hz
-     - 7.2 ns, 15.74 mW
+     - 1.479 V
+     - -117.17 dBc/Hz
+     - 55.9 kHz
+     - 11.5 ns, 15.67 mW
    * - typ_1p14V_85C
-     - 66.2 MHz
-     - 270.5 mV (246.3 mV)
+     - 66.1 MHz
+     - 284.6 mV
      - 1.013 / 1.013 deg
-     - 1.447 V
-     - -115.23 dBc/Hz
-     - 8.1 ns, 16.09 mW
+     - 1.469 V
+     - -115.71 dBc/Hz
+     - 43.5 kHz
+     - 12.0 ns, 16.02 mW
    * - typ_1p26V_m40C
-     - 71.9 MHz
-     - 295.0 mV (269.8 mV)
+     - 72.3 MHz
+     - 306.0 mV
      - 0.994 / 0.993 deg
-     - 1.588 V
-     - -117.01 dBc/Hz
-     - 6.7 ns, 17.30 mW
+     - 1.586 V
+     - -117.40 dBc/Hz
+     - 56.4 kHz
+     - 10.9 ns, 17.25 mW
    * - typ_1p26V_85C
-     - 68.6 MHz
-     - 279.5 mV (254.2 mV)
-     - 1.015 / 1.013 deg
-     - 1.559 V
-     - -115.40 dBc/Hz
-     - 7.5 ns, 18.07 mW
+     - 68.5 MHz
+     - 296.2 mV
+     - 1.014 / 1.013 deg
+     - 1.581 V
+     - -115.97 dBc/Hz
+     - 48.0 kHz
+     - 11.1 ns, 18.00 mW
 
-The imbalance is at most 0.006 dB everywhere and the drift left after the fit
-window at most 77.9 kHz. The least sink VDS is 0.149 V (typ_1p14V_m40C). The
-power row is stated at typical only; typ_1p26V_85C draws 18.07 mW.
+The imbalance is at most 0.006 dB everywhere. The power row is stated at
+typical only; typ_1p26V_85C draws 18.00 mW. The swing aim of 275 mV now holds
+at every crossing (284.5 mV at worst, fast_1p14V_85C), and the peak device
+voltage stays under the 1.60 V aim (1.586 V, typ_1p26V_m40C). The soft start
+costs drift margin: the largest drift left is 95.2 kHz at
+fastmos_slowrc_1p26V_m40C, against 100 kHz, where the run of commit 5de5021
+left at most 77.9 kHz at any crossing.
 
-The limited amplitude falls at 85 C and at 1.14 V, because Voff follows the
-supply and the detector-to-replica offset falls with temperature. At the two
-crossings with both, the swing with boost high is 266.2 mV and 270.5 mV,
-under the 275 mV aim though above the 250 mV row, and the low-power setting
-gives 240.2 mV and 246.3 mV, under its 250 mV row. A higher threshold cannot
-mend both, because the 1090 MHz tank at slow_1p14V_m40C is already at
-1077 mV against the 1.10 V that the followers allow, and the peak device
-voltage at typ_1p26V_m40C is 1.588 V against the 1.60 V aim: 250 mV at
-fast_1p14V_85C would need about 10 percent more Voff. The low-power setting
-was therefore dropped, together with the logic's low_power input and boost
-output and the low_power_swing row, which guarded nothing once the setting
-was gone. boost is held high in every bench and by the user, and the band
-ends still run at boost low, so its stress stays in the device_voltage row.
-A threshold that rises with temperature, for example from a replica at a
-lower current density than the detectors, is the way to the 275 mV aim at
-these crossings, and was not tried.
+The run of commit 5de5021, on the cell with the 2 um replica, Voff 0.325 VDD
+and no soft start, had given a swing of 266.2 mV at fast_1p14V_85C and
+270.5 mV at typ_1p14V_85C, a peak device voltage of 1.588 V at
+typ_1p26V_m40C, and with boost low at 1090 MHz a swing of 240.2 mV and
+246.3 mV at those two crossings. That low-power setting was therefore
+dropped, together with the logic's low_power input and boost output and the
+low_power_swing row, which guarded nothing once the setting was gone. boost
+is held high in every bench and by the user, and the band ends still run at
+boost low, so its stress stays in the device_voltage row.
 
 Other failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
