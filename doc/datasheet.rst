@@ -113,10 +113,10 @@ Enable
 
 Apply vdd and iref, set b1, b0, boost and vtune, then raise en. In the
 start-up bench a 50 fC kick into tank_p at enable stands in for noise, and
-the tank reaches 90 percent of its final amplitude within 11 ns at every
-corner. With en low the IP draws at most 0.841 mA from vdd (extracted,
+the tank reaches 90 percent of its final amplitude within 15 ns at every
+corner. With en low the IP draws at most 0.868 mA from vdd (extracted,
 ``signoff run signoff/pqo_top.toml`` in the clean-clone CI run of commit
-714eed3, 0.772 mA to 0.841 mA over typ_1p20V_27C, slow_1p14V_85C and
+0cf292d, 0.792 mA to 0.868 mA over typ_1p20V_27C, slow_1p14V_85C and
 fast_1p26V_m40C). Most of it is the helper follower's 0.43 mA load and the
 node X dividers' 0.25 mA, which stay on so that enable is fast.
 
@@ -130,27 +130,28 @@ each channel lies inside at least one word at every corner with at least
 limiter holds the tank at every band end, so the larger tail current only
 raises the swing and the limiter's share. Choose the band word by corner,
 then close the loop on vtune. Boost low at 1090 MHz would save 1.2 mW, but
-its swing falls to 240 mV at 1.14 V and 85 C (fast_1p14V_85C, make crossings,
-2026-12-24), below the 250 mV that the output needs, so it is not offered.
+its swing fell to 240 mV at 1.14 V and 85 C (fast_1p14V_85C, make crossings
+on the cell before its soft start, commit 5de5021, 2026-12-24), below the
+250 mV that the output needs, so it is not offered.
 
-.. list-table:: Channel settings found on the extracted circuit (channels bench, clean-clone CI run of commit 714eed3, 2026-12-24)
+.. list-table:: Channel settings found on the extracted circuit (channels bench, clean-clone CI run of commit 0cf292d, 2026-12-24)
    :header-rows: 1
 
    * - Corner
      - 978 MHz: band, boost, vtune
      - 1090 MHz: band, boost, vtune
    * - typ_1p20V_27C
-     - 2, high, 0.5719 V
-     - 0, high, 0.5557 V
+     - 2, high, 0.5720 V
+     - 0, high, 0.5574 V
    * - slow_1p14V_m40C
-     - 2, high, 0.5656 V
-     - 0, high, 0.5152 V
+     - 2, high, 0.5693 V
+     - 0, high, 0.5175 V
    * - slow_1p14V_85C
-     - 2, high, 0.6226 V
-     - 0, high, 0.5682 V
+     - 2, high, 0.6266 V
+     - 0, high, 0.5719 V
    * - fast_1p26V_m40C
-     - 3, high, 0.6849 V
-     - 1, high, 0.7142 V
+     - 3, high, 0.6880 V
+     - 1, high, 0.7209 V
 
 A PLL that drives vtune can start from these settings. If the loop reaches
 either end of the window, step the band word (word 0 is the highest band)
@@ -277,7 +278,7 @@ back from the div_clk domain within 16 reference cycles counts as zero, so a
 stopped oscillator or divider ends the search with fault rather than hanging
 it or handing over an old count.
 
-.. list-table:: Synthesizer mode results (clean-clone CI run of commit 714eed3, 2026-12-24; divider schematic, extracted pqo_top, boost held high)
+.. list-table:: Synthesizer mode results (clean-clone CI run of commit 0cf292d, 2026-12-24; divider schematic, extracted pqo_top, boost held high)
    :header-rows: 1
    :widths: 46 18 18 18
 
@@ -287,19 +288,19 @@ it or handing over an old count.
      - Corner
    * - Band select from rest, reach margin of the chosen word, worse channel, typical
      - at least 0 MHz
-     - 69.6 MHz
+     - 69.7 MHz
      - typ_1p20V_27C
    * - Band select from rest, every corner
      - at least 0 MHz
-     - 48.6 MHz
+     - 48.5 MHz
      - fast_1p26V_m40C
    * - Window count against the tank frequency fitted over its window
      -
-     - 0.82 counts
-     - slow_1p14V_85C
+     - 0.90 counts
+     - typ_1p20V_27C
    * - Supply power of pqo_top and pqo_divider during a search
      -
-     - 17.79 mW
+     - 17.73 mW
      - fast_1p26V_m40C
    * - Power of the logic (flow estimate, typical Liberty, default activity)
      -
@@ -353,23 +354,23 @@ it or handing over an old count.
      - 978 MHz: word, reach margin
      - 1090 MHz: word, reach margin
    * - typ_1p20V_27C
-     - 2, 69.6 MHz
-     - 0, 89.7 MHz
+     - 2, 69.7 MHz
+     - 0, 89.5 MHz
    * - slow_1p14V_m40C
-     - 2, 58.3 MHz
-     - 0, 103.7 MHz
+     - 2, 58.2 MHz
+     - 0, 103.5 MHz
    * - slow_1p14V_85C
      - 2, 58.0 MHz
-     - 0, 102.8 MHz
+     - 0, 102.5 MHz
    * - fast_1p26V_m40C
-     - 2, 48.6 MHz
-     - 0, 73.6 MHz
+     - 2, 48.5 MHz
+     - 0, 73.7 MHz
 
 The reach margin is the smaller of the channel minus the frequency at
 vtune = 0.15 V and the frequency at vtune = 1.05 V minus the channel, in the
 chosen word. The logic's power is the flow's estimate at the typical Liberty
-with its default switching activity, and it takes the mode to 18.29 mW at
-typical (16.86 mW measured plus 1.43 mW), above the 18 mW the mode aims at. With en_div low while the
+with its default switching activity, and it takes the mode to 18.23 mW at
+typical (16.80 mW measured plus 1.43 mW), above the 18 mW the mode aims at. With en_div low while the
 oscillator runs, the divider's amplifier inputs rest at vdd with the tank
 swing on top (about 1.7 V gate to bulk at fast_1p26V_m40C, an estimate), so
 keep en_div high whenever en is high.
@@ -379,7 +380,7 @@ Results
 
 Each figure says where it comes from: the extracted netlist of the drawn
 circuit, or the Verilog-A model. The figures come from the clean-clone CI run
-of commit 714eed3 on 2026-12-24 (``signoff run signoff/pqo.toml``, whole), in
+of commit 0cf292d on 2026-12-24 (``signoff run signoff/pqo.toml``, whole), in
 which every bench simulated the extracted netlist of pqo_top. Both channels
 run with boost high. The I/Q amplitude imbalance is 0.006 dB or less at every
 corner.
@@ -397,24 +398,24 @@ corner.
      - From
    * - Tank amplitude from rest (peak differential, band word 3, vtune 0.15 V)
      - at least 200 mV
-     - 857 mV
-     - 877 mV
-     - 831 mV
-     - 885 mV
+     - 903 mV
+     - 900 mV
+     - 868 mV
+     - 936 mV
      - extracted
    * - Start-up to 90 percent of final amplitude
      - at most 100 ns
-     - 7.3 ns
-     - 8.1 ns
-     - 9.8 ns
-     - 5.3 ns
+     - 11.2 ns
+     - 13.2 ns
+     - 14.5 ns
+     - 8.6 ns
      - extracted
    * - Tuning margin of both channels inside a band word
      - at least 0 MHz
-     - 68.8 MHz
-     - 59.7 MHz
+     - 68.9 MHz
+     - 59.6 MHz
      - 59.5 MHz
-     - 71.9 MHz
+     - 71.0 MHz
      - extracted
    * - Quadrature error, worse channel
      - at most 3 deg
@@ -425,87 +426,89 @@ corner.
      - extracted
    * - Quadrature error, worst of 30 mismatch samples
      - at most 3 deg
-     - 1.245 deg
-     - 1.033 deg
-     - 1.185 deg
-     - 0.787 deg
+     - 1.219 deg
+     - 1.071 deg
+     - 1.220 deg
+     - 0.873 deg
      - extracted
    * - Output swing, I and Q each, peak differential into 0.5 pF, worse channel
      - at least 250 mV
-     - 284.0 mV
-     - 293.5 mV
-     - 279.4 mV
-     - 292.5 mV
+     - 296.5 mV
+     - 299.7 mV
+     - 289.7 mV
+     - 306.9 mV
      - extracted
    * - Tank at the 978 MHz and 1090 MHz settings
      -
-     - 929 mV, 1004 mV
-     - 983 mV, 1077 mV
-     - 932 mV, 1026 mV
-     - 930 mV, 996 mV
+     - 977 mV, 1052 mV
+     - 1003 mV, 1090 mV
+     - 973 mV, 1065 mV
+     - 982 mV, 1049 mV
      - extracted
    * - Limited tank at the top of band word 0, boost high
      -
-     - 1066 mV
-     - 1121 mV
-     - 1081 mV
-     - 1058 mV
+     - 1114 mV
+     - 1130 mV
+     - 1118 mV
+     - 1113 mV
      - extracted
    * - Least sink VDS over every run, boost high
      -
-     - 0.197 V
+     - 0.196 V
      - 0.119 V
-     - 0.148 V
+     - 0.147 V
      - 0.240 V
      - extracted
    * - Supply power, enabled
      - at most 18 mW at typical
-     - 16.73 mW
-     - 15.65 mW
-     - 15.83 mW
-     - 17.63 mW
+     - 16.66 mW
+     - 15.61 mW
+     - 15.78 mW
+     - 17.57 mW
      - extracted
    * - Peak device voltage (node X against vss)
      - at most 1.65 V
-     - 1.520 V
-     - 1.492 V
-     - 1.458 V
-     - 1.587 V
+     - 1.529 V
+     - 1.486 V
+     - 1.472 V
+     - 1.590 V
      - extracted
    * - Least phase margin of the two bias loops
      - at least 45 deg
-     - 76.5 deg
-     - 78.6 deg
-     - 79.0 deg
-     - 74.4 deg
+     - 76.6 deg
+     - 78.7 deg
+     - 79.1 deg
+     - 74.5 deg
      - extracted
    * - Tail current error from 100 ns to 3 us after enable
      - at most 1 percent
      - 0.29 %
      - 0.43 %
      - 0.32 %
-     - 0.51 %
+     - 0.50 %
      - pqo_bias schematic
    * - Phase-noise estimate at 1 MHz from 1090 MHz
      - -112 dBc/Hz (goal)
-     - -115.99 dBc/Hz
-     - -115.60 dBc/Hz
-     - -114.44 dBc/Hz
-     - -113.55 dBc/Hz
+     - -116.45 dBc/Hz
+     - -115.71 dBc/Hz
+     - -114.80 dBc/Hz
+     - -114.15 dBc/Hz
      - estimate, extracted
    * - Model against the circuit, worst frequency error over 12 points
      - at most 1 percent
-     - 0.447 %
-     - 0.605 %
-     - 0.580 %
-     - 0.298 %
+     - 0.463 %
+     - 0.644 %
+     - 0.579 %
+     - 0.427 %
      - model and extracted
 
 The specification states the power limit at the typical corner only. The
 crossings of the supply, temperature and process ranges that CI does not run
-were run once on this circuit (``make crossings``, 2026-12-24). Every row holds
-there too. The thinnest figure is the swing at fast_1p14V_85C, 266.2 mV, and
-the phase-noise estimate there is -112.37 dBc/Hz.
+were run once on this circuit (``make crossings``, commit dcee118, 2026-12-24).
+Every row holds there too. The thinnest figures there are the drift left at
+the channels bench's window, 95.2 kHz at fastmos_slowrc_1p26V_m40C against
+100 kHz, and the phase-noise estimate at fast_1p14V_85C, -112.78 dBc/Hz; the
+swing is at least 284.5 mV.
 
 Phase noise
 ~~~~~~~~~~~
@@ -516,43 +519,43 @@ and a noise factor that counts the pair and every current that the tail node
 carries (the mirror legs and the amplitude limiter), with the FM noise of the
 varactor dividers and the vtune source (1 kOhm) through the tuning gain, and
 of the tail noise at the offset through the measured pushing by tail current.
-At typical the estimate is -115.99 dBc/Hz at 1 MHz from 1090 MHz:
+At typical the estimate is -116.45 dBc/Hz at 1 MHz from 1090 MHz:
 
-.. list-table:: Phase-noise terms at 1 MHz from 1090 MHz, typical and fast_1p26V_m40C (CI run of commit 714eed3)
+.. list-table:: Phase-noise terms at 1 MHz from 1090 MHz, typical and fast_1p26V_m40C (CI run of commit 0cf292d)
    :header-rows: 1
 
    * - Term
      - typ_1p20V_27C
      - fast_1p26V_m40C
    * - Tank
-     - -135.28 dBc/Hz
-     - -135.99 dBc/Hz
+     - -135.69 dBc/Hz
+     - -136.42 dBc/Hz
    * - Pair
-     - -132.91 dBc/Hz
-     - -133.18 dBc/Hz
+     - -133.29 dBc/Hz
+     - -133.60 dBc/Hz
    * - Mirror legs near twice the carrier
-     - -125.13 dBc/Hz
-     - -124.76 dBc/Hz
+     - -125.58 dBc/Hz
+     - -125.21 dBc/Hz
    * - Limiter near twice the carrier
-     - -127.02 dBc/Hz
-     - -126.26 dBc/Hz
+     - -128.30 dBc/Hz
+     - -127.60 dBc/Hz
    * - Node X dividers
-     - -120.54 dBc/Hz
-     - -121.99 dBc/Hz
+     - -120.96 dBc/Hz
+     - -122.48 dBc/Hz
    * - vtune source, 1 kOhm
-     - -119.82 dBc/Hz
-     - -120.87 dBc/Hz
+     - -120.24 dBc/Hz
+     - -121.36 dBc/Hz
    * - Mirror legs and tail-gate filter through pushing
-     - -148.52 dBc/Hz
-     - -121.25 dBc/Hz
+     - -142.12 dBc/Hz
+     - -121.45 dBc/Hz
    * - Limiter through pushing
-     - -144.48 dBc/Hz
-     - -118.04 dBc/Hz
+     - -138.64 dBc/Hz
+     - -118.90 dBc/Hz
    * - Total
-     - -115.99 dBc/Hz
-     - -113.55 dBc/Hz
+     - -116.45 dBc/Hz
+     - -114.15 dBc/Hz
 
-The pushing is 0.22 MHz/mA at typical and 3.2 MHz/mA to 4.5 MHz/mA at the
+The pushing is 0.45 MHz/mA at typical and 3.2 MHz/mA to 4.4 MHz/mA at the
 other corners, so the low-frequency noise of the limiter (its replica
 follower, mirror diode and detectors) and of the 500 kOhm tail-gate filter
 sets the estimate there. The vtune share is that of 1 kOhm of thermal noise,
@@ -565,7 +568,7 @@ Every sg13_lv device is held to 1.65 V on VGS, VGD and VDS, the limit that
 the SG13G2 Process Specification gives for its low-voltage MOS (sections 2.1
 NMOS and 2.2 PMOS: VGS at most 1.65 V at 125 C, drain-source breakdown at
 least 2.0 V). Over every channels run, each started from rest, the largest is
-1.587 V, node X (the varactor gate) against vss at fast_1p26V_m40C.
+1.590 V, node X (the varactor gate) against vss at fast_1p26V_m40C.
 
 The gates of the pair and of the followers sit on the tank nodes, and the
 tank's centre tap is on vdd, so they stand up to 1.94 V above the substrate
@@ -574,7 +577,7 @@ the bulk. While a device conducts, its inverted channel shields the gate from
 the substrate and the oxide sees VGS and VGD, which the 1.65 V limit holds.
 The gate-to-bulk voltage is therefore held only while the device is off
 (drain current below 100 nA a square and the gate at most 1.0 V above the
-lower of source and drain), where it reaches at most 1.27 V. If your
+lower of source and drain), where it reaches at most 1.33 V. If your
 product needs a lifetime figure for the gate oxide against the substrate,
 qualify it on the kit's data, because the specification gives no such rule.
 
@@ -607,8 +610,9 @@ or quadrature figures.
 
 The model bench starts both the extracted circuit and the model from the same
 initial tank step and fits both over 120 ns to 160 ns. By then node X has
-settled, and the model moves by about 20 kHz at the most between that window
-and 400 ns. The model's amplitude reads about 4 % to 5 % low, because its
+settled, and the model moves by at most 37.1 kHz between that window and
+400 ns. The model's amplitude reads 2.8 % to 3.6 % low (CI run of commit
+0cf292d), because its
 limiter fit already holds the loss of the node X dividers that its varactor
 branches add again, so do not use it for amplitude.
 
@@ -619,8 +623,8 @@ The curves come from ``make curves``, which runs the model bench's block runs
 at each corner and then the model over the whole tuning window (model), and
 the start-up bench on the extracted circuit at typical. They were made before
 the node X dividers were made stiffer and before the bias cell got its
-tail-gate filter and resistor-string threshold, and ``make curves`` was not
-run again, so they show the earlier circuit.
+tail-gate filter, resistor-string threshold and soft start, and ``make
+curves`` was not run again, so they show the earlier circuit.
 
 .. figure:: tuning.png
 
@@ -761,14 +765,16 @@ given for this IP are those of the specification.
        channels. The tail gates sit behind a 500 kOhm filter that is bypassed
        for about 1 us after en rises. en switches series devices in each leg.
        An amplitude limiter senses both tank nodes and takes current from the
-       pair once half the tank amplitude passes 0.325 VDD, set by a resistor
-       string.
+       pair once half the tank amplitude passes 0.272 VDD, set by a resistor
+       string, plus the difference of its detectors' and replica's VGS. The
+       enable switches take en through 5 kOhm, a soft start.
      - With the Q of 10 inductor the tank Rp grows with the square of
        frequency, and the tail alone gave up to 1.7 V peak differential at
        the top of band 0, which put node X and the pair above 1.65 V. The
        follower headroom at slow_1p14V_m40C allows only about 1.0 V of
        tank, while the output swing needs about 0.85 V. With the limiter in
-       place both channels run with boost high. The mirror sets the tail from iref rather
+       place both channels run with boost high. Without the soft start the
+       start from rest overshot the settled amplitude by about a fifth. The mirror sets the tail from iref rather
        than from the threshold voltage of a diode-connected device, and the
        filter keeps the reference's flicker off the tail, where the pushing
        turns it into phase noise.
@@ -776,7 +782,7 @@ given for this IP are those of the specification.
      - Common-source buffer between VCO and hybrid, to keep the VCO frequency
        insensitive to the hybrid (Section 4.3.1). Output impedance 254 ohm
        (Section 4.3.2). 39.5 mW (Section 4.5).
-     - NMOS source followers, 900 um x 0.13 um, each with a cascoded 4.5 mA
+     - NMOS source followers, 900 um x 0.13 um, each with a cascoded 4.4 mA
        sink on nbias and an enable switch. Gain near 0.78 into the hybrid.
      - The follower gates sit directly on the tank nodes and need no coupling
        caps, and the low output impedance drives the 400 ohm hybrid and its

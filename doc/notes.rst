@@ -2127,14 +2127,68 @@ at the same fixed settings:
 
 The last is drawn: Xsoft_start 5.0 kOhm, Xlim_replica 8 um, Xlim_roff 62.75 um
 and Xlim_rbottom 80.25 um, which keeps lim_ref at 0.62 VDD and puts Voff at
-0.272 VDD. Its drawing keeps every rppd within 0.01 percent of its schematic
-value (make resistors).
+0.272 VDD. layout/pqo_bias.py draws the replica as one 8 um finger in its old
+slot between Xlim_roff and Xlim_rtop, runs en_tail to both enable gates on a
+Metal2 track of its own, and places Xsoft_start north of the lim_src run with
+a Metal3 riser from each head to the en line and the en_tail track. The first
+drawing failed DRC twice: the Metal1-to-Metal3 stack on the south head left a
+Metal2 island of 0.138 um2 (M2.d, 0.144 um2), and the stack lengthened south
+to mend it came 0.07 um from the lim_src run (M2.b). The resistor now sits
+0.4 um further north. ``signoff run signoff/pqo_top.toml`` then gave SIGNOFF
+PASS, and make resistors PASS for all 31 rppd:
+
+.. list-table:: Changed bias rppd values at typ_1p20V_27C (make resistors, 2026-12-24, commit dcee118)
+   :header-rows: 1
+
+   * - Device
+     - Columns
+     - Schematic
+     - Drawn
+     - Error
+   * - Xlim_roff (62.75 um)
+     - 3
+     - 32005.2 ohm
+     - 32008.5 ohm
+     - +0.010 %
+   * - Xlim_rbottom (80.25 um)
+     - 3
+     - 40892.0 ohm
+     - 40890.1 ohm
+     - -0.004 %
+   * - Xsoft_start (9.6 um)
+     - 1
+     - 5015.0 ohm
+     - 5015.0 ohm
+     - 0.000 %
 
 The second attempt at the power trimmed each buffer sink from 1298 to 1288
-fingers, 0.8 percent less current. The schematic startup bench gave
-16.659 mW at typical against 16.735 mW before (``signoff sim signoff/pqo.toml
-startup --schematic``); the follower's gain falls by about a tenth of a
-percent.
+fingers (layout/pqo_buffer.py draws the same count), 0.8 percent less current.
+The schematic startup bench gave 16.659 mW at typical against 16.735 mW before
+(``signoff sim signoff/pqo.toml startup --schematic``), and the extracted
+circuit 16.662 mW in the CI run of commit 0cf292d, under the 16.7 mW aim.
+
+On the extracted circuit at the four CI corners (channels bench on commit
+dcee118, ``signoff sim signoff/pqo.toml channels``, 2026-12-24, the same
+figures as the clean-clone CI run in the README) the swing is 289.7 mV at
+worst (slow_1p14V_85C), node X peaks at 1.5895 V (fast_1p26V_m40C), the
+1090 MHz tank at slow_1p14V_m40C is 1090.0 mV, and the limited tank at the top
+of band word 0 with boost high lies between 1112.7 mV and 1129.7 mV, a spread
+of 1.5 percent where the 2 um replica gave 5.9 percent. The startup bench at
+typical gives 16.662 mW. The drift left at the window grew from 66.4 kHz to
+81.2 kHz (slow_1p14V_m40C), and the gate-to-bulk peak of the pair while off
+from 1.27 V to 1.33 V (fast_1p26V_m40C), both within their rows. The wider
+replica draws more from the string that stays on while en is low: an
+operating point of the schematics at fast_1p26V_m40C with en low gives
+78.1 uA in the follower against 50.9 uA with the 2 um replica, and 0.868 mA
+from vdd against 0.841 mA, as the idle row of the CI run of commit 0cf292d
+reads on the extracted circuit (0.868 mA).
+
+The phase-noise estimate moved by 0.1 dB to 0.6 dB: -116.45, -115.71,
+-114.80 and -114.15 dBc/Hz at typ_1p20V_27C, slow_1p14V_m40C,
+slow_1p14V_85C and fast_1p26V_m40C. The aim of -115 dBc/Hz stays missed at
+the last two, where the limiter's term through the pushing (-118.90 dBc/Hz at
+fast_1p26V_m40C) is still the largest. These cell changes were not aimed at
+it, so the three attempts of the section above stand.
 
 Crossings
 ~~~~~~~~~

@@ -67,13 +67,13 @@ Xlim_det_n lim_det lim_gate_n lim_src vss sg13_lv_nmos w=4u l=0.13u ng=1
 * An rppd string divides the supply into lim_ref and lim_bias, so Voff is 0.272 VDD and does
 * not follow the resistor corner. The replica follows lim_ref down one VGS onto lim_src,
 * where the detectors sit, so the detectors' threshold cancels against the replica's.
-* lim_src also takes the detector current, about 16 uA at slow_1p14V_m40C, so Xlim_source
-* keeps the follower on above that there.
+* lim_src also takes the detector current, 6 uA to 9 uA at the 1090 MHz setting and more at
+* the top of band word 0, so Xlim_source keeps the follower well above that.
 Xlim_rtop vdd lim_ref vss rppd w=0.5u l=87.7u $ 44.7 kOhm, lim_ref at 0.62 VDD, 10 uA through the string
 Xlim_roff lim_ref lim_bias vss rppd w=0.5u l=62.75u $ 32.0 kOhm, Voff 0.272 VDD with the wide replica: the 1090 MHz tank stays under 1.10 V at slow_1p14V_m40C
 Xlim_rbottom lim_bias vss vss rppd w=0.5u l=80.25u $ 40.9 kOhm, keeps lim_ref at 0.62 VDD
 Xlim_replica vdd lim_ref lim_src vss sg13_lv_nmos w=8u l=0.13u ng=1 $ four times the former 2 um: at the lower density its VGS falls faster with temperature, which holds the limited amplitude up when hot
-Xlim_source lim_src vss vss rppd w=0.5u l=7.7u $ 4 kOhm, 22 uA through the follower at slow cold
+Xlim_source lim_src vss vss rppd w=0.5u l=7.7u $ 4 kOhm, 36 uA through the 8 um follower at slow cold (operating point)
 Xlim_source_cap lim_src vss cap_cmim w=25.8u l=25.8u $ 1 pF takes the detector pulses
 Xlim_filter lim_bias vss cap_cmim w=17u l=17u $ 0.43 pF, 11 ns with the 26.7 kOhm of the string: quiet through the enable step, and the
 *                                               threshold settles with the amplitude instead of trailing it by 50 ns

@@ -2,7 +2,7 @@
 
 PassiveQuadOsc is an L-band quadrature LC VCO on IHP SG13G2 for the transmit path of an ADS-B and UAT beacon radio. One oscillator covers the UAT channel at 978 MHz and the 1090ES channel at 1090 MHz from a 1.2 V supply (1.14 V to 1.26 V, -40 C to 85 C). It hands the up-converter I and Q through a passive RC polyphase hybrid, untrimmed.
 
-An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a lumped model (two 4 nH halves, Q of 10) outside the drawn circuit. A 2-bit switched cap_cmim bank tunes coarsely. NMOS MOS-diode varactors tune finely, AC-coupled to the tank through cap_cmim and biased from an rppd divider near 0.78 VDD, so their bias swings from inversion to depletion across vtune = 0.15 V to 1.05 V. The tail has a 3.4 mA leg and a 1.0 mA leg switched by the static pin boost, which is held high at both channels. The tail gates sit behind a 500 kOhm rppd filter, bypassed for about 1 us after en rises, which keeps the reference's flicker off the tail. An amplitude limiter in the bias cell takes current from the pair once half the tank amplitude passes 0.325 VDD, a ratio of rppd values set by a resistor string, so the tank stays between about 0.83 V and 1.12 V peak differential at every band end and corner. Source followers drive a two-stage RC polyphase hybrid with staggered poles, which loads the mixer directly.
+An NMOS cross-coupled pair with a tail mirror drives a tank whose inductor is a lumped model (two 4 nH halves, Q of 10) outside the drawn circuit. A 2-bit switched cap_cmim bank tunes coarsely. NMOS MOS-diode varactors tune finely, AC-coupled to the tank through cap_cmim and biased from an rppd divider near 0.78 VDD, so their bias swings from inversion to depletion across vtune = 0.15 V to 1.05 V. The tail has a 3.4 mA leg and a 1.0 mA leg switched by the static pin boost, which is held high at both channels. The tail gates sit behind a 500 kOhm rppd filter, bypassed for about 1 us after en rises, which keeps the reference's flicker off the tail. An amplitude limiter in the bias cell takes current from the pair once half the tank amplitude passes 0.272 VDD, a ratio of rppd values set by a resistor string, plus the difference of its detectors' and replica's VGS, so the tank at the top of band word 0 stays within 1.11 V to 1.13 V peak differential at every corner. The enable switches of the tail take en through 5 kOhm, a soft start that lets the limiter catch the tank as it grows. Source followers drive a two-stage RC polyphase hybrid with staggered poles, which loads the mixer directly.
 
 The whole circuit except the inductor is drawn from the kit's parameterized cells by one KLayout script a block, placed and wired by layout/pqo_top.py, and every bench simulates its extracted netlist. model/pqo_vco.va is a Verilog-A model of the whole oscillator, whose parameters come from block runs of that netlist at each corner. doc/datasheet.rst is the user guide: ports, operating conditions, channel settings, results at every corner, the model, curves and the changes from the 0.18 um CMOS original.
 
@@ -65,34 +65,34 @@ Set target to round(f_channel x 2^(window+3) / (4 f_ref)), rounding halves up. A
 
 A word takes the window plus about six reference cycles: two to settle, about three for the count enable to come back from the div_clk domain, and one to compare. At 40 MHz with an 8-cycle window a search of four words ends about 1.41 us after the start edge (bandsel bench at typ_1p20V_27C, 2026-12-23). A window whose enable never comes back within 16 reference cycles counts as zero, so a stopped div_clk ends the search with fault instead of hanging it.
 
-Connect band to b1 and b0, tie boost high, and connect tank_p and tank_n to the divider. Hold vtune at 0.6 V through the loop filter, raise en and en_div, release rst_n, and give start a rising edge once the tank has started (about 11 ns after en at the slowest corner). After done, close the loop on vtune.
+Connect band to b1 and b0, tie boost high, and connect tank_p and tank_n to the divider. Hold vtune at 0.6 V through the loop filter, raise en and en_div, release rst_n, and give start a rising edge once the tank has started (about 15 ns after en at the slowest corner). After done, close the loop on vtune.
 
 ## Results
 
-Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit 714eed3 on 2026-12-24 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone and an empty HOME; exit status 0). Later commits change only documents and a comment in signoff/pqo.toml. Both channels run with boost high. The value is the worst over the corners that the row covers. The margin is the distance from the limit as a percentage of it, or in the row's unit where the limit is 0. The project's targets (the architecture's section Margins) are judged over the four CI corners and the seven crossings of `make crossings`, which ran once on the same circuit on 2026-12-24 and whose figures are in doc/notes.rst (section Crossings). The divider is not drawn yet, so the rows that simulate it take its schematic.
+Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit 0cf292d on 2026-12-24 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone and an empty HOME; exit status 0). Later commits change only documents and two comments in ip/pqo_bias.spice. Both channels run with boost high. The value is the worst over the corners that the row covers. The margin is the distance from the limit as a percentage of it, or in the row's unit where the limit is 0. The project's targets (the architecture's section Margins) are judged over the four CI corners and the seven crossings of `make crossings`, which ran once on the same circuit (commit dcee118, whose circuit and benches are those of 0cf292d) on 2026-12-24 and whose figures are in doc/notes.rst (section Crossings). The divider is not drawn yet, so the rows that simulate it take its schematic.
 
 | Row | Limit | Value | Margin | Project target | Worst corner | From | Bench |
 |---|---|---|---|---|---|---|---|
-| Oscillates from rest, typical (tank, peak differential) | at least 200 mV | 856.9 mV | 328 % | | typ_1p20V_27C | extracted | startup |
-| Oscillates from rest, every corner | at least 200 mV | 831.1 mV | 316 % | | slow_1p14V_85C | extracted | startup |
-| Tuning range (margin of both channels inside a band word) | at least 0 MHz | 59.5 MHz | 59.5 MHz | at least 40 MHz: met (62.3 MHz at the crossings) | slow_1p14V_85C | extracted | channels |
-| Start-up to 90 % of final amplitude | at most 100 ns | 9.8 ns | 90.2 % | | slow_1p14V_85C | extracted | startup |
+| Oscillates from rest, typical (tank, peak differential) | at least 200 mV | 902.9 mV | 351 % | | typ_1p20V_27C | extracted | startup |
+| Oscillates from rest, every corner | at least 200 mV | 868.2 mV | 334 % | | slow_1p14V_85C | extracted | startup |
+| Tuning range (margin of both channels inside a band word) | at least 0 MHz | 59.5 MHz | 59.5 MHz | at least 40 MHz: met (62.2 MHz at the crossings) | slow_1p14V_85C | extracted | channels |
+| Start-up to 90 % of final amplitude | at most 100 ns | 14.5 ns | 85.5 % | | slow_1p14V_85C | extracted | startup |
 | Quadrature error, both channels | at most 3 deg | 1.00 deg | 66.6 % | | typ_1p20V_27C | extracted | channels |
-| Quadrature error, worst of 30 mismatch samples | at most 3 deg | 1.24 deg | 58.5 % | | typ_1p20V_27C | extracted | quadrature_mc |
+| Quadrature error, worst of 30 mismatch samples | at most 3 deg | 1.22 deg | 59.3 % | | slow_1p14V_85C | extracted | quadrature_mc |
 | I/Q amplitude imbalance | at most 0.8 dB | 0.006 dB | 99.2 % | | fast_1p26V_m40C | extracted | channels |
-| Output swing, I and Q each into 0.5 pF | at least 250 mV | 279.4 mV | 11.8 % | at least 275 mV: met at the CI corners, missed at two crossings (266.2 mV at fast_1p14V_85C, 270.5 mV at typ_1p14V_85C) | slow_1p14V_85C | extracted | channels |
-| Supply power, typical | at most 18 mW | 16.73 mW | 7.1 % | at most 16.7 mW: missed by 0.03 mW | typ_1p20V_27C | extracted | startup |
-| Phase noise at 1 MHz from 1090 MHz (stretch) | at most -112 dBc/Hz | -113.55 dBc/Hz | 1.55 dB | at most -115 dBc/Hz: missed at slow_1p14V_85C (-114.44) and fast_1p26V_m40C (-113.55), and -112.37 dBc/Hz at the fast_1p14V_85C crossing | fast_1p26V_m40C | estimate from .noise and Leeson's equation, on the extracted netlist | channels |
-| Loop stability, least phase margin of both bias loops | at least 45 deg | 74.4 deg | 65.2 % | at least 60 deg: met (loops is not run at the crossings) | fast_1p26V_m40C | extracted | loops |
-| Peak device voltage over every channels run from rest (project row) | at most 1.65 V | 1.587 V (node X against vss) | 3.8 % | at most 1.60 V: met (1.588 V at the typ_1p26V_m40C crossing) | fast_1p26V_m40C | extracted | channels |
-| Frequency drift still to go after the channels fit window (project row) | at most 100 kHz | 66.4 kHz | 33.6 % | | slow_1p14V_m40C | extracted | channels |
-| Tail current error from 100 ns to 3 us after enable (project row) | at most 1 % | 0.51 % | 49.4 % | | fast_1p26V_m40C | pqo_bias schematic with its tail load | bias_enable |
-| Disabled supply current (project row, signoff/pqo_top.toml) | at most 1 mA | 0.841 mA | 15.9 % | | fast_1p26V_m40C | extracted | idle |
-| Model against the circuit, frequency over tuning voltage, worst of 12 points | at most 1 % | 0.605 % | 39.5 % | | slow_1p14V_m40C | model and extracted | model |
-| Drift after the model bench's window, circuit and model (project row) | at most 100 kHz | 34.5 kHz | 65.5 % | | slow_1p14V_85C | model and extracted | model |
-| Model tuning margin, typical (project row, held for the model fault) | at least 0 MHz | 65.9 MHz | 65.9 MHz | | typ_1p20V_27C | model | model_margin |
-| Band select from rest, typical (reach margin of the chosen word, worse channel) | at least 0 MHz | 69.6 MHz | 69.6 MHz | | typ_1p20V_27C | extracted pqo_top, divider schematic, RTL in d_cosim | bandsel |
-| Band select from rest, every corner | at least 0 MHz | 48.6 MHz | 48.6 MHz | | fast_1p26V_m40C | extracted pqo_top, divider schematic, RTL in d_cosim | bandsel |
+| Output swing, I and Q each into 0.5 pF | at least 250 mV | 289.7 mV | 15.9 % | at least 275 mV: met (284.5 mV at the crossings) | slow_1p14V_85C | extracted | channels |
+| Supply power, typical | at most 18 mW | 16.66 mW | 7.4 % | at most 16.7 mW: met | typ_1p20V_27C | extracted | startup |
+| Phase noise at 1 MHz from 1090 MHz (stretch) | at most -112 dBc/Hz | -114.15 dBc/Hz | 2.15 dB | at most -115 dBc/Hz: missed at slow_1p14V_85C (-114.80) and fast_1p26V_m40C (-114.15), and -112.78 dBc/Hz at the fast_1p14V_85C crossing | fast_1p26V_m40C | estimate from .noise and Leeson's equation, on the extracted netlist | channels |
+| Loop stability, least phase margin of both bias loops | at least 45 deg | 74.5 deg | 65.5 % | at least 60 deg: met (loops is not run at the crossings) | fast_1p26V_m40C | extracted | loops |
+| Peak device voltage over every channels run from rest (project row) | at most 1.65 V | 1.590 V (node X against vss) | 3.7 % | at most 1.60 V: met (1.586 V at the typ_1p26V_m40C crossing) | fast_1p26V_m40C | extracted | channels |
+| Frequency drift still to go after the channels fit window (project row) | at most 100 kHz | 81.2 kHz | 18.8 % | | slow_1p14V_m40C | extracted | channels |
+| Tail current error from 100 ns to 3 us after enable (project row) | at most 1 % | 0.50 % | 50.3 % | | fast_1p26V_m40C | pqo_bias schematic with its tail load | bias_enable |
+| Disabled supply current (project row, signoff/pqo_top.toml) | at most 1 mA | 0.868 mA | 13.2 % | | fast_1p26V_m40C | extracted | idle |
+| Model against the circuit, frequency over tuning voltage, worst of 12 points | at most 1 % | 0.644 % | 35.6 % | | slow_1p14V_m40C | model and extracted | model |
+| Drift after the model bench's window, circuit and model (project row) | at most 100 kHz | 37.1 kHz | 62.9 % | | slow_1p14V_85C | model and extracted | model |
+| Model tuning margin, typical (project row, held for the model fault) | at least 0 MHz | 65.7 MHz | 65.7 MHz | | typ_1p20V_27C | model | model_margin |
+| Band select from rest, typical (reach margin of the chosen word, worse channel) | at least 0 MHz | 69.7 MHz | 69.7 MHz | | typ_1p20V_27C | extracted pqo_top, divider schematic, RTL in d_cosim | bandsel |
+| Band select from rest, every corner | at least 0 MHz | 48.5 MHz | 48.5 MHz | | fast_1p26V_m40C | extracted pqo_top, divider schematic, RTL in d_cosim | bandsel |
 | Logic bench failures | at most 0 | 0 | 0 | | | RTL in Icarus | logic |
 | Logic outputs unknown two reference cycles after reset | at most 0 | 0 | 0 | | | RTL and Yosys netlist in Icarus | reset |
 | Setup slack of the routed logic, 5 % derate | at least 0 ns | 0.359 ns | 0.359 ns | | slow Liberty | routed block | flow |
@@ -106,41 +106,41 @@ Every figure below marked extracted was simulated on the extracted netlist of th
 
 `signoff run signoff/pqo_top.toml` in the same CI run ends in SIGNOFF PASS: zero DRC errors, an LVS match, the disabled-current row and the layout fault caught. `signoff run signoff/pqo.toml` ends in SIGNOFF PASS: all 29 rows of its spec check are met, the stretch row is printed, the lock check passes, and the three planted faults (two in the circuit, one in the logic) are caught. `make resistors` finds every drawn rppd within 0.01 % of its schematic value. signoff prints the command benches' rows (channels, loops, model, bandsel) as "met on the schematic", but those benches read pqo_top from $SIGNOFF_NETLIST, which holds the extracted netlist. The bias_enable bench simulates the pqo_bias schematic with the pair and the buffer's sinks as its load.
 
-The device-voltage row holds the gate of the pair and the followers against the substrate only while the device is off, following the VGS rule of the SG13G2 Process Specification (sections 2.1 and 2.2); that figure is at most 1.27 V. While the devices conduct, the tank node stands up to 1.94 V above the substrate, which the datasheet states.
+The device-voltage row holds the gate of the pair and the followers against the substrate only while the device is off, following the VGS rule of the SG13G2 Process Specification (sections 2.1 and 2.2); that figure is at most 1.33 V. While the devices conduct, the tank node stands up to 1.94 V above the substrate, which the datasheet states.
 
 signoff/pending lists, each with its reason:
 
 - the channel search's miss of a tuning step 0.15 V wide, a listed miss of its unit tests
 - the divider's layout, not drawn yet
 - the divider's gate-to-bulk voltage while it is disabled and the oscillator runs, about 1.7 V by estimate and not simulated
-- the three project targets below that are still missed (phase-noise estimate, typical power, swing at two crossings)
+- the project's phase-noise target, still missed after three recorded attempts
 
-Three of the project's targets are missed, each recorded in doc/notes.rst (section Margins on the extracted circuit) with its cause: the phase-noise estimate at two CI corners and one crossing, the typical power by 0.03 mW, and the swing at two crossings at 1.14 V and 85 C. A low-power setting (boost low at 1090 MHz) was tried and dropped, because its swing fell to 240.2 mV at the fast_1p14V_85C crossing.
+One of the project's targets is missed, recorded in doc/notes.rst (section Margins on the extracted circuit) with its cause: the phase-noise estimate at two CI corners and two crossings. The typical power and the swing at the crossings, missed before, are met by the cell's soft start, wider limiter replica and shorter buffer sinks (same section). A low-power setting (boost low at 1090 MHz) was tried on the earlier cell and dropped, because its swing fell to 240.2 mV at the fast_1p14V_85C crossing.
 
-The channel settings found at typical are band word 2, boost high, vtune = 0.5719 V for 978 MHz, and band word 0, boost high, vtune = 0.5557 V for 1090 MHz. At fast_1p26V_m40C 1090 MHz moves to band word 1 and 978 MHz to band word 3. The datasheet lists every corner.
+The channel settings found at typical are band word 2, boost high, vtune = 0.5720 V for 978 MHz, and band word 0, boost high, vtune = 0.5574 V for 1090 MHz. At fast_1p26V_m40C 1090 MHz moves to band word 1 and 978 MHz to band word 3. The datasheet lists every corner.
 
-In the synthesizer mode the band search chose word 2 for 978 MHz and word 0 for 1090 MHz at all four corners. At fast_1p26V_m40C these differ from the words that the channels bench found there (3 and 1), and they still reach the channels by at least 48.6 MHz. During a search pqo_top and the divider draw at most 16.86 mW at typical and 17.79 mW at fast_1p26V_m40C, of which the divider is 0.10 mW to 0.15 mW. The flow's estimate for the logic is 1.43 mW at the typical Liberty, with its default activity and div_clk at the 333 MHz of the timing constraint, which takes the mode to 18.29 mW at typical, above the 18 mW that the project aims at for the mode. The logic counts only during the windows of a search, so the estimate is high, but no measured figure is at hand.
+In the synthesizer mode the band search chose word 2 for 978 MHz and word 0 for 1090 MHz at all four corners. At fast_1p26V_m40C these differ from the words that the channels bench found there (3 and 1), and they still reach the channels by at least 48.5 MHz. During a search pqo_top and the divider draw at most 16.80 mW at typical and 17.73 mW at fast_1p26V_m40C, of which the divider is 0.10 mW to 0.15 mW. The flow's estimate for the logic is 1.43 mW at the typical Liberty, with its default activity and div_clk at the 333 MHz of the timing constraint, which takes the mode to 18.23 mW at typical, above the 18 mW that the project aims at for the mode. The logic counts only during the windows of a search, so the estimate is high, but no measured figure is at hand.
 
 ### Run time
 
-The clean-clone CI run of commit 714eed3 (`time bash .ci/run` with an empty HOME and the lock beside the clone, 8 cores, 2026-12-24) took 27.8 minutes of wall time and 142.9 CPU-minutes of user time. The table gives each bench's time a corner in that run, taken from the first and last file times of each run folder. One ngspice run is one thread, so a run's wall time is close to its CPU time.
+The clean-clone CI run of commit 0cf292d (`time bash .ci/run` with an empty HOME and the lock beside the clone, 8 cores, nothing else running, 2026-12-24) took 51.9 minutes of wall time and 286.4 CPU-minutes of user time. That is over the 170 CPU-minutes that the margins issue allows. Most of the excess comes from the machine: this machine runs a thread about half as fast as the one that ran commit 714eed3 (142.9 CPU-minutes, 27.8 minutes of wall time). Commit 4b3df73, whose circuit and benches are those of 714eed3, took 273.4 CPU-minutes here (with other simulations sharing the machine for part of that run, so the 5 percent between the two runs of this machine is not a clean figure for the new cell), and the startup bench at typical, run alone here, took 1.91 min on commit 4b3df73 and 1.79 min on commit 0cf292d against 0.91 min a corner in the CI run of 714eed3. The table gives each bench's time a corner in the run of 0cf292d, taken from the first and last file times of each run folder. One ngspice run is one thread, so a run's wall time is close to its CPU time.
 
 | Bench | What it runs | typ_1p20V_27C | slow_1p14V_m40C | slow_1p14V_85C | fast_1p26V_m40C |
 |---|---|---|---|---|---|
-| bandsel | Whole circuit with the divider and the logic in d_cosim, both channels searched and their tuning ends fitted in one transient of 3.69 us | 10.9 min | 14.4 min | 9.9 min | 11.9 min |
-| startup | Whole circuit enabled from rest with a 250 uA, 0.2 ns kick, 300 ns | 0.91 min | 0.90 min | 0.89 min | 0.88 min |
-| bias_enable | pqo_bias schematic with its tail load, en held for 3 us and raised again | 0.03 min | 0.04 min | 0.03 min | 0.03 min |
-| quadrature_mc | Drawn buffers and hybrid with the tank driven, AC at both channels, 30 mismatch samples | 0.05 min | 0.06 min | 0.05 min | 0.05 min |
-| channels | 16 band ends, two channel searches, one run for the pushing, two noise decks (23 transients) | 9.4 min | 9.6 min | 9.5 min | 9.4 min |
-| loops | Helper loop by AC double injection, limiter loop by tone injection at three settings | 1.5 min | 4.1 min | 3.4 min | 1.6 min |
-| model | Block runs, then 12 circuit runs from .ic against 12 model runs | 7.7 min | 8.2 min | 7.6 min | 7.8 min |
-| model_margin | Block runs and the model's band ends at both tail steps | 2.3 min | | | |
-| divider | Divider schematic at eight band frequencies, the search above 1.35 GHz and the disabled cell | 0.83 min | 0.81 min | 0.87 min | 0.90 min |
-| logic | Self-checking testbench in Icarus, 1,883 checks | 0.33 min | | | |
-| reset | Reset test on the RTL and on a Yosys netlist | 0.02 min | | | |
-| flow | Stock OpenROAD flow on one core, then timing at the slow, fast and typical Liberty | 2.4 min | | | |
+| bandsel | Whole circuit with the divider and the logic in d_cosim, both channels searched and their tuning ends fitted in one transient of 3.69 us | 20.6 min | 24.7 min | 20.4 min | 22.6 min |
+| startup | Whole circuit enabled from rest with a 250 uA, 0.2 ns kick, 300 ns | 1.9 min | 1.8 min | 1.9 min | 2.1 min |
+| bias_enable | pqo_bias schematic with its tail load, en held for 3 us and raised again | 0.08 min | 0.07 min | 0.06 min | 0.08 min |
+| quadrature_mc | Drawn buffers and hybrid with the tank driven, AC at both channels, 30 mismatch samples (sum of the samples) | 0.28 min | 0.39 min | 0.29 min | 0.32 min |
+| channels | 16 band ends, two channel searches, one run for the pushing, two noise decks (23 transients) | 19.9 min | 20.9 min | 20.3 min | 20.2 min |
+| loops | Helper loop by AC double injection, limiter loop by tone injection at three settings | 2.8 min | 3.2 min | 6.9 min | 3.0 min |
+| model | Block runs, then 12 circuit runs from .ic against 12 model runs | 16.4 min | 17.9 min | 16.9 min | 16.9 min |
+| model_margin | Block runs and the model's band ends at both tail steps | 4.7 min | | | |
+| divider | Divider schematic at eight band frequencies, the search above 1.35 GHz and the disabled cell | 1.5 min | 1.5 min | 1.4 min | 1.7 min |
+| logic | Self-checking testbench in Icarus, 1,883 checks | 0.75 min | | | |
+| reset | Reset test on the RTL and on a Yosys netlist | 0.05 min | | | |
+| flow | Stock OpenROAD flow on one core, then timing at the slow, fast and typical Liberty | 5.6 min | | | |
 
-The planted faults rerun a bench at typical after rebuilding: pair_self_gated the startup bench, varactor_short_gate the model_margin bench, window_one_short the logic bench (170 s of wall time for the three). signoff/pqo_top.toml (DRC, LVS, extraction, the idle row and the layout fault) took about a minute.
+The planted faults rerun a bench at typical after rebuilding: pair_self_gated the startup bench, varactor_short_gate the model_margin bench, window_one_short the logic bench (288 s of wall time for the three). signoff/pqo_top.toml (DRC, LVS, extraction, the idle row and the layout fault) took about a minute.
 
 ## Use
 
