@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from .samples import checked_samples
-from .settle import NotSettled  # noqa: F401 (raised here, and named by callers)
+from .settle import NotSettled
 
 
 def relative_error(t, y, final, t_start, t_stop):
