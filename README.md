@@ -69,7 +69,7 @@ Connect band to b1 and b0, tie boost high, and connect tank_p and tank_n to the 
 
 ## Results
 
-Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit 0cf292d on 2026-12-24 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone and an empty HOME; exit status 0). Later commits change only documents and two comments in ip/pqo_bias.spice. Both channels run with boost high. The value is the worst over the corners that the row covers. The margin is the distance from the limit as a percentage of it, or in the row's unit where the limit is 0. The project's targets (the architecture's section Margins) are judged over the four CI corners and the seven crossings of `make crossings`, which ran once on the same circuit (commit dcee118, whose circuit and benches are those of 0cf292d) on 2026-12-24 and whose figures are in doc/notes.rst (section Crossings). The divider is not drawn yet, so the rows that simulate it take its schematic.
+Every figure below marked extracted was simulated on the extracted netlist of the drawn circuit (extracted by `signoff extract` and reduced by layout/reduce_extraction.py) in the clean-clone CI run of commit 0cf292d on 2026-12-24 (`signoff run signoff/pqo.toml`, whole, at typ_1p20V_27C, slow_1p14V_m40C, fast_1p26V_m40C and slow_1p14V_85C, with the lock beside the clone and an empty HOME; exit status 0). Later commits change only documents, two comments in ip/pqo_bias.spice and an unused-import waiver in pqo/enable.py; the CI run of commit 89a85ac gave the same figures. Both channels run with boost high. The value is the worst over the corners that the row covers. The margin is the distance from the limit as a percentage of it, or in the row's unit where the limit is 0. The project's targets (the architecture's section Margins) are judged over the four CI corners and the seven crossings of `make crossings`, which ran once on the same circuit (commit dcee118, whose circuit and benches are those of 0cf292d) on 2026-12-24 and whose figures are in doc/notes.rst (section Crossings). The divider is not drawn yet, so the rows that simulate it take its schematic.
 
 | Row | Limit | Value | Margin | Project target | Worst corner | From | Bench |
 |---|---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ In the synthesizer mode the band search chose word 2 for 978 MHz and word 0 for 
 
 ### Run time
 
-The clean-clone CI run of commit 0cf292d (`time bash .ci/run` with an empty HOME and the lock beside the clone, 8 cores, nothing else running, 2026-12-24) took 51.9 minutes of wall time and 286.4 CPU-minutes of user time. That is over the 170 CPU-minutes that the margins issue allows. Most of the excess comes from the machine: this machine runs a thread about half as fast as the one that ran commit 714eed3 (142.9 CPU-minutes, 27.8 minutes of wall time). Commit 4b3df73, whose circuit and benches are those of 714eed3, took 273.4 CPU-minutes here (with other simulations sharing the machine for part of that run, so the 5 percent between the two runs of this machine is not a clean figure for the new cell), and the startup bench at typical, run alone here, took 1.91 min on commit 4b3df73 and 1.79 min on commit 0cf292d against 0.91 min a corner in the CI run of 714eed3. The table gives each bench's time a corner in the run of 0cf292d, taken from the first and last file times of each run folder. One ngspice run is one thread, so a run's wall time is close to its CPU time.
+The clean-clone CI run of commit 0cf292d (`time bash .ci/run` with an empty HOME and the lock beside the clone, 8 cores, nothing else running, 2026-12-24) took 51.9 minutes of wall time and 286.4 CPU-minutes of user time. That is over the 170 CPU-minutes that the margins issue allows. Most of the excess comes from the machine: this machine runs a thread about half as fast as the one that ran commit 714eed3 (142.9 CPU-minutes, 27.8 minutes of wall time). Commit 4b3df73, whose circuit and benches are those of 714eed3, took 273.4 CPU-minutes here (with other simulations sharing the machine for part of that run, so the 5 percent between the two runs of this machine is not a clean figure for the new cell), and the startup bench at typical, run alone here, took 1.91 min on commit 4b3df73 and 1.79 min on commit 0cf292d against 0.91 min a corner in the CI run of 714eed3. A second clean-clone CI run, of commit 89a85ac (which drops an unused-import waiver in pqo/enable.py and changes two comments in ip/pqo_bias.spice and the documents), also exited 0 with every row figure the same, in 57.2 minutes of wall time and 306.7 CPU-minutes on the same machine. The table gives each bench's time a corner in the run of 0cf292d, taken from the first and last file times of each run folder. One ngspice run is one thread, so a run's wall time is close to its CPU time.
 
 | Bench | What it runs | typ_1p20V_27C | slow_1p14V_m40C | slow_1p14V_85C | fast_1p26V_m40C |
 |---|---|---|---|---|---|
