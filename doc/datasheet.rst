@@ -234,8 +234,9 @@ The divider is not drawn yet. Its figures below are from its schematic.
    * - start
      - input
      - A rising edge, synchronous to clk_ref, starts a search. It is ignored
-       while busy, and a start that is already high when reset is released
-       does not count.
+       while busy. A rising edge before the third clk_ref rising edge after
+       rst_n is released is ignored, and busy stays low, so a start that is
+       already high when reset is released does not count.
    * - channel
      - input
      - 0 for 978 MHz, 1 for 1090 MHz, static during a search. The search
@@ -265,8 +266,9 @@ recommended.
 
 To run a search, connect band to b1 and b0, hold boost high and vtune at
 0.6 V, raise en and en_div, release rst_n, and give start a rising edge once
-the tank runs. The logic steps the band word from 0 to 3. At each word it
-waits two reference cycles, counts div_clk edges over the window, and keeps
+the tank runs and at least three clk_ref cycles after rst_n is released.
+The logic steps the band word from 0 to 3. At each word it waits two
+reference cycles, counts div_clk edges over the window, and keeps
 the word whose count lies nearest target. Of two words at equal distance from target, the lower word is kept. Each word takes the window plus
 about six reference cycles, so at 40 MHz with 8 cycles the search ends about
 1.41 us after the start edge, with done high and the chosen word on band.
@@ -480,7 +482,8 @@ corner.
      - 79.1 deg
      - 74.5 deg
      - extracted
-   * - Tail current error from 100 ns to 3 us after enable
+   * - Tail current error from 100 ns to 3 us after enable, bias cell with
+       the tank held at vdd
      - at most 1 percent
      - 0.29 %
      - 0.43 %
@@ -501,6 +504,15 @@ corner.
      - 0.579 %
      - 0.427 %
      - model and extracted
+
+The tail-current row holds the tank at vdd, so the tail legs carry no swing.
+With the oscillator running, one run of the extracted circuit outside CI
+(band word 0, vtune 0.55 V, 2026-12-24) moved the tail current by at most
+0.34 % at typ_1p20V_27C and 0.42 % at fast_1p26V_m40C from 100 ns to 3 us
+after en. It fell when the narrow bypass opened and was still creeping back
+at 3 us. The frequency moved by 57.7 kHz and 48.4 kHz from the channels
+bench's fit window to 3 us, mostly when the bypass opened, which the drift
+estimate of that bench, taken before the bypass opens, does not include.
 
 The specification states the power limit at the typical corner only. The
 crossings of the supply, temperature and process ranges that CI does not run

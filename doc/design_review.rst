@@ -285,8 +285,10 @@ has not been built yet, and its key stands in signoff/pending.
      - serious
      - The filter is bypassed by a wide switch and then a narrow one, timed
        by rppd and cap_cmim from en and reset when en falls
-     - tail_settling row (bias_enable bench, pqo_bias schematic, every
-       corner); startup and power rows; closed
+     - tail_settling row (bias_enable bench, pqo_bias schematic with the
+       tank held at vdd, no swing, every corner); startup and power rows.
+       With the oscillator running, a run outside CI moved the tail at most
+       0.42 %; no row holds it
    * - R35
      - Lengthening the whole limiter mirror lets the tank pass 1.65 V at
        enable

@@ -1605,7 +1605,9 @@ The bias_enable bench (benches/bias_enable.sp) runs the pqo_bias schematic
 with the pair at its DC point (both tank nodes at vdd) and the buffer on
 nbias. en rises at 5 ns, stays high for 3 us, falls for 100 ns and rises
 again. The final tail current comes from the operating point with en high.
-Row tail_settling holds the largest error from 100 ns after en to 3 us at 1 %.
+Row tail_settling holds the largest error from 100 ns after en to 3 us at 1 %;
+it is met with the tank at rest, and with the oscillator running only one
+run outside CI stands for it (datasheet, Results).
 
 .. list-table:: bias_enable bench, schematic
    :header-rows: 1

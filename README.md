@@ -53,7 +53,7 @@ pqo_bandsel (rtl/pqo_bandsel.sv) steps the band word through 0 to 3 after a risi
 |---|---|---|
 | clk_ref | input | Reference clock, 10 MHz to 40 MHz |
 | rst_n | input | Reset, active low, asserted asynchronously and released on clk_ref inside |
-| start | input | A rising edge, synchronous to clk_ref, starts a search; ignored while busy, and a start already high when reset is released does not count |
+| start | input | A rising edge, synchronous to clk_ref, starts a search; ignored while busy. A rising edge before the third clk_ref rising edge after rst_n is released is ignored, and busy stays low, so a start already high when reset is released does not count |
 | channel | input | 0 for 978 MHz, 1 for 1090 MHz; static during a search. Since boost is held high at both channels the search does not use it, and the pin is kept for the loop that follows |
 | window[2:0] | input | Window of 2^(window+3) reference cycles, 8 to 1024 |
 | target[15:0] | input | Expected count over the window at the channel |
@@ -65,7 +65,7 @@ Set target to round(f_channel x 2^(window+3) / (4 f_ref)), rounding halves up. A
 
 A word takes the window plus about six reference cycles: two to settle, about three for the count enable to come back from the div_clk domain, and one to compare. At 40 MHz with an 8-cycle window a search of four words ends about 1.41 us after the start edge (bandsel bench at typ_1p20V_27C, 2026-12-23). A window whose enable never comes back within 16 reference cycles counts as zero, so a stopped div_clk ends the search with fault instead of hanging it.
 
-Connect band to b1 and b0, tie boost high, and connect tank_p and tank_n to the divider. Hold vtune at 0.6 V through the loop filter, raise en and en_div, release rst_n, and give start a rising edge once the tank has started (about 15 ns after en at the slowest corner). After done, close the loop on vtune.
+Connect band to b1 and b0, tie boost high, and connect tank_p and tank_n to the divider. Hold vtune at 0.6 V through the loop filter, raise en and en_div, release rst_n, and give start a rising edge once the tank runs (about 15 ns after en at the slowest corner) and at least three clk_ref cycles after rst_n is released. After done, close the loop on vtune.
 
 ## Results
 
@@ -85,8 +85,8 @@ Every figure below marked extracted was simulated on the extracted netlist of th
 | Phase noise at 1 MHz from 1090 MHz (stretch) | at most -112 dBc/Hz | -114.15 dBc/Hz | 2.15 dB | at most -115 dBc/Hz: missed at slow_1p14V_85C (-114.80) and fast_1p26V_m40C (-114.15), and -112.78 dBc/Hz at the fast_1p14V_85C crossing | fast_1p26V_m40C | estimate from .noise and Leeson's equation, on the extracted netlist | channels |
 | Loop stability, least phase margin of both bias loops | at least 45 deg | 74.5 deg | 65.5 % | at least 60 deg: met (loops is not run at the crossings) | fast_1p26V_m40C | extracted | loops |
 | Peak device voltage over every channels run from rest (project row) | at most 1.65 V | 1.590 V (node X against vss) | 3.7 % | at most 1.60 V: met (1.586 V at the typ_1p26V_m40C crossing) | fast_1p26V_m40C | extracted | channels |
-| Frequency drift still to go after the channels fit window (project row) | at most 100 kHz | 81.2 kHz | 18.8 % | | slow_1p14V_m40C | extracted | channels |
-| Tail current error from 100 ns to 3 us after enable (project row) | at most 1 % | 0.50 % | 50.3 % | | fast_1p26V_m40C | pqo_bias schematic with its tail load | bias_enable |
+| Frequency drift still to go after the channels fit window, estimated from the settling before the tail-gate bypass opens, whose opening moves the frequency further (project row) | at most 100 kHz | 81.2 kHz | 18.8 % | | slow_1p14V_m40C | extracted | channels |
+| Tail current error from 100 ns to 3 us after enable, bias cell with the tank held at vdd (project row) | at most 1 % | 0.50 % | 50.3 % | | fast_1p26V_m40C | pqo_bias schematic with its tail load | bias_enable |
 | Disabled supply current (project row, signoff/pqo_top.toml) | at most 1 mA | 0.868 mA | 13.2 % | | fast_1p26V_m40C | extracted | idle |
 | Model against the circuit, frequency over tuning voltage, worst of 12 points | at most 1 % | 0.644 % | 35.6 % | | slow_1p14V_m40C | model and extracted | model |
 | Drift after the model bench's window, circuit and model (project row) | at most 100 kHz | 37.1 kHz | 62.9 % | | slow_1p14V_85C | model and extracted | model |
@@ -104,7 +104,7 @@ Every figure below marked extracted was simulated on the extracted netlist of th
 | Divider: duty of div_clk (project rows) | 45 % to 55 % | 49.69 % to 49.96 % | 10.4 % and 9.2 % | | slow_1p14V_m40C, fast_1p26V_m40C | schematic | divider |
 | Divider: supply power at 1.25 GHz, typical (project row) | at most 0.6 mW | 0.143 mW | 76.2 % | | typ_1p20V_27C | schematic | divider |
 
-`signoff run signoff/pqo_top.toml` in the same CI run ends in SIGNOFF PASS: zero DRC errors, an LVS match, the disabled-current row and the layout fault caught. `signoff run signoff/pqo.toml` ends in SIGNOFF PASS: all 29 rows of its spec check are met, the stretch row is printed, the lock check passes, and the three planted faults (two in the circuit, one in the logic) are caught. `make resistors` finds every drawn rppd within 0.01 % of its schematic value. signoff prints the command benches' rows (channels, loops, model, bandsel) as "met on the schematic", but those benches read pqo_top from $SIGNOFF_NETLIST, which holds the extracted netlist. The bias_enable bench simulates the pqo_bias schematic with the pair and the buffer's sinks as its load.
+`signoff run signoff/pqo_top.toml` in the same CI run ends in SIGNOFF PASS: zero DRC errors, an LVS match, the disabled-current row and the layout fault caught. `signoff run signoff/pqo.toml` ends in SIGNOFF PASS: all 29 rows of its spec check are met, the stretch row is printed, the lock check passes, and the three planted faults (two in the circuit, one in the logic) are caught. `make resistors` finds every drawn rppd within 0.01 % of its schematic value. signoff prints the command benches' rows (channels, loops, model, bandsel) as "met on the schematic", but those benches read pqo_top from $SIGNOFF_NETLIST, which holds the extracted netlist. The bias_enable bench simulates the pqo_bias schematic with the pair and the buffer's sinks as its load and the tank held at vdd, so the tail legs carry no swing. With the oscillator running, one run of the extracted circuit outside CI (band word 0, vtune 0.55 V, 2026-12-24) moved the tail current by at most 0.34 % at typ_1p20V_27C and 0.42 % at fast_1p26V_m40C from 100 ns to 3 us after en; it fell when the narrow bypass opened and was still creeping back at 3 us, and the frequency moved by 57.7 kHz and 48.4 kHz from the channels fit window to 3 us, mostly when the bypass opened.
 
 The device-voltage row holds the gate of the pair and the followers against the substrate only while the device is off, following the VGS rule of the SG13G2 Process Specification (sections 2.1 and 2.2); that figure is at most 1.33 V. While the devices conduct, the tank node stands up to 1.94 V above the substrate, which the datasheet states.
 
