@@ -123,7 +123,7 @@ In the synthesizer mode the band search chose word 2 for 978 MHz and word 0 for 
 
 ### Run time
 
-The clean-clone CI run of commit 0cf292d (`time bash .ci/run` with an empty HOME and the lock beside the clone, 8 cores, nothing else running, 2026-12-24) took 51.9 minutes of wall time and 286.4 CPU-minutes of user time. That is over the 170 CPU-minutes that the margins issue allows. Most of the excess comes from the machine: this machine runs a thread about half as fast as the one that ran commit 714eed3 (142.9 CPU-minutes, 27.8 minutes of wall time). Commit 4b3df73, whose circuit and benches are those of 714eed3, took 273.4 CPU-minutes here (with other simulations sharing the machine for part of that run, so the 5 percent between the two runs of this machine is not a clean figure for the new cell), and the startup bench at typical, run alone here, took 1.91 min on commit 4b3df73 and 1.79 min on commit 0cf292d against 0.91 min a corner in the CI run of 714eed3. A second clean-clone CI run, of commit 89a85ac (which drops an unused-import waiver in pqo/enable.py and changes two comments in ip/pqo_bias.spice and the documents), also exited 0 with every row figure the same, in 57.2 minutes of wall time and 306.7 CPU-minutes on the same machine. The table gives each bench's time a corner in the run of 0cf292d, taken from the first and last file times of each run folder. One ngspice run is one thread, so a run's wall time is close to its CPU time.
+The clean-clone CI run of commit 0cf292d (`time bash .ci/run` with an empty HOME and the lock beside the clone, 8 cores, nothing else running, 2026-12-24) took 51.9 minutes of wall time and 286.4 CPU-minutes of user time. That is over the 170 CPU-minutes that the margins issue allows. Most of the excess comes from the machine: this machine runs a thread about half as fast as the one that ran commit 714eed3 (142.9 CPU-minutes, 27.8 minutes of wall time). Commit 4b3df73, whose circuit and benches are those of 714eed3, took 273.4 CPU-minutes here (with other simulations sharing the machine for part of that run, so the 5 percent between the two runs of this machine is not a clean figure for the new cell), and the startup bench at typical, run alone here, took 1.91 min on commit 4b3df73 and 1.79 min on commit 0cf292d against 0.91 min a corner in the CI run of 714eed3. A second clean-clone CI run, of commit 89a85ac (which drops an unused-import waiver in pqo/enable.py and changes two comments in ip/pqo_bias.spice and the documents), also exited 0 with every row figure the same, in 57.2 minutes of wall time and 306.7 CPU-minutes on the same machine. A third, of commit 08bae56 (whose changes since 89a85ac are to documents only), exited 0 with every row figure the same in 38.1 minutes of wall time and 206.8 CPU-minutes, on 2026-12-24 on a machine of the same kind that ran nothing else, still over the 170 CPU-minutes. The table gives each bench's time a corner in the run of 0cf292d, taken from the first and last file times of each run folder. One ngspice run is one thread, so a run's wall time is close to its CPU time.
 
 | Bench | What it runs | typ_1p20V_27C | slow_1p14V_m40C | slow_1p14V_85C | fast_1p26V_m40C |
 |---|---|---|---|---|---|
